@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# measure.py  Charge, current and timing figures from transient runs
+# ------------------------------------------------------------------------------
+"""Figures of the pulse, wake and stop benches, computed from the columns that
+the decks write with wrdata into $SIGNOFF_DIR. Any missing event is an error:
+the script then prints no figure and exits non-zero."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Input
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file (a scale column before each vector)."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * len(names):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: value not finite")
+            rows.append(values)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    table = np.array(rows)
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    columns = {"time": time}
+    for index, name in enumerate(names):
+        columns[name] = table[:, 2 * index + 1]
+    return columns
+
+
+# ------------------------------------------------------------------------------
+# Events and integrals
+# ------------------------------------------------------------------------------
+
+def crossing_times(time, signal, level, rising):
+    """Interpolated times where the signal crosses the level in one direction."""
+    above = signal > level
+    if rising:
+        indices = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        indices = np.nonzero(above[:-1] & ~above[1:])[0]
+    times = []
+    for index in indices:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = signal[index], signal[index + 1]
+        times.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return times
+
+
+def high_windows(time, signal, level):
+    """Closed intervals where the signal is above the level; both edges must be seen."""
+    rises = crossing_times(time, signal, level, True)
+    falls = crossing_times(time, signal, level, False)
+    windows = []
+    for start in rises:
+        later = [fall for fall in falls if fall > start]
+        if later:
+            windows.append((start, later[0]))
+    return windows
+
+
+def integral(time, signal, start, stop):
+    """Trapezoidal integral of a piecewise-linear signal between two times."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"integral window {start:.4g}..{stop:.4g} outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
+def mean(time, signal, start, stop):
+    return integral(time, signal, start, stop) / (stop - start)
+
+
+def only_window(windows, what):
+    if len(windows) != 1:
+        raise MeasureError(f"{what}: {len(windows)} windows, expected exactly one")
+    return windows[0]
+
+
+# ------------------------------------------------------------------------------
+# Pulse
+# ------------------------------------------------------------------------------
+
+def pulse_figures(run, vdd, swap_us=1.0):
+    """One biphasic pulse: phase charges from the bottom-switch windows."""
+    level = vdd / 2
+    time, current = run["time"], run["current"]
+    first = only_window(high_windows(time, run["sn1"], level), "sn1")
+    second = only_window(high_windows(time, run["sn2"], level), "sn2")
+    if not first[1] <= second[0]:
+        raise MeasureError("sn2 window does not follow the sn1 window")
+
+    charge = [integral(time, current, *first), integral(time, current, *second)]
+    if charge[0] == 0 or charge[0] * charge[1] >= 0:
+        raise MeasureError("the two phases do not carry charge of opposite sign")
+
+    # phase body: en high with the swapped top switch on
+    phases = []
+    for window, top in ((first, "sp2"), (second, "sp1")):
+        enabled = [w for w in high_windows(time, run["en"], level) if window[0] < w[0] < window[1]]
+        start = only_window(enabled, "en")[0]
+        swaps = [t for t in crossing_times(time, run[top], level, True) if start < t < window[1]]
+        if not swaps:
+            raise MeasureError(f"no {top} swap in the phase")
+        stop = only_window(enabled, "en")[1]
+        phases.append((swaps[0], stop))
+
+    level_current = []
+    swap_charge = []
+    for (start, stop), sign in zip(phases, (np.sign(charge[0]), np.sign(charge[1]))):
+        length = stop - start
+        body = mean(time, current, start + 0.25 * length, stop - 0.25 * length)
+        level_current.append(body)
+        swap_end = start + swap_us * 1e-6
+        swap = integral(time, current, start - 0.1e-6, swap_end) - body * (swap_end - start)
+        swap_charge.append(sign * swap)
+
+    cathodic = abs(charge[0])
+    return {
+        "full_scale_ua": abs(level_current[0]) * 1e6,
+        "second_phase_ua": abs(level_current[1]) * 1e6,
+        "charge1_nc": abs(charge[0]) * 1e9,
+        "charge2_nc": abs(charge[1]) * 1e9,
+        "charge_mismatch_pct": abs(charge[0] + charge[1]) / cathodic * 100,
+        "swap1_pc": swap_charge[0] * 1e12,
+        "swap2_pc": swap_charge[1] * 1e12,
+        "swap_difference_pct": abs(swap_charge[0] - swap_charge[1]) / cathodic * 100,
+        "phase1_us": (phases[0][1] - phases[0][0]) * 1e6,
+        "phase2_us": (phases[1][1] - phases[1][0]) * 1e6,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Wake
+# ------------------------------------------------------------------------------
+
+def wake_time(run, vdd, tolerance=0.01):
+    """PD_REQ release to the load current within the tolerance of its final value."""
+    level = vdd / 2
+    time, current = run["time"], run["current"]
+    releases = crossing_times(time, run["pd_req"], level, False)
+    if len(releases) != 1:
+        raise MeasureError(f"pd_req: {len(releases)} releases, expected one")
+    release = releases[0]
+
+    phase = only_window([w for w in high_windows(time, run["sn1"], level) if w[0] > release], "sn1")
+    enabled = [w for w in high_windows(time, run["en"], level) if phase[0] < w[0] < phase[1]]
+    stop = only_window(enabled, "en")[1]
+    final = mean(time, current, stop - 2e-6, stop - 0.5e-6)
+    if final == 0:
+        raise MeasureError("no load current")
+
+    outside = np.nonzero((time > release) & (time < stop) & (np.abs(current - final) > tolerance * abs(final)))[0]
+    if len(outside) == 0:
+        raise MeasureError("load current never left its final value")
+    last = outside[-1]
+    if last + 1 >= len(time) or time[last + 1] >= stop:
+        raise MeasureError("load current never settled")
+    # interpolate the entry into the band
+    band = final + np.sign(current[last] - final) * tolerance * abs(final)
+    t0, t1 = time[last], time[last + 1]
+    v0, v1 = current[last], current[last + 1]
+    settle = t0 + (band - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
+    return (settle - release) * 1e6
+
+
+# ------------------------------------------------------------------------------
+# Stop
+# ------------------------------------------------------------------------------
+
+def stop_figures(run, vdd, after_s=1e-3):
+    """Sleep request during a pulse: double layer after sleep, bridge-node peaks."""
+    level = vdd / 2
+    time = run["time"]
+    first = high_windows(time, run["sn1"], level)
+    second = high_windows(time, run["sn2"], level)
+    if not first or not second:
+        raise MeasureError("the pulse did not complete both phases")
+    sleeps = [t for t in crossing_times(time, run["pd"], level, True) if t > first[0][0]]
+    if len(sleeps) != 1:
+        raise MeasureError(f"pd: {len(sleeps)} entries into sleep after the pulse started, expected one")
+    at = sleeps[0] + after_s
+    if at > time[-1]:
+        raise MeasureError("the run ends before the double layer is read")
+    return {
+        "extra_phases": len(first) + len(second) - 2,
+        "sleep_after_pulse": 1 if sleeps[0] > second[-1][1] else 0,
+        "double_layer_mv": abs(float(np.interp(at, time, run["double_layer"]))) * 1e3,
+        "e1_peak_v": float(np.max(run["e1_above"])),
+        "e2_peak_v": float(np.max(run["e2_above"])),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+PULSE_COLUMNS = ["current", "sp1", "sp2", "sn1", "sn2", "en"]
+WAKE_COLUMNS = ["current", "pd_req", "sn1", "en"]
+STOP_COLUMNS = ["current", "sn1", "sn2", "pd", "double_layer", "e1_above", "e2_above"]
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("pulse", "wake", "stop"):
+        print("usage: measure.py pulse|wake|stop", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        if argv[1] == "pulse":
+            figures = pulse_figures(read_wrdata(os.path.join(folder, "pulse.txt"), PULSE_COLUMNS), vdd)
+        elif argv[1] == "stop":
+            figures = stop_figures(read_wrdata(os.path.join(folder, "stop.txt"), STOP_COLUMNS), vdd)
+        else:
+            times = [wake_time(read_wrdata(os.path.join(folder, f"wake_{name}.txt"), WAKE_COLUMNS), vdd)
+                     for name in ("high", "low")]
+            figures = {"wake_us": max(times), "wake_high_us": times[0], "wake_low_us": times[1]}
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

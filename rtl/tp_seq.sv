@@ -1,0 +1,181 @@
+// -----------------------------------------------------------------------------
+// tp_seq.sv  Biphasic pulse sequencer with gated sleep clock
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tp_seq (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       fire,
+    input  logic       pd_req,
+    input  logic [5:0] code,
+    input  logic       range,
+    input  logic [7:0] width,
+    input  logic [7:0] gap,
+    output logic [5:0] d,
+    output logic       rng,
+    output logic       en,
+    output logic       sp1,
+    output logic       sp2,
+    output logic       sn1,
+    output logic       sn2,
+    output logic       pd,
+    output logic       busy
+);
+
+    // -------------------------------------------------------------------------
+    // State encoding
+    // -------------------------------------------------------------------------
+    // The state register is the output vector {sp1, sp2, sn1, sn2, en, pd,
+    // busy}, so every output comes straight from a flop and cannot glitch.
+
+    localparam logic [6:0] SLEEP   = 7'b11000_10;
+    localparam logic [6:0] WAKE    = 7'b11000_01;
+    localparam logic [6:0] SHORT   = 7'b11000_00;
+    localparam logic [6:0] ARM1    = 7'b10100_01;
+    localparam logic [6:0] BYPASS1 = 7'b10101_01;
+    localparam logic [6:0] PHASE1  = 7'b01101_01;
+    localparam logic [6:0] TAIL1   = 7'b01100_01;
+    localparam logic [6:0] GAP     = 7'b01000_01;
+    localparam logic [6:0] ARM2    = 7'b01010_01;
+    localparam logic [6:0] BYPASS2 = 7'b01011_01;
+    localparam logic [6:0] PHASE2  = 7'b10011_01;
+    localparam logic [6:0] TAIL2   = 7'b10010_01;
+
+    localparam logic [7:0] WAKE_LAST = 8'd3;
+    localparam logic [7:0] WIDTH_MAX = 8'd100;
+
+    logic [6:0] state;
+    logic       acknowledge;
+    logic       pending;
+    logic [7:0] count;
+    logic [6:0] width_latched;
+    logic [7:0] gap_latched;
+    logic [1:0] reset_sync;
+    logic       pd_first;
+    logic       pd_sync;
+    logic       reset_n;
+    logic       clock_enable;
+    logic       gated_clk;
+
+    assign {sp1, sp2, sn1, sn2, en, pd, busy} = state;
+
+    // -------------------------------------------------------------------------
+    // Reset and power-down synchronisers (free-running clock)
+    // -------------------------------------------------------------------------
+    // The power-down synchroniser resets to "requested", so the sequencer
+    // leaves reset through SLEEP and WAKE and the PD release always kicks
+    // the reference.
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) {pd_sync, pd_first} <= 2'b11;
+        else          {pd_sync, pd_first} <= {pd_first, pd_req};
+
+    // -------------------------------------------------------------------------
+    // Clock gate
+    // -------------------------------------------------------------------------
+
+    assign clock_enable = !(pd && pd_sync);
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK  (clk),
+        .GATE (clock_enable),
+        .GCLK (gated_clk)
+    );
+
+    // -------------------------------------------------------------------------
+    // Fire acceptance
+    // -------------------------------------------------------------------------
+    // A fire with a zero width is taken (BUSY acknowledges it) but fires
+    // nothing. WIDTH is clamped to 100 cycles.
+
+    logic       take;
+    logic       fires;
+    logic [6:0] width_clamped;
+
+    assign fires         = fire && (width != 8'd0);
+    assign width_clamped = (width > WIDTH_MAX) ? WIDTH_MAX[6:0] : width[6:0];
+
+    always_comb begin
+        case (state)
+            SLEEP:   take = fire && !pd_sync;
+            WAKE:    take = fire && !pending && !acknowledge;
+            SHORT:   take = fire && !pd_sync;
+            default: take = 1'b0;
+        endcase
+    end
+
+    always_ff @(posedge gated_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            d             <= 6'd0;
+            rng           <= 1'b0;
+            width_latched <= 7'd0;
+            gap_latched   <= 8'd0;
+        end else if (take) begin
+            d             <= code;
+            rng           <= range;
+            width_latched <= width_clamped;
+            gap_latched   <= gap;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Sequence
+    // -------------------------------------------------------------------------
+
+    logic [6:0] state_next;
+    logic       last_phase_cycle;
+
+    assign last_phase_cycle = (count + 8'd1 == {1'b0, width_latched});
+
+    always_comb begin
+        state_next = state;
+        case (state)
+            SLEEP:   if (!pd_sync) state_next = WAKE;
+            WAKE:    if (acknowledge) state_next = SHORT;
+                     else if (count == WAKE_LAST)
+                         state_next = (pending || (take && fires)) ? ARM1 : SHORT;
+            SHORT:   if (pd_sync) state_next = SLEEP;
+                     else if (take) state_next = fires ? ARM1 : WAKE;
+            ARM1:    state_next = BYPASS1;
+            BYPASS1: state_next = PHASE1;
+            PHASE1:  if (last_phase_cycle) state_next = TAIL1;
+            TAIL1:   state_next = GAP;
+            GAP:     if (count == gap_latched) state_next = ARM2;
+            ARM2:    state_next = BYPASS2;
+            BYPASS2: state_next = PHASE2;
+            PHASE2:  if (last_phase_cycle) state_next = TAIL2;
+            TAIL2:   state_next = SHORT;
+            default: state_next = SHORT;
+        endcase
+    end
+
+    always_ff @(posedge gated_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state       <= SLEEP;
+            acknowledge <= 1'b0;
+            pending     <= 1'b0;
+            count       <= 8'd0;
+        end else begin
+            state <= state_next;
+            count <= (state_next == state) ? count + 8'd1 : 8'd0;
+
+            // A zero-width fire taken in SHORT holds BUSY for one cycle in
+            // the WAKE encoding, marked by acknowledge.
+            acknowledge <= (state == SHORT) && take && !fires && !pd_sync;
+
+            if (state_next == ARM1)
+                pending <= 1'b0;
+            else if (take && fires)
+                pending <= 1'b1;
+        end
+    end
+
+endmodule

@@ -1,0 +1,60 @@
+* ------------------------------------------------------------------------------
+* tame_pulse.spice  Channel top level with estimated wire loads
+* ------------------------------------------------------------------------------
+* Control inputs are 1.8 V logic, high means on. SP1 and SP2 are the top
+* switches, SN1 and SN2 the bottom ones. Not a listed cell: the decks include it.
+
+.include tp_ref.spice
+.include tp_dac.spice
+.include tp_mirror.spice
+.include tp_boost.spice
+.include tp_bridge.spice
+.include tp_lvlshift.spice
+.include tp_gatedrv.spice
+
+.subckt tame_pulse VDD VDDH VSS E1 E2 PD EN D0 D1 D2 D3 D4 D5 RANGE SP1 SP2 SN1 SN2
+
+* bias and DAC
+xref    VDD VDDH VSS PD IREF_DAC IREF_BOOST                          tp_ref
+xdac    VDD VSS PD IREF_DAC D0 D1 D2 D3 D4 D5 RANGE EN IDAC           tp_dac
+
+* boosted mirror
+xmirror VDD VSS EN IDAC VCI X XREF VG M                               tp_mirror
+xboost  VDD VDDH VSS PD PDH EN IREF_BOOST X XREF VG VCI               tp_boost
+
+* power-down into the VDDH domain
+xls_pd  VDD VDDH VSS PD PDH PDH_B                                     tp_lvlshift
+
+* top switches: gate low is on, fast matched edges
+xls_sp1 VDD VDDH VSS SP1 SP1_H SP1_HB                                 tp_lvlshift
+xls_sp2 VDD VDDH VSS SP2 SP2_H SP2_HB                                 tp_lvlshift
+xdr_sp1 VDDH VSS SP1_HB GP1                                           tp_gatedrv slow=0
+xdr_sp2 VDDH VSS SP2_HB GP2                                           tp_gatedrv slow=0
+
+* bottom switches: gate high is on, slow controlled edges
+xls_sn1 VDD VDDH VSS SN1 SN1_H SN1_HB                                 tp_lvlshift
+xls_sn2 VDD VDDH VSS SN2 SN2_H SN2_HB                                 tp_lvlshift
+xdr_sn1 VDDH VSS SN1_H GN1                                            tp_gatedrv slow=1
+xdr_sn2 VDDH VSS SN2_H GN2                                            tp_gatedrv slow=1
+
+* H-bridge
+xbridge VDDH VSS E1 E2 M GP1 GP2 GN1 GN2                              tp_bridge
+
+* estimated wire loads
+cw_iref_dac   IREF_DAC   VSS 20f
+cw_iref_boost IREF_BOOST VSS 30f
+cw_idac       IDAC       VSS 40f
+cw_vci        VCI        VSS 20f
+cw_x          X          VSS 30f
+cw_xref       XREF       VSS 20f
+cw_vg         VG         VSS 30f
+cw_m          M          VSS 150f
+cw_gp1        GP1        VSS 60f
+cw_gp2        GP2        VSS 60f
+cw_gn1        GN1        VSS 60f
+cw_gn2        GN2        VSS 60f
+cw_e1         E1         VSS 300f
+cw_e2         E2         VSS 300f
+cw_pdh        PDH        VSS 30f
+
+.ends tame_pulse

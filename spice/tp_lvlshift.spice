@@ -1,0 +1,23 @@
+* ------------------------------------------------------------------------------
+* tp_lvlshift.spice  Cross-coupled 1.8 V to VDDH level shifter
+* ------------------------------------------------------------------------------
+
+.subckt tp_lvlshift VDD VDDH VSS IN OUT OUTB
+
+* input inverter, VDD domain
+xmip INB  IN   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmin INB  IN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* pull-downs
+xmno OUT  INB  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmnb OUTB IN   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6    l=0.5 ad=1.74  as=1.74  pd=12.58 ps=12.58
+
+* cross-coupled loads
+xmpa MIDA OUTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xmpo OUT  OUTB MIDA VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xmpb OUTB OUT  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* keeper
+xmk  OUT  OUTB VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+.ends tp_lvlshift

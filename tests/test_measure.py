@@ -1,0 +1,203 @@
+# ------------------------------------------------------------------------------
+# test_measure.py  Known-answer tests of the transient figures
+# ------------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+VDD = 1.8
+US = 1e-6
+
+
+def logic(time, windows):
+    """1.8 V logic, high inside the windows, with 5 ns edges."""
+    signal = np.zeros_like(time)
+    for start, stop in windows:
+        signal = np.maximum(signal, np.clip((time - start) / 5e-9, 0, 1) * np.clip((stop - time) / 5e-9, 0, 1))
+    return VDD * signal
+
+
+def synthetic_pulse(first=-1e-3, second=1e-3, spike=0.0):
+    """SN1 10-113 us, EN 11-112, SP2 swap at 12; SN2 120-223 us, EN 121-222, SP1 swap at 122."""
+    time = np.linspace(0, 240 * US, 240001)
+    current = np.zeros_like(time)
+    current[(time > 12 * US) & (time < 112 * US)] = first
+    current[(time > 122 * US) & (time < 222 * US)] = second
+    if spike:
+        current[(time > 12 * US) & (time < 12.1 * US)] += spike / (0.1 * US)
+    return {
+        "time": time,
+        "current": current,
+        "sn1": logic(time, [(10 * US, 113 * US)]),
+        "sn2": logic(time, [(120 * US, 223 * US)]),
+        "en": logic(time, [(11 * US, 112 * US), (121 * US, 222 * US)]),
+        "sp1": logic(time, [(0, 12 * US), (122 * US, 240 * US)]),
+        "sp2": logic(time, [(12 * US, 122 * US)]),
+    }
+
+
+def test_balanced_pulse():
+    figures = measure.pulse_figures(synthetic_pulse(), VDD)
+    assert figures["full_scale_ua"] == pytest.approx(1000, rel=1e-4)
+    assert figures["charge1_nc"] == pytest.approx(100, rel=1e-3)
+    assert figures["charge_mismatch_pct"] < 1e-3
+    assert figures["phase1_us"] == pytest.approx(100, abs=0.01)
+
+
+def test_mismatch_uses_the_cathodic_phase():
+    low_second = measure.pulse_figures(synthetic_pulse(second=0.997e-3), VDD)
+    assert low_second["charge_mismatch_pct"] == pytest.approx(0.3, rel=1e-2)
+    low_first = measure.pulse_figures(synthetic_pulse(first=-0.997e-3), VDD)
+    assert low_first["charge_mismatch_pct"] == pytest.approx(0.3 / 0.997, rel=1e-2)
+    assert low_first["full_scale_ua"] == pytest.approx(997, rel=1e-3)
+
+
+def test_half_second_phase_is_caught():
+    figures = measure.pulse_figures(synthetic_pulse(second=0.5e-3), VDD)
+    assert figures["charge_mismatch_pct"] == pytest.approx(50, rel=1e-2)
+
+
+def test_same_sign_phases_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_figures(synthetic_pulse(second=-1e-3), VDD)
+
+
+def test_swap_charge_of_one_phase():
+    plain = measure.pulse_figures(synthetic_pulse(), VDD)
+    figures = measure.pulse_figures(synthetic_pulse(spike=-2e-12), VDD)
+    assert figures["swap1_pc"] - plain["swap1_pc"] == pytest.approx(2.0, rel=1e-2)
+    assert figures["swap2_pc"] == pytest.approx(plain["swap2_pc"], abs=1e-3)
+    assert plain["swap_difference_pct"] < 1e-6
+    assert figures["swap_difference_pct"] == pytest.approx(2e-12 / 100e-9 * 100, rel=2e-2)
+
+
+def test_missing_second_phase_fails():
+    run = synthetic_pulse()
+    run["sn2"] = np.zeros_like(run["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_figures(run, VDD)
+
+
+def test_no_current_fails():
+    run = synthetic_pulse(first=0.0, second=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_figures(run, VDD)
+
+
+def synthetic_wake(tau_us, release_us=5.0, phase_us=14.0):
+    time = np.linspace(0, 130 * US, 130001)
+    current = np.where(time > phase_us * US, -1e-3 * (1 - np.exp(-(time - phase_us * US) / (tau_us * US))), 0.0)
+    return {
+        "time": time,
+        "current": current,
+        "pd_req": logic(time, [(0, release_us * US)]),
+        "sn1": logic(time, [(12 * US, 125 * US)]),
+        "en": logic(time, [(13 * US, 124 * US)]),
+    }
+
+
+def test_wake_known_answer():
+    expected = 14.0 + 0.5 * np.log(100) - 5.0
+    assert measure.wake_time(synthetic_wake(0.5), VDD) == pytest.approx(expected, abs=0.01)
+
+
+def test_wake_doubles_with_tau():
+    fast = measure.wake_time(synthetic_wake(0.5), VDD) - 9.0
+    slow = measure.wake_time(synthetic_wake(1.0), VDD) - 9.0
+    assert slow == pytest.approx(2 * fast, rel=1e-2)
+
+
+def test_wake_without_release_fails():
+    run = synthetic_wake(0.5)
+    run["pd_req"] = np.zeros_like(run["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.wake_time(run, VDD)
+
+
+def write_wrdata(path, run, names):
+    with open(path, "w") as handle:
+        for index, time in enumerate(run["time"]):
+            handle.write(" ".join(f"{time:.9e} {run[name][index]:.9e}" for name in names) + "\n")
+
+
+def test_command_line_worst_wake_in_both_orders(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    for order in ((0.5, 1.0), (1.0, 0.5)):
+        write_wrdata(tmp_path / "wake_high.txt", synthetic_wake(order[0]), measure.WAKE_COLUMNS)
+        write_wrdata(tmp_path / "wake_low.txt", synthetic_wake(order[1]), measure.WAKE_COLUMNS)
+        assert measure.main(["measure.py", "wake"]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["wake_us"]) == pytest.approx(14.0 + np.log(100) - 5.0, abs=0.01)
+
+
+def test_command_line_pulse(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    run = synthetic_pulse(second=0.998e-3)
+    thin = {name: values[::20] for name, values in run.items()}
+    write_wrdata(tmp_path / "pulse.txt", thin, measure.PULSE_COLUMNS)
+    assert measure.main(["measure.py", "pulse"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["charge_mismatch_pct"]) == pytest.approx(0.2, rel=2e-2)
+
+
+def test_missing_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "pulse"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_garbled_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "pulse.txt").write_text("0 1 0 2\n1 x 1 3\n")
+    assert measure.main(["measure.py", "pulse"]) == 1
+    (tmp_path / "pulse.txt").write_text("0 1 0 2 0 1 0 1 0 1 0 1\n" * 2)
+    assert measure.main(["measure.py", "pulse"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def synthetic_stop(sleep_us=240.0, second_phase=True, residual=0.02):
+    time = np.linspace(0, 1300 * US, 130001)
+    sn2 = [(120 * US, 223 * US)] if second_phase else []
+    decay = np.where(time > 223 * US, residual * np.exp(-(time - 223 * US) / (100 * US)), 0.0)
+    return {
+        "time": time,
+        "current": np.zeros_like(time),
+        "sn1": logic(time, [(10 * US, 113 * US)]),
+        "sn2": logic(time, sn2),
+        "pd": logic(time, [(0, 5 * US), (sleep_us * US, 1300 * US)]),
+        "double_layer": decay,
+        "e1_above": np.where(time > 200 * US, 0.1, -0.5),
+        "e2_above": np.where(time > 200 * US, -0.2, -0.7),
+    }
+
+
+def test_stop_known_answer():
+    figures = measure.stop_figures(synthetic_stop(), VDD)
+    expected = 20 * np.exp(-(240 + 1000 - 223) / 100)
+    assert figures["double_layer_mv"] == pytest.approx(expected, rel=1e-2)
+    assert figures["e1_peak_v"] == pytest.approx(0.1)
+    assert figures["e2_peak_v"] == pytest.approx(-0.2)
+    assert figures["extra_phases"] == 0
+    assert figures["sleep_after_pulse"] == 1
+
+
+def test_stop_slow_decay_is_caught():
+    quick = measure.stop_figures(synthetic_stop(residual=0.02), VDD)["double_layer_mv"]
+    large = measure.stop_figures(synthetic_stop(residual=0.04), VDD)["double_layer_mv"]
+    assert large == pytest.approx(2 * quick, rel=1e-3)
+
+
+def test_stop_without_second_phase_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.stop_figures(synthetic_stop(second_phase=False), VDD)
+
+
+def test_stop_sleep_too_late_to_read_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.stop_figures(synthetic_stop(sleep_us=400.0), VDD)
