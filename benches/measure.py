@@ -160,34 +160,43 @@ def pulse_figures(run, vdd, swap_us=1.0):
 # Wake
 # ------------------------------------------------------------------------------
 
-def wake_time(run, vdd, tolerance=0.01):
-    """PD_REQ release to the load current within the tolerance of its final value."""
-    level = vdd / 2
-    time, current = run["time"], run["current"]
-    releases = crossing_times(time, run["pd_req"], level, False)
-    if len(releases) != 1:
-        raise MeasureError(f"pd_req: {len(releases)} releases, expected one")
-    release = releases[0]
-
-    phase = only_window([w for w in high_windows(time, run["sn1"], level) if w[0] > release], "sn1")
-    enabled = [w for w in high_windows(time, run["en"], level) if phase[0] < w[0] < phase[1]]
-    stop = only_window(enabled, "en")[1]
-    final = mean(time, current, stop - 2e-6, stop - 0.5e-6)
+def settle_time(time, current, release, phase, enabled_stop, tolerance):
+    """Time from release until the current enters and stays in its final band."""
+    final = mean(time, current, enabled_stop - 2e-6, enabled_stop - 0.5e-6)
     if final == 0:
         raise MeasureError("no load current")
-
-    outside = np.nonzero((time > release) & (time < stop) & (np.abs(current - final) > tolerance * abs(final)))[0]
+    span = (time > release) & (time < enabled_stop)
+    outside = np.nonzero(span & (np.abs(current - final) > tolerance * abs(final)))[0]
     if len(outside) == 0:
         raise MeasureError("load current never left its final value")
     last = outside[-1]
-    if last + 1 >= len(time) or time[last + 1] >= stop:
+    if time[last + 1] >= enabled_stop:
         raise MeasureError("load current never settled")
-    # interpolate the entry into the band
     band = final + np.sign(current[last] - final) * tolerance * abs(final)
     t0, t1 = time[last], time[last + 1]
     v0, v1 = current[last], current[last + 1]
     settle = t0 + (band - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
     return (settle - release) * 1e6
+
+
+def wake_times(run, vdd, tolerance=0.01):
+    """For each PD_REQ release, the time to the first phase's settled current."""
+    level = vdd / 2
+    time, current = run["time"], run["current"]
+    releases = crossing_times(time, run["pd_req"], level, False)
+    if not releases:
+        raise MeasureError("pd_req is never released")
+    bounds = releases[1:] + [time[-1]]
+    times = []
+    for release, bound in zip(releases, bounds):
+        phase = [w for w in high_windows(time, run["sn1"], level) if release < w[0] < bound]
+        if not phase:
+            raise MeasureError(f"no first phase after the release at {release * 1e6:.2f} us")
+        phase = phase[0]
+        enabled = [w for w in high_windows(time, run["en"], level) if phase[0] < w[0] < phase[1]]
+        stop = only_window(enabled, "en")[1]
+        times.append(settle_time(time, current, release, phase, stop, tolerance))
+    return times
 
 
 # ------------------------------------------------------------------------------
@@ -238,8 +247,9 @@ def main(argv):
         elif argv[1] == "stop":
             figures = stop_figures(read_wrdata(os.path.join(folder, "stop.txt"), STOP_COLUMNS), vdd)
         else:
-            times = [wake_time(read_wrdata(os.path.join(folder, f"wake_{name}.txt"), WAKE_COLUMNS), vdd)
-                     for name in ("high", "low")]
+            times = wake_times(read_wrdata(os.path.join(folder, "wake.txt"), WAKE_COLUMNS), vdd)
+            if len(times) != 2:
+                raise MeasureError(f"{len(times)} wakes, expected one on each range")
             figures = {"wake_us": max(times), "wake_high_us": times[0], "wake_low_us": times[1]}
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)

@@ -2,10 +2,13 @@ tame-pulse pulse: one biphasic pulse, code 63 of the high range, into the electr
 * ------------------------------------------------------------------------------
 * pulse.sp  One balanced pulse fired right after wake
 * ------------------------------------------------------------------------------
-.param code_bits=63 range_bit=1 width=100 gap=5
-.param release=10.2u fire_on=10.4u fire_off=30u
-.param sleep_at=1 fire2_on=1 fire2_off=2
+.param code_bits=63 width=100 gap=5
 .include benches/common/channel.spice
+
+* PD_REQ falls at 10.2 us, FIRE follows and is held until BUSY
+vpdreq pdreq_src 0 pwl(0 {vdd} 10.2u {vdd} 10.202u 0)
+vfire  fire_src  0 pwl(0 0 10.4u 0 10.402u {vdd} 30u {vdd} 30.002u 0)
+vrange range_in  0 {vdd}
 
 * electrode
 rs  e1_load dl 1k

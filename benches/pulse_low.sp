@@ -4,10 +4,13 @@ tame-pulse pulse_low: one biphasic pulse, code 1 of the low range, fired after r
 * ------------------------------------------------------------------------------
 * PD_REQ is low from the start, so the release of RST_N is the PD release and
 * FIRE comes on the next clock edge.
-.param code_bits=1 range_bit=0 width=100 gap=5
-.param release=1n fire_on=2.1u fire_off=30u
-.param sleep_at=1 fire2_on=1 fire2_off=2
+.param code_bits=1 width=100 gap=5
 .include benches/common/channel.spice
+
+* RST_N rises at 2 us, FIRE follows and is held until BUSY
+vpdreq pdreq_src 0 0
+vfire  fire_src  0 pwl(0 0 2.1u 0 2.102u {vdd} 30u {vdd} 30.002u 0)
+vrange range_in  0 0
 
 * electrode
 rs  e1_load dl 1k

@@ -4,10 +4,14 @@ tame-pulse stop: PD_REQ during the first phase and FIRE in the gap
 * ------------------------------------------------------------------------------
 * PD_REQ rises halfway through PHASE1 and a second FIRE comes in the gap. The
 * pulse must finish both phases, then sleep with the electrode shorted.
-.param code_bits=63 range_bit=1 width=100 gap=5
-.param release=10.2u fire_on=10.4u fire_off=30u
-.param sleep_at=60u fire2_on=121u fire2_off=123u
+.param code_bits=63 width=100 gap=5
 .include benches/common/channel.spice
+
+* PD_REQ falls at 10.2 us and rises again at 60 us; FIRE again at 121 us
+vpdreq pdreq_src 0 pwl(0 {vdd} 10.2u {vdd} 10.202u 0 60u 0 60.002u {vdd})
+vfire  fire_src  0 pwl(0 0 10.4u 0 10.402u {vdd} 30u {vdd} 30.002u 0
++                      121u 0 121.002u {vdd} 123u {vdd} 123.002u 0)
+vrange range_in  0 {vdd}
 
 * electrode
 rs  e1_load dl 1k

@@ -1,23 +1,25 @@
 * ------------------------------------------------------------------------------
 * tp_lvlshift.spice  Cross-coupled 1.8 V to VDDH level shifter
 * ------------------------------------------------------------------------------
-
 .subckt tp_lvlshift VDD VDDH VSS IN OUT OUTB
 
 * input inverter, VDD domain
-xmip INB  IN   VDD  VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmin INB  IN   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xmip INB  IN   VDD  VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ L 0.5 for low leakage, 27 uA on 5 fF
+xmin INB  IN   VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ L 0.5 for low leakage
 
-* pull-downs
-xmno OUT  INB  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmnb OUTB IN   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6    l=0.5 ad=1.74  as=1.74  pd=12.58 ps=12.58
+* pull-downs, gate swing VDD only
+xmno OUT  INB  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 78 uA/um at 1.62 V, 20x the stacked pull-up
+xmnb OUTB IN   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6    l=0.5 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ beats xmpb 4:1 at 1.62 V, slow N fast P, 0 C
 
 * cross-coupled loads
-xmpa MIDA OUTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42
-xmpo OUT  OUTB MIDA VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42
-xmpb OUTB OUT  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+* With VDD absent the latch must power up with OUT low. The OUT pull-up is a
+* stacked long pair and the OUTB pull-up a short device, and the keeper pulls
+* OUT down once OUTB rises, so OUTB wins the race as VDDH ramps.
+xmpa MIDA OUTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42  $ stacked L 4, least current into OUT
+xmpo OUT  OUTB MIDA VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42  $ stacked L 4, least current into OUT
+xmpb OUTB OUT  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ short L, leads the power-up race
 
 * keeper
-xmk  OUT  OUTB VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xmk  OUT  OUTB VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ off once xmnb pulls OUTB down
 
 .ends tp_lvlshift

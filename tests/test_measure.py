@@ -89,34 +89,52 @@ def test_no_current_fails():
         measure.pulse_figures(run, VDD)
 
 
-def synthetic_wake(tau_us, release_us=5.0, phase_us=14.0):
-    time = np.linspace(0, 130 * US, 130001)
-    current = np.where(time > phase_us * US, -1e-3 * (1 - np.exp(-(time - phase_us * US) / (tau_us * US))), 0.0)
+def synthetic_wake(taus_us, release_us=(5.0, 205.0)):
+    """One wake per tau: release, then SN1 7 us and EN 8 us and the phase 9 us later."""
+    time = np.linspace(0, 400 * US, 400001)
+    current = np.zeros_like(time)
+    pd_req = [(0, release_us[0] * US)]
+    sn1, en = [], []
+    for index, tau in enumerate(taus_us):
+        release = release_us[index]
+        phase = (release + 9.0) * US
+        ramp = -1e-3 * (1 - np.exp(-(time - phase) / (tau * US)))
+        current = np.where((time > phase) & (time < phase + 100 * US), ramp, current)
+        sn1.append(((release + 7.0) * US, (release + 111.0) * US))
+        en.append(((release + 8.0) * US, (release + 109.0) * US))
+        if index + 1 < len(taus_us):
+            pd_req.append(((release + 150.0) * US, release_us[index + 1] * US))
     return {
         "time": time,
         "current": current,
-        "pd_req": logic(time, [(0, release_us * US)]),
-        "sn1": logic(time, [(12 * US, 125 * US)]),
-        "en": logic(time, [(13 * US, 124 * US)]),
+        "pd_req": logic(time, pd_req),
+        "sn1": logic(time, sn1),
+        "en": logic(time, en),
     }
 
 
 def test_wake_known_answer():
-    expected = 14.0 + 0.5 * np.log(100) - 5.0
-    assert measure.wake_time(synthetic_wake(0.5), VDD) == pytest.approx(expected, abs=0.01)
+    expected = 9.0 + 0.5 * np.log(100)
+    assert measure.wake_times(synthetic_wake([0.5]), VDD)[0] == pytest.approx(expected, abs=0.01)
 
 
 def test_wake_doubles_with_tau():
-    fast = measure.wake_time(synthetic_wake(0.5), VDD) - 9.0
-    slow = measure.wake_time(synthetic_wake(1.0), VDD) - 9.0
-    assert slow == pytest.approx(2 * fast, rel=1e-2)
+    fast, slow = measure.wake_times(synthetic_wake([0.5, 1.0]), VDD)
+    assert slow - 9.0 == pytest.approx(2 * (fast - 9.0), rel=1e-2)
 
 
 def test_wake_without_release_fails():
-    run = synthetic_wake(0.5)
+    run = synthetic_wake([0.5])
     run["pd_req"] = np.zeros_like(run["time"])
     with pytest.raises(measure.MeasureError):
-        measure.wake_time(run, VDD)
+        measure.wake_times(run, VDD)
+
+
+def test_wake_without_phase_fails():
+    run = synthetic_wake([0.5, 1.0])
+    run["sn1"] = logic(run["time"], [(12 * US, 116 * US)])
+    with pytest.raises(measure.MeasureError):
+        measure.wake_times(run, VDD)
 
 
 def write_wrdata(path, run, names):
@@ -129,11 +147,12 @@ def test_command_line_worst_wake_in_both_orders(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     for order in ((0.5, 1.0), (1.0, 0.5)):
-        write_wrdata(tmp_path / "wake_high.txt", synthetic_wake(order[0]), measure.WAKE_COLUMNS)
-        write_wrdata(tmp_path / "wake_low.txt", synthetic_wake(order[1]), measure.WAKE_COLUMNS)
+        run = synthetic_wake(list(order))
+        thin = {name: values[::10] for name, values in run.items()}
+        write_wrdata(tmp_path / "wake.txt", thin, measure.WAKE_COLUMNS)
         assert measure.main(["measure.py", "wake"]) == 0
         printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-        assert float(printed["wake_us"]) == pytest.approx(14.0 + np.log(100) - 5.0, abs=0.01)
+        assert float(printed["wake_us"]) == pytest.approx(9.0 + np.log(100), abs=0.02)
 
 
 def test_command_line_pulse(tmp_path, monkeypatch, capsys):

@@ -1,9 +1,8 @@
 * ------------------------------------------------------------------------------
 * channel.spice  Channel, sequencer and load sense for benches
 * ------------------------------------------------------------------------------
-* The including deck sets code_bits (0 to 63), range_bit, width and gap, the
-* PD_REQ edges release and sleep_at, two FIRE pulses (fire_on to fire_off,
-* fire2_on to fire2_off), and connects its load from e1_load to e2.
+* The including deck sets code_bits (0 to 63), width and gap, drives the nodes
+* pdreq_src, fire_src and range_in, and connects its load from e1_load to e2.
 
 .include spice/tame_pulse.spice
 .include benches/common/tp_seq_harness.spice
@@ -15,9 +14,6 @@ vddh  vddh  0 {vddh}
 * clock and controls through kit buffers
 vclk    clk_src   0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 vrst    rst_src   0 pwl(0 0 2u 0 2.002u {vdd})
-vpdreq  pdreq_src 0 pwl(0 {vdd} {release} {vdd} {release + 2n} 0 {sleep_at} 0 {sleep_at + 2n} {vdd})
-vfire   fire_src  0 pwl(0 0 {fire_on} 0 {fire_on + 2n} {vdd} {fire_off} {vdd} {fire_off + 2n} 0
-+                      {fire2_on} 0 {fire2_on + 2n} {vdd} {fire2_off} {vdd} {fire2_off + 2n} 0)
 xbclk   clk_src   0 0 vdd vdd clk    sky130_fd_sc_hd__buf_2
 xbrst   rst_src   0 0 vdd vdd rst_n  sky130_fd_sc_hd__buf_2
 xbpdreq pdreq_src 0 0 vdd vdd pd_req sky130_fd_sc_hd__buf_2
@@ -30,7 +26,6 @@ vcode2 code2 0 {vdd * (floor(code_bits / 4)  % 2)}
 vcode3 code3 0 {vdd * (floor(code_bits / 8)  % 2)}
 vcode4 code4 0 {vdd * (floor(code_bits / 16) % 2)}
 vcode5 code5 0 {vdd * (floor(code_bits / 32) % 2)}
-vrange range_in 0 {vdd * range_bit}
 vwidth0 width0 0 {vdd * (floor(width / 1)   % 2)}
 vwidth1 width1 0 {vdd * (floor(width / 2)   % 2)}
 vwidth2 width2 0 {vdd * (floor(width / 4)   % 2)}

@@ -1,0 +1,67 @@
+range: tp_dac full scale at code 63 on both ranges
+* ------------------------------------------------------------------------------
+* range.sp  Full scale of the high and low ranges and their ratio
+* ------------------------------------------------------------------------------
+
+.include spice/tp_ref.spice
+.include spice/tp_dac.spice
+
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear
+
+* ------------------------------------------------------------------------------
+* Supplies and controls
+* ------------------------------------------------------------------------------
+
+vvdd   VDD   0  pwl(0 0 2u {vdd})
+vvddh  VDDH  0  {vddh}
+
+* high range until 15 us, then low range
+vpd_in    PD_IN    0  0
+ven_in    EN_IN    0  {vdd}
+vrange_in RANGE_IN 0  pwl(0 {vdd} 15u {vdd} 15.001u 0)
+vcode_in  CODE_IN  0  {vdd}
+
+xbuf_pd    PD_IN    0 0 VDD VDD PD    sky130_fd_sc_hd__buf_2
+xbuf_en    EN_IN    0 0 VDD VDD EN    sky130_fd_sc_hd__buf_2
+xbuf_range RANGE_IN 0 0 VDD VDD RANGE sky130_fd_sc_hd__buf_2
+xbuf_d0    CODE_IN  0 0 VDD VDD D0    sky130_fd_sc_hd__buf_2
+xbuf_d1    CODE_IN  0 0 VDD VDD D1    sky130_fd_sc_hd__buf_2
+xbuf_d2    CODE_IN  0 0 VDD VDD D2    sky130_fd_sc_hd__buf_2
+xbuf_d3    CODE_IN  0 0 VDD VDD D3    sky130_fd_sc_hd__buf_2
+xbuf_d4    CODE_IN  0 0 VDD VDD D4    sky130_fd_sc_hd__buf_2
+xbuf_d5    CODE_IN  0 0 VDD VDD D5    sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Reference, DAC and mirror input stand-in
+* ------------------------------------------------------------------------------
+
+xref  VDD VDDH 0 PD IREF_DAC IREF_BOOST  tp_ref
+xdac  VDD 0 PD IREF_DAC D0 D1 D2 D3 D4 D5 RANGE EN IDAC  tp_dac
+
+vsense_idac IDAC  MIRROR_IN  0
+xmirror_in  MIRROR_IN MIRROR_IN 0 0  sky130_fd_pr__nfet_g5v0d10v5  w=20 l=1  ad=5.8 as=5.8 pd=40.58 ps=40.58
+xboost_in   IREF_BOOST IREF_BOOST VDDH VDDH  sky130_fd_pr__pfet_g5v0d10v5  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+cw_iref_dac   IREF_DAC   0  20f
+cw_iref_boost IREF_BOOST 0  30f
+cw_idac       IDAC       0  40f
+
+* ------------------------------------------------------------------------------
+* Run and figures
+* ------------------------------------------------------------------------------
+
+.control
+tran 10n 30u
+
+meas tran high find i(vsense_idac) at=14.5u
+meas tran low  find i(vsense_idac) at=29.5u
+let high_ua = high * 1e6
+let low_ua  = low * 1e6
+let ratio   = 1e9
+if low > 0.1e-6
+  let ratio = high / low
+end
+print high_ua low_ua ratio
+.endc
+
+.end

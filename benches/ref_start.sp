@@ -1,0 +1,102 @@
+ref_start: tp_ref start-up from a VDD ramp and from PD release
+* ------------------------------------------------------------------------------
+* ref_start.sp  Reference start-up on supply ramp and PD release
+* ------------------------------------------------------------------------------
+
+.include spice/tp_ref.spice
+.include spice/tp_dac.spice
+
+* Trapezoidal integration rings on the capacitive currents after the PD edge
+* and fakes a 0.1% drift for tens of microseconds, so gear is used.
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear
+
+* ------------------------------------------------------------------------------
+* Supplies and controls
+* ------------------------------------------------------------------------------
+
+vvdd   VDD   0  pwl(0 0 2u {vdd})
+vvddh  VDDH  0  {vddh}
+
+* PD low through the ramp, asserted at 20 us, released at 40 us
+vpd_in    PD_IN    0  pwl(0 0 20u 0 20.001u {vdd} 40u {vdd} 40.001u 0)
+ven_in    EN_IN    0  {vdd}
+vrange_in RANGE_IN 0  {vdd}
+vcode_in  CODE_IN  0  {vdd}
+
+xbuf_pd    PD_IN    0 0 VDD VDD PD    sky130_fd_sc_hd__buf_2
+xbuf_en    EN_IN    0 0 VDD VDD EN    sky130_fd_sc_hd__buf_2
+xbuf_range RANGE_IN 0 0 VDD VDD RANGE sky130_fd_sc_hd__buf_2
+xbuf_d0    CODE_IN  0 0 VDD VDD D0    sky130_fd_sc_hd__buf_2
+xbuf_d1    CODE_IN  0 0 VDD VDD D1    sky130_fd_sc_hd__buf_2
+xbuf_d2    CODE_IN  0 0 VDD VDD D2    sky130_fd_sc_hd__buf_2
+xbuf_d3    CODE_IN  0 0 VDD VDD D3    sky130_fd_sc_hd__buf_2
+xbuf_d4    CODE_IN  0 0 VDD VDD D4    sky130_fd_sc_hd__buf_2
+xbuf_d5    CODE_IN  0 0 VDD VDD D5    sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Reference and its loads
+* ------------------------------------------------------------------------------
+
+xref  VDD VDDH 0 PD IREF_DAC IREF_BOOST  tp_ref
+
+* DAC bias diode, enabled at code 63 of the high range
+vsense_dac  BIAS  IREF_DAC  0
+xdac  VDD 0 PD BIAS D0 D1 D2 D3 D4 D5 RANGE EN IDAC  tp_dac
+
+* mirror input stand-in
+vsense_idac IDAC  MIRROR_IN  0
+xmirror_in  MIRROR_IN MIRROR_IN 0 0  sky130_fd_pr__nfet_g5v0d10v5  w=20 l=1  ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* booster bias diode stand-in, about 1.2 V below VDDH at 2 uA
+vsense_boost BOOST_DIODE IREF_BOOST 0
+xboost_in   BOOST_DIODE BOOST_DIODE VDDH VDDH  sky130_fd_pr__pfet_g5v0d10v5  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads as in the top level
+cw_iref_dac   IREF_DAC   0  20f
+cw_iref_boost IREF_BOOST 0  30f
+cw_idac       IDAC       0  40f
+
+* ------------------------------------------------------------------------------
+* Run and figures
+* ------------------------------------------------------------------------------
+
+.control
+tran 5n 60u
+
+let iref  = i(vsense_dac)
+let iboost = i(vsense_boost)
+let idac  = i(vsense_idac)
+
+* ramp: both sinks within 1% of their value at 18 us
+meas tran iref_ramp   find iref   at=18u
+meas tran iboost_ramp find iboost at=18u
+let start_us = 1e9
+if (iref_ramp > 1e-6) & (iboost_ramp > 0.2e-6)
+  let bad = ((abs(iref / iref_ramp - 1) gt 0.01) or (abs(iboost / iboost_ramp - 1) gt 0.01)) and (time le 18u)
+  let start_us = vecmax(time * bad) * 1e6
+end
+
+* PD release at 40 us: both sinks within 0.1% of their value at 59.5 us
+meas tran iref_final   find iref   at=59.5u
+meas tran iboost_final find iboost at=59.5u
+meas tran idac_final   find idac   at=59.5u
+let pd_start_us = 1e9
+if (iref_final > 1e-6) & (iboost_final > 0.2e-6)
+  let bad = ((abs(iref / iref_final - 1) gt 0.001) or (abs(iboost / iboost_final - 1) gt 0.001)) and (time ge 40u) and (time le 59.5u)
+  let pd_start_us = (vecmax(time * bad) - 40u) * 1e6
+end
+
+* the DAC output at code 63 after PD release, to 0.1%
+let dac_start_us = 1e9
+if idac_final > 10e-6
+  let bad = (abs(idac / idac_final - 1) gt 0.001) and (time ge 40u) and (time le 59.5u)
+  let dac_start_us = (vecmax(time * bad) - 40u) * 1e6
+end
+
+let iref_dac_ua   = iref_final * 1e6
+let iref_boost_ua = iboost_final * 1e6
+let full_scale_ua = idac_final * 1e6
+print start_us pd_start_us dac_start_us iref_dac_ua iref_boost_ua full_scale_ua
+.endc
+
+.end
