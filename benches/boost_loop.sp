@@ -66,7 +66,7 @@ chighr 0    xhigh.xboost.gref 1
 
 .control
 * ------------------------------------------------------------------------------
-* Open the loops for AC
+* Closed-loop operating point, then open the loops for AC
 * ------------------------------------------------------------------------------
 op
 let output_low_ua = 1e6 * (v(low_e2) - v(low_e1)) / 1k

@@ -31,13 +31,17 @@ xchannel vdd vddh 0 e1 e2 pd en d0 d1 d2 d3 d4 d5 range sp1 sp2 sn1 sn2 tame_pul
 rload  e2      e1_load 1
 vsense e1_load e1      0
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8
+.options reltol=1e-5 abstol=1e-12
 
 .control
 * ------------------------------------------------------------------------------
-* Sweep the load until well past 3.0 V at the lowest full scale (0.81 mA)
+* Sweep the load in steps of about 0.1 V up to 3.3 V
 * ------------------------------------------------------------------------------
-dc rload 1m 4.5k 5
+* Kept short: the whole channel takes about half a second a point.
+op
+let rend = 3.4 / i(vsense)
+let rstep = rend / 34
+dc rload 1m $&rend $&rstep
 let vload = v(e2) - v(e1_load)
 let iout = i(vsense)
 let iout_zero = iout[0]

@@ -122,7 +122,6 @@ meas tran phase1 trig v(sp1) val=$&mid fall=1 targ v(en)  val=$&mid fall=1
 meas tran phase2 trig v(sp2) val=$&mid fall=2 targ v(en)  val=$&mid fall=2
 meas tran gap    trig v(sn1) val=$&mid fall=1 targ v(sn2) val=$&mid rise=1
 meas tran wake   trig v(pd)  val=$&mid fall=1 targ v(en)  val=$&mid rise=1
-let code = 1e9
 meas tran d0 find v(d0) at=15u
 meas tran d1 find v(d1) at=15u
 meas tran d2 find v(d2) at=15u
@@ -176,11 +175,14 @@ let delays[4] = sp1_b_down
 let delays[5] = sn1_up
 let delays[6] = sn1_down
 
-* VDD absent
+* VDD absent, largest voltage across the input inverter and its driver
 let gn_off_max = 1e9
-let thin_max   = 1e9
 meas tran gn_off_max max v(gn_off)
-meas tran thin_max   max v(xls_off.inb)
+let thin_in    = vecmax(abs(v(sn_off)))
+let thin_inb   = vecmax(abs(v(xls_off.inb)))
+let thin_pair  = vecmax(abs(v(xls_off.inb) - v(sn_off)))
+let thin_nodes = (thin_in + thin_inb + abs(thin_in - thin_inb))/2
+let thin_max   = (thin_nodes + thin_pair + abs(thin_nodes - thin_pair))/2
 
 let phase1_us            = phase1*1e6
 let phase2_us            = phase2*1e6
@@ -192,7 +194,8 @@ let top_fall             = (gp1_fall + gp2_fall + abs(gp1_fall - gp2_fall))/2
 let top_edge_ns          = 1e9*(top_rise + top_fall + abs(top_rise - top_fall))/2
 let top_skew1            = abs(gp1_rise - gp1_fall)
 let top_skew2            = abs(gp2_rise - gp2_fall)
-let top_edge_mismatch_ns = 1e9*(top_skew1 + top_skew2 + abs(top_skew1 - top_skew2))/2
+let top_missing          = (gp1_rise gt 1m) + (gp1_fall gt 1m) + (gp2_rise gt 1m) + (gp2_fall gt 1m)
+let top_edge_mismatch_ns = 1e9*(top_skew1 + top_skew2 + abs(top_skew1 - top_skew2))/2 + 1e9*top_missing
 let gn1_min              = (gn1_rise + gn1_fall - abs(gn1_rise - gn1_fall))/2
 let gn2_min              = (gn2_rise + gn2_fall - abs(gn2_rise - gn2_fall))/2
 let gn1_max              = (gn1_rise + gn1_fall + abs(gn1_rise - gn1_fall))/2

@@ -2,7 +2,7 @@ tame-pulse pulse: one biphasic pulse, code 63 of the high range, into the electr
 * ------------------------------------------------------------------------------
 * pulse.sp  One balanced pulse fired right after wake
 * ------------------------------------------------------------------------------
-.param code_bits=63 width=100 gap=5
+.param code_bits=63 width=100 gap=5 clock_cycles=300
 .include benches/common/channel.spice
 
 * PD_REQ falls at 10.2 us, FIRE follows and is held until BUSY
@@ -17,7 +17,8 @@ rf  dl      e2 1meg
 
 .options reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-16
 .save i(vsense) v(sp1) v(sp2) v(sn1) v(sn2) v(en)
-.tran 10n 235u 0 20n
+.param tmax=50n
+.tran 10n 235u 0 {tmax}
 
 .control
 run

@@ -17,9 +17,10 @@ ref_start: tp_ref start-up from a VDD ramp and from PD release
 vvdd   VDD   0  pwl(0 0 2u {vdd})
 vvddh  VDDH  0  {vddh}
 
-* PD low through the ramp, asserted at 20 us, released at 40 us
+* PD low through the ramp, asserted at 20 us, released at 40 us, and EN
+* raised 10 us later as the sequencer does after its wake state
 vpd_in    PD_IN    0  pwl(0 0 20u 0 20.001u {vdd} 40u {vdd} 40.001u 0)
-ven_in    EN_IN    0  {vdd}
+ven_in    EN_IN    0  pwl(0 0 50u 0 50.001u {vdd})
 vrange_in RANGE_IN 0  {vdd}
 vcode_in  CODE_IN  0  {vdd}
 
@@ -39,7 +40,7 @@ xbuf_d5    CODE_IN  0 0 VDD VDD D5    sky130_fd_sc_hd__buf_2
 
 xref  VDD VDDH 0 PD IREF_DAC IREF_BOOST  tp_ref
 
-* DAC bias diode, enabled at code 63 of the high range
+* DAC bias diode, code 63 of the high range
 vsense_dac  BIAS  IREF_DAC  0
 xdac  VDD 0 PD BIAS D0 D1 D2 D3 D4 D5 RANGE EN IDAC  tp_dac
 
@@ -76,27 +77,35 @@ if (iref_ramp > 1e-6) & (iboost_ramp > 0.2e-6)
   let start_us = vecmax(time * bad) * 1e6
 end
 
-* PD release at 40 us: both sinks within 0.1% of their value at 59.5 us
-meas tran iref_final   find iref   at=59.5u
-meas tran iboost_final find iboost at=59.5u
-meas tran idac_final   find idac   at=59.5u
+* PD release at 40 us: both sinks within 0.1% of their value at 49.5 us
+meas tran iref_final   find iref   at=49.5u
+meas tran iboost_final find iboost at=49.5u
 let pd_start_us = 1e9
 if (iref_final > 1e-6) & (iboost_final > 0.2e-6)
-  let bad = ((abs(iref / iref_final - 1) gt 0.001) or (abs(iboost / iboost_final - 1) gt 0.001)) and (time ge 40u) and (time le 59.5u)
+  let bad = ((abs(iref / iref_final - 1) gt 0.001) or (abs(iboost / iboost_final - 1) gt 0.001)) and (time ge 40u) and (time le 49.5u)
   let pd_start_us = (vecmax(time * bad) - 40u) * 1e6
 end
 
-* the DAC output at code 63 after PD release, to 0.1%
-let dac_start_us = 1e9
+* DAC bias line within 0.2 mV, 0.1% of the unit current at gm/ID 7
+meas tran bias_final find v(BIAS) at=49.5u
+let bias_start_us = 1e9
+if bias_final < 1.5
+  let bad = (abs(v(BIAS) - bias_final) gt 0.2m) and (time ge 40u) and (time le 49.5u)
+  let bias_start_us = (vecmax(time * bad) - 40u) * 1e6
+end
+
+* EN rise at 50 us: the DAC output within 0.1% of its value at 59.5 us
+meas tran idac_final find idac at=59.5u
+let en_settle_ns = 1e9
 if idac_final > 10e-6
-  let bad = (abs(idac / idac_final - 1) gt 0.001) and (time ge 40u) and (time le 59.5u)
-  let dac_start_us = (vecmax(time * bad) - 40u) * 1e6
+  let bad = (abs(idac / idac_final - 1) gt 0.001) and (time ge 50u) and (time le 59.5u)
+  let en_settle_ns = (vecmax(time * bad) - 50u) * 1e9
 end
 
 let iref_dac_ua   = iref_final * 1e6
 let iref_boost_ua = iboost_final * 1e6
 let full_scale_ua = idac_final * 1e6
-print start_us pd_start_us dac_start_us iref_dac_ua iref_boost_ua full_scale_ua
+print start_us pd_start_us bias_start_us en_settle_ns iref_dac_ua iref_boost_ua full_scale_ua
 .endc
 
 .end

@@ -2,31 +2,38 @@ tame-pulse sleep: power-down with the clock running, sequencer as kit cells
 * ------------------------------------------------------------------------------
 * sleep.sp  Power-down current and thin-oxide stress
 * ------------------------------------------------------------------------------
-* The second run removes VDD with VDDH present. Both runs end with the device
-* voltages of every MOS written for stress.py.
-.param release=1
+* The supply charge from 15 us on is integrated by bench-side meters, so only
+* the last points are stored, with every node, for stress.py. The second run
+* ramps VDD down in sleep and leaves VDDH present.
+.param release=1 vdd_off=1
 .include benches/common/channel_cells.spice
 
-.options reltol=1e-4
-.save i(vdd) i(vddh) v(pd)
-.tran 5n 30u 0 20n
+* supply charge meters
+bq_vdd  0 q_vdd  i = time > 15u ? -i(vdd)  : 0
+bq_vddh 0 q_vddh i = time > 15u ? -i(vddh) : 0
+cq_vdd  q_vdd  0 1
+cq_vddh q_vddh 0 1
+
+.options reltol=1e-3
+.tran 5n 24.75u 24.65u 50n
 
 .control
-set width=300
+set filetype=ascii
 run
-meas tran pd_level  avg v(pd)    from=20u to=30u
-meas tran vdd_avg   avg i(vdd)   from=20u to=30u
-meas tran vddh_avg  avg i(vddh)  from=20u to=30u
-let asleep = pd_level > 1.2
-let supply_ua = asleep ? -(vdd_avg + vddh_avg) * 1e6 : 1e9
-let vdd_ua = -vdd_avg * 1e6
-let vddh_ua = -vddh_avg * 1e6
+meas tran pd_level find v(pd)     at=24.75u
+meas tran vdd_q    find v(q_vdd)  at=24.75u
+meas tran vddh_q   find v(q_vddh) at=24.75u
+let vdd_ua = vdd_q / 9.75u * 1e6
+let vddh_ua = vddh_q / 9.75u * 1e6
+let asleep = pd_level gt 1.2
+let supply_ua = asleep ? vdd_ua + vddh_ua : 1e9
 print supply_ua vdd_ua vddh_ua
-show m : vgs vds vbs > show_sleep.txt
+listing e > listing.txt
+write sleep.raw
 
-alter vdd dc=0
-alter vdd_tb dc=0
+alterparam vdd_off=5u
+reset
 run
-show m : vgs vds vbs > show_vdd_off.txt
+write vdd_off.raw
 .endc
 .end

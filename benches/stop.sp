@@ -3,8 +3,10 @@ tame-pulse stop: PD_REQ during the first phase and FIRE in the gap
 * stop.sp  Power-down and fire requests during a pulse
 * ------------------------------------------------------------------------------
 * PD_REQ rises halfway through PHASE1 and a second FIRE comes in the gap. The
-* pulse must finish both phases, then sleep with the electrode shorted.
-.param code_bits=63 width=100 gap=5
+* pulse must finish both phases, then sleep with the electrode shorted. The
+* clock stops 300 us after start, once the channel sleeps, to keep the 1 ms
+* decay cheap; nothing after that depends on it.
+.param code_bits=63 width=100 gap=5 clock_cycles=300
 .include benches/common/channel.spice
 
 * PD_REQ falls at 10.2 us and rises again at 60 us; FIRE again at 121 us

@@ -2,79 +2,110 @@
 # ------------------------------------------------------------------------------
 # stress.py  Largest voltage across any 1.8 V device
 # ------------------------------------------------------------------------------
-"""Read the files that ngspice's `show m : vgs vds vbs > FILE` wrote in
-$SIGNOFF_DIR and print the largest voltage between any two terminals of a
-1.8 V device (thin oxide), as device_max_v."""
+"""Read the flattened netlist that ngspice's `listing e` wrote and one or more
+ASCII raw files in $SIGNOFF_DIR, and print the largest voltage between any two
+terminals of a 1.8 V (thin-oxide) device at the last point of any raw file, as
+device_max_v. With --within, only devices inside the named top-level instances
+count, so that the testbench's own stimulus buffers are left out."""
 
+import itertools
 import os
+import re
 import sys
 
 # BSIM model names of the kit's thin-oxide devices
 THIN_MODELS = ("nshort", "pshort", "nlowvt", "plowvt", "phighvt")
-THICK_MODELS = ("nhv", "phv", "nhvnative")
+
+DEVICE = re.compile(r"^\s*\d+\s*:\s*(m\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
 
 
 class StressError(Exception):
     pass
 
 
-def parse_show(text):
-    """Devices as (name, model, vgs, vds, vbs) from ngspice show output."""
+def thin_devices(listing, within=("",)):
+    """(name, [drain, gate, source, bulk]) of every thin-oxide MOS in the listing
+    whose instance path starts with one of the given instances."""
+    prefixes = tuple(f"m.{instance}." if instance else "m." for instance in within)
     devices = []
-    block = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
+    for line in listing.splitlines():
+        match = DEVICE.match(line)
+        if not match:
             continue
-        key = fields[0]
-        if key == "device":
-            block = {"device": fields[1:]}
-        elif key in ("model", "vgs", "vds", "vbs") and "device" in block:
-            if len(fields) - 1 != len(block["device"]):
-                raise StressError(f"line {number}: {len(fields) - 1} values for {len(block['device'])} devices")
-            block[key] = fields[1:]
-            if all(name in block for name in ("model", "vgs", "vds", "vbs")):
-                for index, name in enumerate(block["device"]):
-                    model = block["model"][index].split(":")[-1]
-                    if not model.startswith(THIN_MODELS + THICK_MODELS):
-                        continue
-                    try:
-                        values = [float(block[k][index]) for k in ("vgs", "vds", "vbs")]
-                    except ValueError:
-                        raise StressError(f"line {number}: no voltage for {name}") from None
-                    devices.append((name, model, *values))
-                block = {}
+        name, *nodes, model = match.groups()
+        if model.split(":")[-1].startswith(THIN_MODELS) and name.startswith(prefixes):
+            devices.append((name, nodes))
+    if not devices:
+        raise StressError("no 1.8 V device in the listing")
     return devices
 
 
-def terminal_voltages(vgs, vds, vbs):
-    """All six terminal-pair voltages from the three that ngspice shows."""
-    return [vgs, vds, vbs, vgs - vds, vgs - vbs, vds - vbs]
+def last_point(raw):
+    """Node voltages at the last point of an ngspice ASCII raw file."""
+    lines = raw.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise StressError("not an ASCII raw file") from None
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise StressError(f"bad variable line: {line!r}")
+        names.append(fields[1].lower())
+    body = [line.split() for line in lines[values_at:] if line.strip()]
+    if len(body) < count or len(body) % count:
+        raise StressError(f"{len(body)} value lines for {count} variables")
+    last = body[-count:]
+    try:
+        values = [float(last[0][1])] + [float(fields[0]) for fields in last[1:]]
+    except (ValueError, IndexError):
+        raise StressError("garbled value in the last point") from None
+    return dict(zip(names, values))
 
 
-def worst_thin(devices):
-    thin = [device for device in devices if device[1].startswith(THIN_MODELS)]
-    if not thin:
-        raise StressError("no 1.8 V device found")
-    best = max(thin, key=lambda device: max(abs(v) for v in terminal_voltages(*device[2:])))
-    return max(abs(v) for v in terminal_voltages(*best[2:])), best[0]
+def worst(devices, voltages):
+    """Largest terminal-pair voltage of any device, with the device's name."""
+    def node_voltage(node):
+        if node == "0":
+            return 0.0
+        key = f"v({node.lower()})"
+        if key not in voltages:
+            raise StressError(f"no voltage for node {node}")
+        return voltages[key]
+
+    best = (-1.0, "")
+    for name, nodes in devices:
+        levels = [node_voltage(node) for node in nodes]
+        stress = max(abs(a - b) for a, b in itertools.combinations(levels, 2))
+        best = max(best, (stress, name))
+    return best
 
 
 def main(argv):
+    within = ("",)
+    if len(argv) > 2 and argv[1] == "--within":
+        within = tuple(argv[2].split(","))
+        argv = argv[:1] + argv[3:]
+    if len(argv) < 3:
+        print("usage: stress.py [--within INSTANCE,...] LISTING RAW [RAW ...]", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    names = argv[1:] or ["show.txt"]
-    worst = []
     try:
-        for name in names:
+        texts = []
+        for name in argv[1:]:
             path = os.path.join(folder, name)
             if not os.path.exists(path):
                 raise StressError(f"{path}: missing")
             with open(path) as handle:
-                worst.append(worst_thin(parse_show(handle.read())))
+                texts.append(handle.read())
+        devices = thin_devices(texts[0], within)
+        value, device = max(worst(devices, last_point(raw)) for raw in texts[1:])
     except StressError as error:
         print(f"stress.py: {error}", file=sys.stderr)
         return 1
-    value, device = max(worst)
     print(f"stress.py: worst 1.8 V device {device}", file=sys.stderr)
     print(f"device_max_v = {value:.6g}")
     return 0

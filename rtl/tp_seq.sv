@@ -93,8 +93,10 @@ module tp_seq (
     // -------------------------------------------------------------------------
     // Fire acceptance
     // -------------------------------------------------------------------------
-    // A fire with a zero width is taken (BUSY acknowledges it) but fires
-    // nothing. WIDTH is clamped to 100 cycles.
+    // A fire with a zero width is taken and fires nothing. From SHORT it
+    // raises BUSY for exactly one cycle, and in SLEEP or WAKE the BUSY of
+    // WAKE covers it, so the handshake always completes. FIRE is also taken
+    // on the edge that leaves SLEEP, because BUSY rises there.
 
     logic       take;
     logic       fires;

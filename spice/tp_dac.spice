@@ -20,35 +20,35 @@ xe2n    ENABLE   PD        VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 xe1p    ENABLE_M EN_N      VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.52  l=0.3   ad=0.7308  as=0.7308  pd=5.62   ps=5.62
 xe2p    ENABLE   PD        ENABLE_M VDD  sky130_fd_pr__pfet_01v8  w=2.52  l=0.3   ad=0.7308  as=0.7308  pd=5.62   ps=5.62
 
-* LOW = not RANGE and not PD
-xl1n    LOW      RANGE     VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xl2n    LOW      PD        VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xl1p    LOW_M    RANGE     VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.52  l=0.3   ad=0.7308  as=0.7308  pd=5.62   ps=5.62
-xl2p    LOW      PD        LOW_M    VDD  sky130_fd_pr__pfet_01v8  w=2.52  l=0.3   ad=0.7308  as=0.7308  pd=5.62   ps=5.62
+* LOW = not RANGE or PD
+xl1n    LOW      RANGE     LOW_M    VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xl2n    LOW_M    PD_N      VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xl1p    LOW      RANGE     VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.26  l=0.3   ad=0.3654  as=0.3654  pd=3.1    ps=3.1
+xl2p    LOW      PD_N      VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.26  l=0.3   ad=0.3654  as=0.3654  pd=3.1    ps=3.1
 
 * bit selects, active low: SEL_N<k> = not (D<k> and ENABLE)
-xg0an   SEL_N0   D0        SEL_M0   VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
-xg0bn   SEL_M0   ENABLE    VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xg0an   SEL_N0   D0        SEL_M0   VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+xg0bn   SEL_M0   ENABLE    VSS      VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 xg0ap   SEL_N0   D0        VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
 xg0bp   SEL_N0   ENABLE    VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
-xg1an   SEL_N1   D1        SEL_M1   VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
-xg1bn   SEL_M1   ENABLE    VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xg1an   SEL_N1   D1        SEL_M1   VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+xg1bn   SEL_M1   ENABLE    VSS      VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 xg1ap   SEL_N1   D1        VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
 xg1bp   SEL_N1   ENABLE    VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
-xg2an   SEL_N2   D2        SEL_M2   VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
-xg2bn   SEL_M2   ENABLE    VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xg2an   SEL_N2   D2        SEL_M2   VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+xg2bn   SEL_M2   ENABLE    VSS      VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 xg2ap   SEL_N2   D2        VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
 xg2bp   SEL_N2   ENABLE    VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
-xg3an   SEL_N3   D3        SEL_M3   VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
-xg3bn   SEL_M3   ENABLE    VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xg3an   SEL_N3   D3        SEL_M3   VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+xg3bn   SEL_M3   ENABLE    VSS      VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 xg3ap   SEL_N3   D3        VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
 xg3bp   SEL_N3   ENABLE    VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
-xg4an   SEL_N4   D4        SEL_M4   VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
-xg4bn   SEL_M4   ENABLE    VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xg4an   SEL_N4   D4        SEL_M4   VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+xg4bn   SEL_M4   ENABLE    VSS      VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 xg4ap   SEL_N4   D4        VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
 xg4bp   SEL_N4   ENABLE    VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
-xg5an   SEL_N5   D5        SEL_M5   VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
-xg5bn   SEL_M5   ENABLE    VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xg5an   SEL_N5   D5        SEL_M5   VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+xg5bn   SEL_M5   ENABLE    VSS      VSS  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 xg5ap   SEL_N5   D5        VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
 xg5bp   SEL_N5   ENABLE    VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3   ad=0.4872  as=0.4872  pd=3.94   ps=3.94
 
@@ -58,24 +58,28 @@ xg5bp   SEL_N5   ENABLE    VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3 
 
 * Seven units carry IREF_DAC on the high range. LOW adds 63 more, so the
 * unit current falls tenfold by matching alone. The diode switches are
-* NMOS because the bias line sits only 0.3 to 0.9 V above VSS.
-xclamp  IREF_DAC PD_N      VDD      VDD  sky130_fd_pr__pfet_01v8  w=4     l=0.3   ad=1.16    as=1.16    pd=8.58   ps=8.58    $ parks the bias line at VDD in power-down
+* NMOS because the bias line sits only 0.3 to 0.9 V above VSS. They stay on
+* in power-down, so their drains follow the bias line to VDD in place of
+* floating 0.3 V above it, and they carry no current once it is parked.
+* The clamp is weak so that the units turn off slowly and their floating
+* drains lose their channel charge to VDD.
+xclamp  IREF_DAC PD_N      VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42   ps=1.42    $ 1 us to park the bias line
 
 * base group
 xdb0    BASE0    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38    $ one DAC unit
-xsb0    BASE0    PD_N      IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58    $ 3 mV drop at 1.6 uA
+xsb0    BASE0    VDD       IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58    $ 3 mV drop at 1.6 uA
 xdb1    BASE1    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xsb1    BASE1    PD_N      IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xsb1    BASE1    VDD       IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xdb2    BASE2    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xsb2    BASE2    PD_N      IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xsb2    BASE2    VDD       IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xdb3    BASE3    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xsb3    BASE3    PD_N      IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xsb3    BASE3    VDD       IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xdb4    BASE4    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xsb4    BASE4    PD_N      IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xsb4    BASE4    VDD       IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xdb5    BASE5    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xsb5    BASE5    PD_N      IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xsb5    BASE5    VDD       IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xdb6    BASE6    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xsb6    BASE6    PD_N      IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+xsb6    BASE6    VDD       IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 * low-range group
 xdl0    LOW0     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38

@@ -1,11 +1,12 @@
 * ------------------------------------------------------------------------------
 * tp_gatedrv.spice  VDDH switch gate driver, fast or slow edges
 * ------------------------------------------------------------------------------
+
 .subckt tp_gatedrv VDDH VSS IN OUT params: slow=0
 
 * output stage sizes
 .param width_n  = {slow ? 0.42 : 2}
-.param length_n = {slow ? 12.5 : 0.5}
+.param length_n = {slow ? 16 : 0.5}
 .param width_p  = {slow ? 0.42 : 4}
 .param length_p = {slow ? 4.5  : 0.5}
 
@@ -15,10 +16,21 @@ xm1n MID IN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.14
 
 * output stage
 * Fast: 540 and 220 uA/um at 5 V, P twice N, so rise matches fall at 2.4 ns.
-* Slow: about 15 uA each way, so the 0.56 pF gate and wire slew in 150-250 ns.
+* Slow: 10 to 15 uA each way, so the 0.56 pF gate and wire slew in 150-250 ns.
 xm2p OUT MID VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w={width_p} l={length_p}
 + ad={0.29*width_p} as={0.29*width_p} pd={2*(width_p+0.29)} ps={2*(width_p+0.29)}
 xm2n OUT MID VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w={width_n} l={length_n}
 + ad={0.29*width_n} as={0.29*width_n} pd={2*(width_n+0.29)} ps={2*(width_n+0.29)}
+
+* hold clamp
+* HOLD rises once IN is low and OUT has fallen below about 1 V, and then holds
+* OUT at VSS through a strong device. The slow stage alone holds a bottom gate
+* through about 100 kOhm, and a 5 V, 5 ns drain step through 100 fF lifted it
+* by 0.84 V, near the switch threshold. With the clamp the lift is 0.09 V.
+xm3a HOLD_P IN  VDDH   VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, sets the threshold near Vtn
+xm3b HOLD   OUT HOLD_P VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, sets the threshold near Vtn
+xm3c HOLD   IN  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ releases the clamp within 1 ns of IN
+xm3d HOLD   OUT VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ strong against the weak stack
+xm4  OUT    HOLD VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ about 2 kOhm hold
 
 .ends tp_gatedrv

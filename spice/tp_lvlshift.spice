@@ -1,6 +1,7 @@
 * ------------------------------------------------------------------------------
 * tp_lvlshift.spice  Cross-coupled 1.8 V to VDDH level shifter
 * ------------------------------------------------------------------------------
+
 .subckt tp_lvlshift VDD VDDH VSS IN OUT OUTB
 
 * input inverter, VDD domain
@@ -9,7 +10,7 @@ xmin INB  IN   VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.5 ad=0.145 as=0
 
 * pull-downs, gate swing VDD only
 xmno OUT  INB  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 78 uA/um at 1.62 V, 20x the stacked pull-up
-xmnb OUTB IN   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6    l=0.5 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ beats xmpb 4:1 at 1.62 V, slow N fast P, 0 C
+xmnb OUTB IN   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6    l=0.5 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ flips down to VDD 1.3 V, slow N fast P, 0 C
 
 * cross-coupled loads
 * With VDD absent the latch must power up with OUT low. The OUT pull-up is a
@@ -17,7 +18,7 @@ xmnb OUTB IN   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6    l=0.5 ad=1.74  as=1
 * OUT down once OUTB rises, so OUTB wins the race as VDDH ramps.
 xmpa MIDA OUTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42  $ stacked L 4, least current into OUT
 xmpo OUT  OUTB MIDA VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42  $ stacked L 4, least current into OUT
-xmpb OUTB OUT  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ short L, leads the power-up race
+xmpb OUTB OUT  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ short L leads the power-up race, 0.8 lets 1.3 V flip
 
 * keeper
 xmk  OUT  OUTB VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ off once xmnb pulls OUTB down

@@ -83,6 +83,7 @@ xi4p  PD_LATE KICK_N VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.26 l=0.3  ad=0.3654
 * clamps
 xcp   PGATE  PD_N   VDD    VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.3  ad=1.16   as=1.16   pd=8.58   ps=8.58     $ holds PGATE within 12 mV of VDD while KICK_P rises
 xcn   NGATE  PD     VSS    VSS  sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
+xcd   DEGEN  PD     VSS    VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58     $ else the NGATE step pulls DEGEN to -0.16 V
 xcc   CASC   PD_LATE VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xcs   SINK   PD_LATE VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xcb   BGATE  PD_LATE VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58

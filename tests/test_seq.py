@@ -4,7 +4,6 @@
 
 import os
 import random
-import shutil
 import subprocess
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -14,8 +13,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / "tp_seq.sv", ROOT / "rtl" / "dlclkp_model.sv"]
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
 # ------------------------------------------------------------------------------
 # Output rows {sp1 sp2 sn1 sn2 en pd busy}
@@ -298,8 +295,6 @@ def compare(run, tmp_path, sources):
 
 @pytest.fixture(scope="session")
 def netlist():
-    if shutil.which("yosys") is None:
-        pytest.skip("yosys is not installed")
     subprocess.run(["make", "-f", "mk/seq.mk", "seq-cells"], cwd=ROOT, check=True, capture_output=True)
     return [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", ROOT / "build/seq/tp_seq_cells.v"]
 

@@ -9,67 +9,89 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import stress  # noqa: E402
 
-SHOW = """ BSIM4v5: Berkeley Short Channel IGFET Model-4
-     device m.xh.msky130_fd_pr__n m.xn.msky130_fd_pr__n m.xp.msky130_fd_pr__p
-      model       xh:nhv_model.49    xn:nshort_model.48    xp:pshort_model.40
-        vgs              -3.20004               {ngs}           0.000415574
-        vds            0.00500548           -0.00614429               {pds}
-        vbs              -5.00003           {nbs}           0.000381503
-
- Resistor: Simple linear resistor
-     device                    rz
-      model                     R
-        vgs             ?????????
-        vds             ?????????
-        vbs             ?????????
+LISTING = """  2920 : m.xdeep1.xp.msky130_fd_pr__pfet_01v8 y a vdd vdd xdeep1.xp:pshort_model l= 1.5e-01 w= 1.0
+  2395 : m.xdeep1.xn.msky130_fd_pr__nfet_01v8 y a xdeep1.mid 0 xdeep1.xn:nshort_model l= 1.5e-01 w= 0.5
+  3001 : m.xhigh.xm1.msky130_fd_pr__nfet_g5v0d10v5 h a 0 0 xhigh.xm1:nhv_model l= 0.5 w= 1
 """
 
 
-def show(ngs="1.8", pds="1.8", nbs="0.0"):
-    return SHOW.format(ngs=ngs, pds=pds, nbs=nbs)
+def raw(points):
+    """ASCII raw text with the variables a, y, vdd, xdeep1.mid and h."""
+    names = ["a", "y", "vdd", "xdeep1.mid", "h"]
+    lines = ["Title: test", "No. Variables: 6", f"No. Points: {len(points)}", "Variables:",
+             "\t0\ttime\ttime"]
+    lines += [f"\t{index + 1}\tv({name})\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, point in enumerate(points):
+        lines.append(f" {index}\t{index * 1e-9:.6e}")
+        lines += [f"\t{value:.9e}" for value in point]
+    return "\n".join(lines) + "\n"
 
 
-def test_thick_oxide_is_not_counted():
-    value, _ = stress.worst_thin(stress.parse_show(show()))
-    assert value == pytest.approx(1.80614, abs=1e-4)
+def test_known_answer_ignores_thick_oxide():
+    devices = stress.thin_devices(LISTING)
+    assert [name for name, _ in devices] == ["m.xdeep1.xp.msky130_fd_pr__pfet_01v8",
+                                             "m.xdeep1.xn.msky130_fd_pr__nfet_01v8"]
+    value, name = stress.worst(devices, stress.last_point(raw([[0, 1.8, 1.8, 0.2, 5.0]])))
+    assert value == pytest.approx(1.8)
+    assert name.startswith("m.xdeep1")
 
 
-def test_gate_to_drain_counts():
-    value, device = stress.worst_thin(stress.parse_show(show(ngs="1.8", pds="0.1", nbs="0")))
-    assert value == pytest.approx(1.8 + 0.00614429, abs=1e-6)
-    assert device.startswith("m.xn")
+def test_last_point_is_read():
+    text = raw([[0, 0, 1.8, 0, 5.0], [0, 2.5, 1.8, 0, 5.0]])
+    value, _ = stress.worst(stress.thin_devices(LISTING), stress.last_point(text))
+    assert value == pytest.approx(2.5)
 
 
 def test_worst_in_both_orders():
-    first = stress.worst_thin(stress.parse_show(show(ngs="3.6", pds="1.0")))
-    second = stress.worst_thin(stress.parse_show(show(ngs="1.0", pds="3.6")))
-    assert first[0] == pytest.approx(3.6061, abs=1e-3)
-    assert second[0] == pytest.approx(3.6, abs=1e-3)
-    assert first[1].startswith("m.xn") and second[1].startswith("m.xp")
+    devices = stress.thin_devices(LISTING)
+    first = stress.worst(devices, stress.last_point(raw([[0, 1.8, 3.6, 0.0, 5.0]])))
+    second = stress.worst(devices, stress.last_point(raw([[0, 1.0, 1.8, 3.6, 5.0]])))
+    assert first == (pytest.approx(3.6), "m.xdeep1.xp.msky130_fd_pr__pfet_01v8")
+    assert second == (pytest.approx(3.6), "m.xdeep1.xn.msky130_fd_pr__nfet_01v8")
 
 
-def test_drain_to_bulk_counts():
-    value, _ = stress.worst_thin(stress.parse_show(show(ngs="0", pds="0", nbs="-2.5")))
-    assert value == pytest.approx(2.5, abs=1e-2)
-
-
-def test_garbled_values_fail():
+def test_missing_node_fails():
+    text = raw([[0, 1.8, 1.8, 0.2, 5.0]]).replace("v(xdeep1.mid)", "v(other)")
     with pytest.raises(stress.StressError):
-        stress.parse_show(show(ngs="?????????"))
-    with pytest.raises(stress.StressError):
-        stress.parse_show(show().replace("-0.00614429", ""))
+        stress.worst(stress.thin_devices(LISTING), stress.last_point(text))
 
 
-def test_no_thin_device_fails():
-    text = show().replace("nshort", "nhv").replace("pshort", "phv")
+def test_garbled_inputs_fail():
     with pytest.raises(stress.StressError):
-        stress.worst_thin(stress.parse_show(text))
+        stress.last_point("Title: nothing\n")
+    with pytest.raises(stress.StressError):
+        stress.last_point(raw([[0, 1.8, 1.8, 0.2, 5.0]]).replace("1.800000000e+00", "x", 1))
+    with pytest.raises(stress.StressError):
+        stress.last_point("\n".join(raw([[0, 1.8, 1.8, 0.2, 5.0]]).splitlines()[:-1]))
+    with pytest.raises(stress.StressError):
+        stress.thin_devices(LISTING.replace("short", "hv"))
 
 
 def test_command_line(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert stress.main(["stress.py", "show.txt"]) == 1
-    (tmp_path / "show.txt").write_text(show(ngs="2.5"))
-    (tmp_path / "off.txt").write_text(show())
-    assert stress.main(["stress.py", "off.txt", "show.txt"]) == 0
-    assert capsys.readouterr().out.strip() == "device_max_v = 2.50614"
+    (tmp_path / "listing.txt").write_text(LISTING)
+    assert stress.main(["stress.py", "listing.txt", "on.raw"]) == 1
+    (tmp_path / "on.raw").write_text(raw([[0, 1.8, 1.8, 0.0, 5.0]]))
+    (tmp_path / "off.raw").write_text(raw([[0, 0.0, 0.0, 2.2, 5.0]]))
+    assert stress.main(["stress.py", "listing.txt", "on.raw", "off.raw"]) == 0
+    assert capsys.readouterr().out.strip() == "device_max_v = 2.2"
+
+
+def test_within_limits_the_devices():
+    devices = stress.thin_devices(LISTING + "  7 : m.xbench.xp.msky130_fd_pr__pfet_01v8 a a h h xbench.xp:pshort_model\n",
+                                  within=("xdeep1",))
+    assert len(devices) == 2
+    with pytest.raises(stress.StressError):
+        stress.thin_devices(LISTING, within=("xother",))
+
+
+def test_command_line_within(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    extra = "  7 : m.xbench.xp.msky130_fd_pr__pfet_01v8 a a h h xbench.xp:pshort_model\n"
+    (tmp_path / "listing.txt").write_text(LISTING + extra)
+    (tmp_path / "on.raw").write_text(raw([[0, 1.8, 1.8, 0.0, 5.0]]))
+    assert stress.main(["stress.py", "listing.txt", "on.raw"]) == 0
+    assert capsys.readouterr().out.strip() == "device_max_v = 5"
+    assert stress.main(["stress.py", "--within", "xdeep1", "listing.txt", "on.raw"]) == 0
+    assert capsys.readouterr().out.strip() == "device_max_v = 1.8"

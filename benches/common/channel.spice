@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------
 * channel.spice  Channel, sequencer and load sense for benches
 * ------------------------------------------------------------------------------
-* The including deck sets code_bits (0 to 63), width and gap, drives the nodes
-* pdreq_src, fire_src and range_in, and connects its load from e1_load to e2.
+* The including deck sets code_bits (0 to 63), width, gap and clock_cycles (the
+* number of clock pulses), drives the nodes pdreq_src, fire_src and range_in,
+* and connects its load from e1_load to e2.
 
 .include spice/tame_pulse.spice
 .include benches/common/tp_seq_harness.spice
@@ -12,7 +13,7 @@ vdd   vdd   0 {vdd}
 vddh  vddh  0 {vddh}
 
 * clock and controls through kit buffers
-vclk    clk_src   0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+vclk    clk_src   0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u {clock_cycles})
 vrst    rst_src   0 pwl(0 0 2u 0 2.002u {vdd})
 xbclk   clk_src   0 0 vdd vdd clk    sky130_fd_sc_hd__buf_2
 xbrst   rst_src   0 0 vdd vdd rst_n  sky130_fd_sc_hd__buf_2

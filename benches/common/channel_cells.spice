@@ -3,15 +3,16 @@
 * ------------------------------------------------------------------------------
 * The synthesised sequencer runs at transistor level on the channel's VDD, so
 * the supply currents include its clock and leakage. Stimulus buffers sit on
-* their own supply vdd_tb. The including deck sets release (PD_REQ fall).
+* their own supply vdd_tb. The including deck sets release (PD_REQ fall) and
+* vdd_off, when VDD and vdd_tb ramp down to zero.
 
 .include spice/tame_pulse.spice
 .include build/seq/tp_seq_cells.spice
 
 * supplies
-vdd    vdd    0 {vdd}
+vdd    vdd    0 pwl(0 {vdd} {vdd_off} {vdd} {vdd_off + 1u} 0)
 vddh   vddh   0 {vddh}
-vdd_tb vdd_tb 0 {vdd}
+vdd_tb vdd_tb 0 pwl(0 {vdd} {vdd_off} {vdd} {vdd_off + 1u} 0)
 
 * clock and controls through kit buffers
 vclk    clk_src   0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)

@@ -10,14 +10,13 @@ turned the bottom switch on. The drivers bench printed bottom_gate_off_v =
 The cause is a race in weak inversion. Both input pull-downs are off with VDD
 absent, and near VDDH = 1 V the OUT pull-up carried more subthreshold current
 than the OUTB pull-up, although it is the weaker device in strong inversion.
-A MOS capacitor from OUTB to VDDH fixed fast ramps but not ramps of 100 us
-and 1 ms at 85 C.
 
 The fix makes the race one-sided at every ramp rate. The OUT pull-up is a
-stacked pair of 0.42/4 devices, the OUTB pull-up is 0.42/0.5, and the keeper
-on OUT is 0.42/0.5. A scratch sweep (tt 27 C, ff 85 C, sf 85 C, fs 0 C; ramps
-of 1 us, 10 us, 100 us and 1 ms; VDDH 5.5 V) kept the bottom gate below 10 mV
-in every case, and the drivers bench now prints about 8 mV at all corners.
+stacked pair of 0.42/4 devices, the OUTB pull-up is 0.42/0.8, and the keeper
+on OUT is 0.42/0.5. A scratch sweep of the final shifter and both drivers
+(tt 27 C, ss, ff, sf at 0 and 85 C, fs 0 C; ramps of 1 us, 10 us, 100 us and
+1 ms to 5.5 V, and tt 27 C and ss 85 C to 4.5 V) kept the bottom gate below
+21 mV in every case. The drivers bench prints 9 to 20 mV at its corners.
 
-The shifter keeps its state if VDD collapses while its input is high. It only
-powers up cleared.
+Note that the shifter keeps its state if VDD collapses while its input is
+high, so it only powers up cleared.
