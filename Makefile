@@ -7,7 +7,7 @@ CONFIG  := signoff/tame_pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 
-.PHONY: all build pulse bench unit signoff test sizing clean
+.PHONY: all build pulse bench step-check unit signoff test sizing clean
 
 all: build
 
@@ -32,6 +32,11 @@ pulse: build
 # one bench at one corner: make bench BENCH=wake CORNER=slow_cold
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# charge integral at the deck's step and at half of it
+step-check: build
+	$(SIGNOFF) sim $(CONFIG) pulse --corner typical --samples 0
+	$(SIGNOFF) sim $(CONFIG) pulse --corner typical --samples 0 --at tmax=25n
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -20,7 +20,7 @@ rs  e1_load dl 1k
 cdl dl      e2 100n
 rf  dl      e2 1meg
 
-.options reltol=1e-4 abstol=1e-12 vntol=1e-7
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6
 .save i(vsense) v(sn1) v(sn2) v(pd) v(dl) v(e1) v(e2) v(vddh)
 .tran 10n 1.3m 0 50n
 

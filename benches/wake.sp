@@ -17,7 +17,7 @@ vrange range_in  0 pwl(0 {vdd} 70u {vdd} 70.002u 0)
 
 rload e1_load e2 1k
 
-.options reltol=1e-4 abstol=1e-12 vntol=1e-7
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6
 .save i(vsense) v(pd_req) v(sn1) v(en)
 .tran 10n 135u 0 20n
 

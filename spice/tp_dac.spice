@@ -61,8 +61,8 @@ xg5bp   SEL_N5   ENABLE    VDD      VDD  sky130_fd_pr__pfet_01v8  w=1.68  l=0.3 
 * NMOS because the bias line sits only 0.3 to 0.9 V above VSS. They stay on
 * in power-down, so their drains follow the bias line to VDD in place of
 * floating 0.3 V above it, and they carry no current once it is parked.
-* The clamp is weak so that the units turn off slowly and their floating
-* drains lose their channel charge to VDD.
+* The clamp is weak, so the units turn off over about 1 us and give their
+* channel charge back to VDD.
 xclamp  IREF_DAC PD_N      VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=2     ad=0.1218  as=0.1218  pd=1.42   ps=1.42    $ 1 us to park the bias line
 
 * base group
@@ -214,142 +214,150 @@ xsl62   LOW62    LOW       IREF_DAC VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15
 * ------------------------------------------------------------------------------
 
 * Every unit has its own switch, so all units see the same drain voltage.
+* The keepers hold each bit's drain node at VDD in power-down, because the
+* units turning off would otherwise lift the floating node 0.3 V above VDD.
 * bit 0
-xu0_0   U0_0     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38    $ 8.64 um2 for 1.6% unit spread at 0.22 V overdrive, 1.59 uA
-xw0_0   IDAC     SEL_N0    U0_0     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58    $ 20 mV drop at 1.6 uA, L 0.3 for low off-leakage
+xk0     U0       PD_N      VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42   ps=1.42    $ keeper, off while PD is low
+xu0_0   U0       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38    $ 8.64 um2 for 1.6% unit spread at 0.22 V overdrive, 1.59 uA
+xw0_0   IDAC     SEL_N0    U0       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58    $ 20 mV drop at 1.6 uA, L 0.3 for low off-leakage
 
 * bit 1
-xu1_0   U1_0     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw1_0   IDAC     SEL_N1    U1_0     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu1_1   U1_1     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw1_1   IDAC     SEL_N1    U1_1     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xk1     U1       PD_N      VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xu1_0   U1       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw1_0   IDAC     SEL_N1    U1       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu1_1   U1       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw1_1   IDAC     SEL_N1    U1       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * bit 2
-xu2_0   U2_0     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw2_0   IDAC     SEL_N2    U2_0     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu2_1   U2_1     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw2_1   IDAC     SEL_N2    U2_1     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu2_2   U2_2     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw2_2   IDAC     SEL_N2    U2_2     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu2_3   U2_3     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw2_3   IDAC     SEL_N2    U2_3     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xk2     U2       PD_N      VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xu2_0   U2       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw2_0   IDAC     SEL_N2    U2       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu2_1   U2       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw2_1   IDAC     SEL_N2    U2       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu2_2   U2       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw2_2   IDAC     SEL_N2    U2       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu2_3   U2       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw2_3   IDAC     SEL_N2    U2       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * bit 3
-xu3_0   U3_0     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw3_0   IDAC     SEL_N3    U3_0     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu3_1   U3_1     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw3_1   IDAC     SEL_N3    U3_1     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu3_2   U3_2     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw3_2   IDAC     SEL_N3    U3_2     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu3_3   U3_3     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw3_3   IDAC     SEL_N3    U3_3     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu3_4   U3_4     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw3_4   IDAC     SEL_N3    U3_4     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu3_5   U3_5     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw3_5   IDAC     SEL_N3    U3_5     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu3_6   U3_6     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw3_6   IDAC     SEL_N3    U3_6     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu3_7   U3_7     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw3_7   IDAC     SEL_N3    U3_7     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xk3     U3       PD_N      VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xu3_0   U3       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw3_0   IDAC     SEL_N3    U3       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu3_1   U3       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw3_1   IDAC     SEL_N3    U3       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu3_2   U3       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw3_2   IDAC     SEL_N3    U3       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu3_3   U3       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw3_3   IDAC     SEL_N3    U3       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu3_4   U3       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw3_4   IDAC     SEL_N3    U3       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu3_5   U3       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw3_5   IDAC     SEL_N3    U3       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu3_6   U3       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw3_6   IDAC     SEL_N3    U3       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu3_7   U3       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw3_7   IDAC     SEL_N3    U3       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * bit 4
-xu4_0   U4_0     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_0   IDAC     SEL_N4    U4_0     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_1   U4_1     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_1   IDAC     SEL_N4    U4_1     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_2   U4_2     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_2   IDAC     SEL_N4    U4_2     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_3   U4_3     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_3   IDAC     SEL_N4    U4_3     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_4   U4_4     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_4   IDAC     SEL_N4    U4_4     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_5   U4_5     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_5   IDAC     SEL_N4    U4_5     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_6   U4_6     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_6   IDAC     SEL_N4    U4_6     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_7   U4_7     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_7   IDAC     SEL_N4    U4_7     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_8   U4_8     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_8   IDAC     SEL_N4    U4_8     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_9   U4_9     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_9   IDAC     SEL_N4    U4_9     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_10  U4_10    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_10  IDAC     SEL_N4    U4_10    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_11  U4_11    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_11  IDAC     SEL_N4    U4_11    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_12  U4_12    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_12  IDAC     SEL_N4    U4_12    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_13  U4_13    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_13  IDAC     SEL_N4    U4_13    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_14  U4_14    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_14  IDAC     SEL_N4    U4_14    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu4_15  U4_15    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw4_15  IDAC     SEL_N4    U4_15    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xk4     U4       PD_N      VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xu4_0   U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_0   IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_1   U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_1   IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_2   U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_2   IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_3   U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_3   IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_4   U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_4   IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_5   U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_5   IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_6   U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_6   IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_7   U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_7   IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_8   U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_8   IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_9   U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_9   IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_10  U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_10  IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_11  U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_11  IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_12  U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_12  IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_13  U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_13  IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_14  U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_14  IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu4_15  U4       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw4_15  IDAC     SEL_N4    U4       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * bit 5
-xu5_0   U5_0     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_0   IDAC     SEL_N5    U5_0     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_1   U5_1     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_1   IDAC     SEL_N5    U5_1     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_2   U5_2     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_2   IDAC     SEL_N5    U5_2     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_3   U5_3     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_3   IDAC     SEL_N5    U5_3     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_4   U5_4     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_4   IDAC     SEL_N5    U5_4     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_5   U5_5     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_5   IDAC     SEL_N5    U5_5     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_6   U5_6     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_6   IDAC     SEL_N5    U5_6     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_7   U5_7     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_7   IDAC     SEL_N5    U5_7     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_8   U5_8     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_8   IDAC     SEL_N5    U5_8     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_9   U5_9     IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_9   IDAC     SEL_N5    U5_9     VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_10  U5_10    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_10  IDAC     SEL_N5    U5_10    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_11  U5_11    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_11  IDAC     SEL_N5    U5_11    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_12  U5_12    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_12  IDAC     SEL_N5    U5_12    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_13  U5_13    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_13  IDAC     SEL_N5    U5_13    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_14  U5_14    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_14  IDAC     SEL_N5    U5_14    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_15  U5_15    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_15  IDAC     SEL_N5    U5_15    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_16  U5_16    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_16  IDAC     SEL_N5    U5_16    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_17  U5_17    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_17  IDAC     SEL_N5    U5_17    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_18  U5_18    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_18  IDAC     SEL_N5    U5_18    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_19  U5_19    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_19  IDAC     SEL_N5    U5_19    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_20  U5_20    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_20  IDAC     SEL_N5    U5_20    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_21  U5_21    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_21  IDAC     SEL_N5    U5_21    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_22  U5_22    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_22  IDAC     SEL_N5    U5_22    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_23  U5_23    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_23  IDAC     SEL_N5    U5_23    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_24  U5_24    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_24  IDAC     SEL_N5    U5_24    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_25  U5_25    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_25  IDAC     SEL_N5    U5_25    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_26  U5_26    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_26  IDAC     SEL_N5    U5_26    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_27  U5_27    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_27  IDAC     SEL_N5    U5_27    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_28  U5_28    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_28  IDAC     SEL_N5    U5_28    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_29  U5_29    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_29  IDAC     SEL_N5    U5_29    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_30  U5_30    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_30  IDAC     SEL_N5    U5_30    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
-xu5_31  U5_31    IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
-xw5_31  IDAC     SEL_N5    U5_31    VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xk5     U5       PD_N      VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xu5_0   U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_0   IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_1   U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_1   IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_2   U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_2   IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_3   U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_3   IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_4   U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_4   IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_5   U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_5   IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_6   U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_6   IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_7   U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_7   IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_8   U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_8   IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_9   U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_9   IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_10  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_10  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_11  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_11  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_12  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_12  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_13  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_13  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_14  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_14  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_15  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_15  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_16  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_16  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_17  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_17  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_18  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_18  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_19  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_19  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_20  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_20  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_21  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_21  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_22  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_22  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_23  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_23  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_24  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_24  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_25  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_25  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_26  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_26  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_27  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_27  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_28  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_28  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_29  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_29  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_30  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_30  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
+xu5_31  U5       IREF_DAC  VDD      VDD  sky130_fd_pr__pfet_01v8  w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38
+xw5_31  IDAC     SEL_N5    U5       VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 .ends tp_dac
