@@ -2,9 +2,9 @@
 .. design_review.rst  Plan review findings and their coverage
 .. ----------------------------------------------------------------------------
 
-=====================
+======================
 tame-pulse plan review
-=====================
+======================
 
 1 Findings
 ==========
@@ -35,8 +35,9 @@ The first table holds the findings R1 to R10 of the first review.
      - A WAKE state with BUSY high after PD release; a FIRE during WAKE is
        served when WAKE ends (WAKE was later shortened to 4 cycles, see W1).
      - pulse bench (fired right after PD release) with the charge_mismatch rows
-       at every corner; ``tests/test_seq.py`` checks in Icarus that ARM1 never
-       starts during WAKE. The locked sequencer_bench row is not built yet.
+       at every corner; ``tests/test_seq.py`` checks in Icarus, on the RTL and
+       on the gate netlist, that EN rises only after the whole WAKE state. The
+       locked sequencer_bench row is not built yet.
    * - R2
      - PD_REQ in PHASE1 left one phase's charge on the electrode and opened the
        short; a FIRE in GAP stacked a new PHASE1 and drove E2 above VDDH.
@@ -53,7 +54,8 @@ The first table holds the findings R1 to R10 of the first review.
      - Headroom budgeted at fast_hot and 1.4 mA: top switch at most 110 Ohm,
        bottom switch at most 150 Ohm, mirror 0.85 V.
      - compliance row at every corner; the bench prints each output device's
-       Vds minus Vdsat. The ss, 85 C, low-resistor crossing has not been run.
+       Vds minus Vdsat. The ss, 85 C, low-resistor crossing was run once on a
+       scratch copy of the bench (``doc/records.rst``).
    * - R4
      - The 1 MHz clock ran in power-down and the sleep benches ran the
        sequencer in d_cosim, which draws no supply current.
@@ -91,8 +93,9 @@ The first table holds the findings R1 to R10 of the first review.
        device there would see 5.5 V in power-down.
      - medium
      - Every device that can reach a VDDH net is a g5v0d10v5 device.
-     - sleep bench, which also removes VDD with VDDH present, with the row
-       thin_oxide_stress (at most 1.98 V).
+     - sleep bench, which also ramps VDD down with VDDH present, with the row
+       thin_oxide_stress (at most 1.98 V across any 1.8 V device of the
+       channel).
    * - R9
      - The charge rows named 1 mA, which slow_cold cannot reach.
      - medium
@@ -142,7 +145,8 @@ checked against the RTL or a bench before it was entered.
      - medium
      - Shifter sized for that crossing.
      - drivers bench with the row shifter_crossing at VDD 1.62 V, VDDH 5.5 V
-       and 0 C at every corner.
+       and 0 C at every corner; slow NMOS with fast PMOS was run once on a
+       scratch copy of the bench (``doc/records.rst``).
    * - W4
      - A one-cycle FIRE right after PD_REQ fell was lost in the synchroniser
        with no sign, because BUSY was not defined then.

@@ -2,9 +2,9 @@
 .. records.rst  Recorded runs outside continuous integration
 .. ----------------------------------------------------------------------------
 
-=====================
+======================
 tame-pulse run records
-=====================
+======================
 
 Runs that are too long for continuous integration, or that need settings that
 the sign-off configuration does not hold, are recorded here with the command
