@@ -38,15 +38,10 @@ pulse bench at the deck's maximum step of 50 ns and again at 25 ns.
      - 1e-4
      - 0.0169634 %
      - 6.0 min
-   * - 20 ns
-     - 1e-4
-     - 0.0161332 %
-     - 5.5 min
 
-Halving the step moves the mismatch by 2e-7 percentage points, far inside the
-0.02% allowed for the simulator. The last row was run with an earlier version
-of the sequencer harness and is kept only as a bound. The deck runs at 50 ns
-and reltol 1e-3.
+Halving the step moves the mismatch by 2e-7 percentage points, and a tenfold
+tighter reltol by 1.5e-6, far inside the 0.02% allowed for the simulator. The
+deck runs at 50 ns and reltol 1e-3.
 
 2 Level shifters and drivers at the supply crossings
 ====================================================
