@@ -9,14 +9,15 @@ tame-pulse plan review
 1 Findings
 ==========
 
-The plan was reviewed before design work by reading it against the
-specification and the kit's model cards. Each finding below is a failing case
-that was worked through with numbers, the fix that went into the design, and the
-bench, row or test that covers it now. A row name refers to
+Each finding below is a failing case of the plan, worked through with numbers
+from the specification and the kit's model cards before the design was done.
+The table gives the fix that went into the design and the bench, row or test
+that covers it now. A row name refers to
 ``signoff/tame_pulse.toml`` or the locked limits it includes. Where coverage is
 missing, the entry says so and the item is listed in ``signoff/pending``.
 
-The first table holds the findings R1 to R10 of the first review.
+The first table holds the findings R1 to R10, which were fixed in the plan
+before any circuit was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -108,8 +109,10 @@ The first table holds the findings R1 to R10 of the first review.
      - ``tests/test_seq.py`` checks the clamp; stop bench prints the
        bridge-node peaks.
 
-The second table holds the cases of a later reading of the plan. Each was
-checked against the RTL or a bench before it was entered.
+The second table holds the cases W1 to W4, found later in the plan. W1 was
+shown on transistors with a scratch copy of the RTL that kept 10 WAKE cycles,
+and W4 in Icarus; W2 and W3 rest on the plan's own timing and sizing and were
+not shown to fail in simulation (``doc/records.rst``, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +131,8 @@ checked against the RTL or a bench before it was entered.
      - high
      - WAKE lasts 4 cycles, so EN rises 5 us after PD falls.
      - wake bench runs the sequencer and measures from the fall of PD_REQ to
-       the load current, both ranges.
+       the load current, both ranges (8.3 us at every corner; 14.3 us at
+       typical with 10 WAKE cycles).
    * - W2
      - Reset entered SHORT directly, so a FIRE after reset started PHASE1
        before the reference had settled; and a slow supply ramp gives the

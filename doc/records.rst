@@ -123,7 +123,32 @@ devices with low resistors at 85 C, at ff and 85 C with low supplies, and at
 ff with high resistors at 0 C. The compliance figure stayed at or below 0.01%
 and the boost-loop phase margin at or above 71 degrees in each.
 
-4 Not run yet
+4 Cases of the later plan reading
+=================================
+
+Two cases were run on scratch copies of the project with the sequencer RTL
+changed back to the plan's first behaviour, and the RTL rebuilt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Change to the RTL
+     - Bench, corner
+     - Result
+   * - W1
+     - WAKE of 10 cycles
+     - wake, typical
+     - 14.3 us from the PD_REQ fall to 1% of the high-range current, against
+       8.3 us with 4 cycles and the 10 us limit
+   * - W2
+     - reset enters SHORT with PD low
+     - pulse_low, typical
+     - 0.045% charge mismatch, the same as with the fix, because the reference
+       started from the bench's initial operating point; the failing order
+       (channel asleep, then a one-cycle reset and FIRE) was not simulated
+
+5 Not run yet
 =============
 
 The following records of the plan have not been made: the pulse bench over
