@@ -124,11 +124,10 @@ def pulse_figures(run, vdd, swap_us=1.0):
     phases = []
     for window, top in ((first, "sp2"), (second, "sp1")):
         enabled = [w for w in high_windows(time, run["en"], level) if window[0] < w[0] < window[1]]
-        start = only_window(enabled, "en")[0]
+        start, stop = only_window(enabled, "en")
         swaps = [t for t in crossing_times(time, run[top], level, True) if start < t < window[1]]
         if not swaps:
             raise MeasureError(f"no {top} swap in the phase")
-        stop = only_window(enabled, "en")[1]
         phases.append((swaps[0], stop))
 
     level_current = []
