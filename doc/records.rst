@@ -123,7 +123,14 @@ devices with low resistors at 85 C, at ff and 85 C with low supplies, and at
 ff with high resistors at 0 C. The compliance figure stayed at or below 0.01%
 and the boost-loop phase margin at or above 71 degrees in each.
 
-4 Cases of the later plan reading
+4 Idle current at the other corners
+===================================
+
+The idle_current row is specified at the typical corner alone, so continuous
+integration runs the idle bench there only (32.9 uA). ``make bench BENCH=idle
+CORNER=slow_cold`` and ``CORNER=fast_hot`` gave 26.6 uA and 46.8 uA.
+
+5 Cases of the later plan reading
 =================================
 
 Two cases were run on scratch copies of the project with the sequencer RTL
@@ -148,7 +155,7 @@ changed back to the plan's first behaviour, and the RTL rebuilt.
        started from the bench's initial operating point; the failing order
        (channel asleep, then a one-cycle reset and FIRE) was not simulated
 
-5 Not run yet
+6 Not run yet
 =============
 
 The following records of the plan have not been made: the pulse bench over
