@@ -159,7 +159,7 @@ def pulse_figures(run, vdd, swap_us=1.0):
 # Wake
 # ------------------------------------------------------------------------------
 
-def settle_time(time, current, release, phase, enabled_stop, tolerance):
+def settle_time(time, current, release, enabled_stop, tolerance):
     """Time from release until the current enters and stays in its final band."""
     final = mean(time, current, enabled_stop - 2e-6, enabled_stop - 0.5e-6)
     if final == 0:
@@ -194,7 +194,7 @@ def wake_times(run, vdd, tolerance=0.01):
         phase = phase[0]
         enabled = [w for w in high_windows(time, run["en"], level) if phase[0] < w[0] < phase[1]]
         stop = only_window(enabled, "en")[1]
-        times.append(settle_time(time, current, release, phase, stop, tolerance))
+        times.append(settle_time(time, current, release, stop, tolerance))
     return times
 
 
