@@ -12,6 +12,7 @@ CORNER  ?= typical
 all: build
 
 include mk/seq.mk
+include mk/scratch.mk
 
 # ------------------------------------------------------------------------------
 # Build
@@ -36,7 +37,7 @@ bench: build
 # charge integral at the deck's step and at half of it
 step-check: build
 	$(SIGNOFF) sim $(CONFIG) pulse --corner typical --samples 0
-	$(SIGNOFF) sim $(CONFIG) pulse --corner typical --samples 0 --at tmax=25n
+	$(SIGNOFF) sim $(CONFIG) pulse --corner typical --samples 0 --at tmax=100n
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

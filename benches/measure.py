@@ -203,25 +203,59 @@ def wake_times(run, vdd, tolerance=0.01):
 # ------------------------------------------------------------------------------
 
 def stop_figures(run, vdd, after_s=1e-3):
-    """Sleep request during a pulse: double layer after sleep, bridge-node peaks."""
+    """Sleep request during a pulse: phases started, double layer and bridge-node
+    peaks after sleep is entered."""
     level = vdd / 2
     time = run["time"]
-    first = high_windows(time, run["sn1"], level)
-    second = high_windows(time, run["sn2"], level)
-    if not first or not second:
-        raise MeasureError("the pulse did not complete both phases")
-    sleeps = [t for t in crossing_times(time, run["pd"], level, True) if t > first[0][0]]
+    starts = {name: crossing_times(time, run[name], level, True) for name in ("sn1", "sn2")}
+    if not starts["sn1"] or not starts["sn2"]:
+        raise MeasureError("the pulse did not start both phases")
+    sleeps = [t for t in crossing_times(time, run["pd"], level, True) if t > starts["sn1"][0]]
     if len(sleeps) != 1:
         raise MeasureError(f"pd: {len(sleeps)} entries into sleep after the pulse started, expected one")
-    at = sleeps[0] + after_s
+    sleep = sleeps[0]
+    at = sleep + after_s
     if at > time[-1]:
         raise MeasureError("the run ends before the double layer is read")
+
+    # A second phase that never ends counts as running at sleep.
+    ends = [t for t in crossing_times(time, run["sn2"], level, False) if t > starts["sn2"][-1]]
+    asleep = time >= sleep
     return {
-        "extra_phases": len(first) + len(second) - 2,
-        "sleep_after_pulse": 1 if sleeps[0] > second[-1][1] else 0,
+        "extra_phases": len(starts["sn1"]) + len(starts["sn2"]) - 2,
+        "sleep_after_pulse": 1 if ends and sleep > ends[0] else 0,
         "double_layer_mv": abs(float(np.interp(at, time, run["double_layer"]))) * 1e3,
-        "e1_peak_v": float(np.max(run["e1_above"])),
-        "e2_peak_v": float(np.max(run["e2_above"])),
+        "e1_peak_v": float(np.max(run["e1_above"][asleep])),
+        "e2_peak_v": float(np.max(run["e2_above"][asleep])),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Rest between back-to-back pulses
+# ------------------------------------------------------------------------------
+
+def rest_figures(run, vdd):
+    """Double-layer voltage left by one pulse and the share of it that the short
+    before the next pulse keeps; their steady state for back-to-back pulses."""
+    level = vdd / 2
+    time = run["time"]
+    ends = crossing_times(time, run["sn2"], level, False)
+    if not ends:
+        raise MeasureError("the first pulse never ends")
+    arms = [t for t in crossing_times(time, run["sn1"], level, True) if t > ends[0]]
+    if not arms:
+        raise MeasureError("no second pulse follows")
+    step = float(np.interp(ends[0], time, run["double_layer"]))
+    later = float(np.interp(arms[0], time, run["double_layer"]))
+    if step == 0:
+        raise MeasureError("the first pulse left no double-layer voltage to follow")
+    retained = later / step
+    residual = abs(step) / (1 - retained) if 0 <= retained < 1 else math.inf
+    return {
+        "rest_us": (arms[0] - ends[0]) * 1e6,
+        "step_mv": step * 1e3,
+        "retained": retained,
+        "residual_mv": residual * 1e3,
     }
 
 
@@ -232,11 +266,12 @@ def stop_figures(run, vdd, after_s=1e-3):
 PULSE_COLUMNS = ["current", "sp1", "sp2", "sn1", "sn2", "en"]
 WAKE_COLUMNS = ["current", "pd_req", "sn1", "en"]
 STOP_COLUMNS = ["current", "sn1", "sn2", "pd", "double_layer", "e1_above", "e2_above"]
+REST_COLUMNS = ["sn1", "sn2", "double_layer"]
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("pulse", "wake", "stop"):
-        print("usage: measure.py pulse|wake|stop", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("pulse", "wake", "stop", "rest"):
+        print("usage: measure.py pulse|wake|stop|rest", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -245,6 +280,8 @@ def main(argv):
             figures = pulse_figures(read_wrdata(os.path.join(folder, "pulse.txt"), PULSE_COLUMNS), vdd)
         elif argv[1] == "stop":
             figures = stop_figures(read_wrdata(os.path.join(folder, "stop.txt"), STOP_COLUMNS), vdd)
+        elif argv[1] == "rest":
+            figures = rest_figures(read_wrdata(os.path.join(folder, "rest.txt"), REST_COLUMNS), vdd)
         else:
             times = wake_times(read_wrdata(os.path.join(folder, "wake.txt"), WAKE_COLUMNS), vdd)
             if len(times) != 2:
@@ -254,7 +291,7 @@ def main(argv):
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = 1e99")
     return 0
 
 

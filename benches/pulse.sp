@@ -2,7 +2,7 @@ tame-pulse pulse: one biphasic pulse, code 63 of the high range, into the electr
 * ------------------------------------------------------------------------------
 * pulse.sp  One balanced pulse fired right after wake
 * ------------------------------------------------------------------------------
-.param code_bits=63 width=100 gap=5 clock_cycles=300
+.param code_bits=63 width=100 gap=5 clock_cycles=300 reset_at=1
 .include benches/common/channel.spice
 
 * PD_REQ falls at 10.2 us, FIRE follows and is held until BUSY
@@ -17,7 +17,7 @@ rf  dl      e2 1meg
 
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6
 .save i(vsense) v(sp1) v(sp2) v(sn1) v(sn2) v(en)
-.param tmax=50n
+.param tmax=200n
 .tran 10n 235u 0 {tmax}
 
 .control

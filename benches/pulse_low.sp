@@ -4,7 +4,7 @@ tame-pulse pulse_low: one biphasic pulse, code 1 of the low range, fired after r
 * ------------------------------------------------------------------------------
 * PD_REQ is low from the start, so the release of RST_N is the PD release and
 * FIRE comes on the next clock edge.
-.param code_bits=1 width=100 gap=5 clock_cycles=300
+.param code_bits=1 width=100 gap=5 clock_cycles=300 reset_at=1
 .include benches/common/channel.spice
 
 * RST_N rises at 2 us, FIRE follows and is held until BUSY
@@ -19,7 +19,7 @@ rf  dl      e2 1meg
 
 .options reltol=1e-3 abstol=1e-14 vntol=1e-6
 .save i(vsense) v(sp1) v(sp2) v(sn1) v(sn2) v(en)
-.param tmax=50n
+.param tmax=200n
 .tran 10n 235u 0 {tmax}
 
 .control

@@ -9,12 +9,17 @@ device_max_v. With --within, only devices inside the named top-level instances
 count, so that the testbench's own stimulus buffers are left out."""
 
 import itertools
+import math
 import os
 import re
 import sys
 
-# BSIM model names of the kit's thin-oxide devices
-THIN_MODELS = ("nshort", "pshort", "nlowvt", "plowvt", "phighvt")
+# BSIM model names of the kit's thin-oxide devices; the special ones are the
+# standard cells' and the SRAM cells' own
+THIN_MODELS = ("nshort", "pshort", "nlowvt", "plowvt", "phighvt",
+               "sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__special_pfet_01v8_hvt",
+               "sky130_fd_pr__special_nfet_latch", "sky130_fd_pr__special_nfet_pass",
+               "sky130_fd_pr__special_pfet_pass")
 
 DEVICE = re.compile(r"^\s*\d+\s*:\s*(m\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
 
@@ -63,6 +68,8 @@ def last_point(raw):
         values = [float(last[0][1])] + [float(fields[0]) for fields in last[1:]]
     except (ValueError, IndexError):
         raise StressError("garbled value in the last point") from None
+    if not all(math.isfinite(value) for value in values):
+        raise StressError("value not finite in the last point")
     return dict(zip(names, values))
 
 
@@ -76,21 +83,35 @@ def worst(devices, voltages):
             raise StressError(f"no voltage for node {node}")
         return voltages[key]
 
-    best = (-1.0, "")
+    best = None
     for name, nodes in devices:
         levels = [node_voltage(node) for node in nodes]
         stress = max(abs(a - b) for a, b in itertools.combinations(levels, 2))
-        best = max(best, (stress, name))
+        if not math.isfinite(stress):
+            raise StressError(f"{name}: voltage not finite")
+        if best is None or stress > best[0]:
+            best = (stress, name)
+    if best is None:
+        raise StressError("no device to judge")
     return best
 
 
 def main(argv):
     within = ("",)
-    if len(argv) > 2 and argv[1] == "--within":
-        within = tuple(argv[2].split(","))
+    end = None
+    while len(argv) > 2 and argv[1] in ("--within", "--end"):
+        if argv[1] == "--within":
+            within = tuple(argv[2].split(","))
+        else:
+            try:
+                end = float(argv[2])
+            except ValueError:
+                print(f"stress.py: bad end time {argv[2]!r}", file=sys.stderr)
+                return 2
         argv = argv[:1] + argv[3:]
     if len(argv) < 3:
-        print("usage: stress.py [--within INSTANCE,...] LISTING RAW [RAW ...]", file=sys.stderr)
+        print("usage: stress.py [--within INSTANCE,...] [--end SECONDS] LISTING RAW [RAW ...]",
+              file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -102,7 +123,14 @@ def main(argv):
             with open(path) as handle:
                 texts.append(handle.read())
         devices = thin_devices(texts[0], within)
-        value, device = max(worst(devices, last_point(raw)) for raw in texts[1:])
+        results = []
+        for name, raw in zip(argv[2:], texts[1:]):
+            voltages = last_point(raw)
+            # a run that stopped early still writes its raw file
+            if end is not None and abs(voltages["time"] - end) > 1e-6 * end:
+                raise StressError(f"{name}: last point at {voltages['time']:.6g} s, expected {end:.6g} s")
+            results.append(worst(devices, voltages))
+        value, device = max(results)
     except StressError as error:
         print(f"stress.py: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ tame-pulse wake: PD_REQ release to settled load current, both ranges at full sca
 * the high range first, then sleep, then the low range. FIRE is raised while
 * the channel sleeps and held until BUSY, so each first phase starts as early
 * as the sequencer allows.
-.param code_bits=63 width=20 gap=1 clock_cycles=200
+.param code_bits=63 width=20 gap=1 clock_cycles=200 reset_at=1
 .include benches/common/channel.spice
 
 * high range: release at 10.2 us, sleep requested at 45 us

@@ -2,13 +2,15 @@
 # ------------------------------------------------------------------------------
 # results_table.py  Results table of the README from a sign-off run
 # ------------------------------------------------------------------------------
-"""Write the README's results table from the values.csv of a whole
-`signoff run`, between the markers <!-- results --> and <!-- /results -->.
+"""Write the README's results table from the values.csv and report.json of a
+whole `signoff run`, between the markers <!-- results --> and <!-- /results -->.
+Each row's status is the one that signoff gave its items.
 
-    python3 doc/results_table.py build/signoff/tame_pulse/spec/values.csv README.md
+    python3 doc/results_table.py build/signoff/tame_pulse README.md
 """
 
 import csv
+import json
 import os
 import sys
 import tomllib
@@ -44,11 +46,34 @@ def limit_text(row):
     return ", ".join(bounds) or "reported"
 
 
-def within(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+def statuses_by_row(path):
+    """Status words of the spec check's items, by row name (ROW or ROW/...)."""
+    with open(path) as handle:
+        report = json.load(handle)
+    try:
+        items = report["checks"]["spec"]["items"]
+    except (KeyError, TypeError):
+        raise ValueError(f"{path}: no spec check in the report") from None
+    found = {}
+    for item in items:
+        name = item["name"].split("/", 1)[0].split(":", 1)[0]
+        found.setdefault(name, []).append(item["status"])
+    return found
 
 
-def table(rows, values):
+def status_text(statuses):
+    """One status for a row from its items' statuses, the worst first."""
+    if not statuses:
+        return "not run"
+    for word in ("fail", "pending", "error"):
+        if word in statuses:
+            return word
+    if all(status == "pass" for status in statuses):
+        return "pass"
+    return ", ".join(sorted(set(statuses)))
+
+
+def table(rows, values, statuses):
     lines = ["| Row | Figure | Limit | typical | slow_cold | fast_hot | Status |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -61,13 +86,9 @@ def table(rows, values):
         samples = [float(value) for where, value, _ in found if "sample" in where]
         if samples:
             cells[0] = f"{len(samples)} samples, {min(samples):.4g} to {max(samples):.4g}"
-        numbers = [float(value) for _, value, _ in found]
-        if not numbers:
-            status = "not built, pending"
-        elif row.get("stretch"):
-            status = "stretch, " + ("met" if all(within(row, v) for v in numbers) else "missed")
-        else:
-            status = "met" if all(within(row, v) for v in numbers) else "missed"
+        status = status_text(statuses.get(row["name"], []))
+        if row.get("stretch"):
+            status = f"stretch, {status}"
         unit = f" {row['unit']}" if row.get("unit") else ""
         lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)}{unit} | "
                      + " | ".join(cells) + f" | {status} |")
@@ -79,7 +100,12 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     rows = spec_rows(os.path.join("signoff", "tame_pulse.toml"))
-    text = table(rows, values_by_row(argv[1]))
+    try:
+        statuses = statuses_by_row(os.path.join(argv[1], "report.json"))
+        text = table(rows, values_by_row(os.path.join(argv[1], "spec", "values.csv")), statuses)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"results_table.py: {error}", file=sys.stderr)
+        return 1
     with open(argv[2]) as handle:
         readme = handle.read()
     if START not in readme or END not in readme:

@@ -45,10 +45,12 @@ module tp_seq (
 
     localparam logic [7:0] WAKE_LAST = 8'd3;
     localparam logic [7:0] WIDTH_MAX = 8'd100;
+    localparam logic [7:0] REST_LAST = 8'd31;
 
     logic [6:0] state;
     logic       acknowledge;
     logic       pending;
+    logic       resting;
     logic [7:0] count;
     logic [6:0] width_latched;
     logic [7:0] gap_latched;
@@ -105,11 +107,14 @@ module tp_seq (
     assign fires         = fire && (width != 8'd0);
     assign width_clamped = (width > WIDTH_MAX) ? WIDTH_MAX[6:0] : width[6:0];
 
+    // After a pulse the short lasts at least 32 cycles, which removes a
+    // quarter of the double-layer voltage (time constant about 110 us), so
+    // back-to-back pulses cannot pump it up.
     always_comb begin
         case (state)
             SLEEP:   take = fire && !pd_sync;
             WAKE:    take = fire && !pending && !acknowledge;
-            SHORT:   take = fire && !pd_sync;
+            SHORT:   take = fire && !pd_sync && !(resting && count < REST_LAST);
             default: take = 1'b0;
         endcase
     end
@@ -164,10 +169,21 @@ module tp_seq (
             state       <= SLEEP;
             acknowledge <= 1'b0;
             pending     <= 1'b0;
+            resting     <= 1'b0;
             count       <= 8'd0;
         end else begin
             state <= state_next;
-            count <= (state_next == state) ? count + 8'd1 : 8'd0;
+
+            // saturates, so a long SHORT never wraps back into the rest
+            if (state_next != state)
+                count <= 8'd0;
+            else if (count != 8'hff)
+                count <= count + 8'd1;
+
+            if (state == TAIL2)
+                resting <= 1'b1;
+            else if (state != SHORT)
+                resting <= 1'b0;
 
             // A zero-width fire taken in SHORT holds BUSY for one cycle in
             // the WAKE encoding, marked by acknowledge.

@@ -180,16 +180,21 @@ def test_garbled_file_fails(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-def synthetic_stop(sleep_us=240.0, second_phase=True, residual=0.02):
+def synthetic_stop(sleep_us=(240.0,), second_phase=True, residual=0.02, sn1=None, sn2=None):
+    """SN1 10-113 us, SN2 120-223 us, sleep at 240 us, double layer decaying from 223 us."""
     time = np.linspace(0, 1300 * US, 130001)
-    sn2 = [(120 * US, 223 * US)] if second_phase else []
+    if sn1 is None:
+        sn1 = [(10, 113)]
+    if sn2 is None:
+        sn2 = [(120, 223)] if second_phase else []
     decay = np.where(time > 223 * US, residual * np.exp(-(time - 223 * US) / (100 * US)), 0.0)
     return {
         "time": time,
         "current": np.zeros_like(time),
-        "sn1": logic(time, [(10 * US, 113 * US)]),
-        "sn2": logic(time, sn2),
-        "pd": logic(time, [(0, 5 * US), (sleep_us * US, 1300 * US)]),
+        "sn1": logic(time, [(start * US, stop * US) for start, stop in sn1]),
+        "sn2": logic(time, [(start * US, stop * US) for start, stop in sn2]),
+        "pd": logic(time, [(0, 5 * US)] + [(start * US, (start + 20) * US) for start in sleep_us[:-1]]
+                    + [(sleep_us[-1] * US, 1300 * US)]),
         "double_layer": decay,
         "e1_above": np.where(time > 200 * US, 0.1, -0.5),
         "e2_above": np.where(time > 200 * US, -0.2, -0.7),
@@ -212,6 +217,35 @@ def test_stop_slow_decay_is_caught():
     assert large == pytest.approx(2 * quick, rel=1e-3)
 
 
+def test_stop_peaks_only_after_sleep():
+    run = synthetic_stop()
+    run["e1_above"] = np.where(run["time"] < 230 * US, 0.8, -0.3)
+    run["e2_above"] = np.where(run["time"] > 900 * US, 0.4, -0.6)
+    figures = measure.stop_figures(run, VDD)
+    assert figures["e1_peak_v"] == pytest.approx(-0.3)
+    assert figures["e2_peak_v"] == pytest.approx(0.4)
+
+
+def test_stop_extra_phase_is_counted():
+    gap_fire = measure.stop_figures(synthetic_stop(sn1=[(10, 113), (130, 233)], sn2=[(250, 353)],
+                                                   sleep_us=(290.0,)), VDD)
+    assert gap_fire["extra_phases"] == 1
+    running = measure.stop_figures(synthetic_stop(sn2=[(120, 223), (250, 1300)]), VDD)
+    assert running["extra_phases"] == 1
+
+
+def test_stop_sleep_before_second_phase_ends():
+    figures = measure.stop_figures(synthetic_stop(sleep_us=(150.0,)), VDD)
+    assert figures["sleep_after_pulse"] == 0
+    running = measure.stop_figures(synthetic_stop(sn2=[(120, 1300)]), VDD)
+    assert running["sleep_after_pulse"] == 0
+
+
+def test_stop_two_sleep_entries_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.stop_figures(synthetic_stop(sleep_us=(240.0, 280.0)), VDD)
+
+
 def test_stop_without_second_phase_fails():
     with pytest.raises(measure.MeasureError):
         measure.stop_figures(synthetic_stop(second_phase=False), VDD)
@@ -219,4 +253,72 @@ def test_stop_without_second_phase_fails():
 
 def test_stop_sleep_too_late_to_read_fails():
     with pytest.raises(measure.MeasureError):
-        measure.stop_figures(synthetic_stop(sleep_us=400.0), VDD)
+        measure.stop_figures(synthetic_stop(sleep_us=(400.0,)), VDD)
+
+
+@pytest.mark.parametrize("bench", ["stop", "wake"])
+def test_missing_or_garbled_stop_and_wake_files_fail(tmp_path, monkeypatch, capsys, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", bench]) == 1
+    columns = measure.STOP_COLUMNS if bench == "stop" else measure.WAKE_COLUMNS
+    row = " ".join(["0 1"] * len(columns))
+    (tmp_path / f"{bench}.txt").write_text(f"{row}\n{row[:-1]}x\n{row}\n")
+    assert measure.main(["measure.py", bench]) == 1
+    (tmp_path / f"{bench}.txt").write_text(f"{row} 0 1\n" * 4)
+    assert measure.main(["measure.py", bench]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def synthetic_rest(step=2e-3, tau_us=110.0, rest_us=32.0):
+    """SN2 falls at 100 us leaving the step, which decays until SN1 rises after the rest."""
+    time = np.linspace(0, 200 * US, 20001)
+    arm = 100 + rest_us
+    layer = np.where(time < 100 * US, step * time / (100 * US),
+                     step * np.exp(-(time - 100 * US) / (tau_us * US)))
+    return {
+        "time": time,
+        "sn1": logic(time, [(5 * US, 50 * US), (arm * US, 200 * US)]),
+        "sn2": logic(time, [(55 * US, 100 * US)]),
+        "double_layer": layer,
+    }
+
+
+def test_rest_known_answer():
+    figures = measure.rest_figures(synthetic_rest(), VDD)
+    retained = np.exp(-32 / 110)
+    assert figures["rest_us"] == pytest.approx(32, abs=0.05)
+    assert figures["retained"] == pytest.approx(retained, rel=1e-3)
+    assert figures["residual_mv"] == pytest.approx(2 / (1 - retained), rel=2e-3)
+
+
+def test_rest_short_gap_is_caught():
+    short = measure.rest_figures(synthetic_rest(rest_us=1.0), VDD)["residual_mv"]
+    long = measure.rest_figures(synthetic_rest(rest_us=32.0), VDD)["residual_mv"]
+    assert short > 10 * long
+    negative = measure.rest_figures(synthetic_rest(step=-2e-3), VDD)["residual_mv"]
+    assert negative == pytest.approx(long, rel=1e-6)
+
+
+def test_rest_without_decay_is_unbounded():
+    figures = measure.rest_figures(synthetic_rest(tau_us=1e12), VDD)
+    assert figures["residual_mv"] > 1e6
+
+
+def test_rest_without_second_pulse_fails():
+    run = synthetic_rest()
+    run["sn1"] = logic(run["time"], [(5 * US, 50 * US)])
+    with pytest.raises(measure.MeasureError):
+        measure.rest_figures(run, VDD)
+    run = synthetic_rest(step=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.rest_figures(run, VDD)
+
+
+def test_command_line_rest(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "rest"]) == 1
+    run = synthetic_rest(tau_us=1e12)
+    write_wrdata(tmp_path / "rest.txt", run, measure.REST_COLUMNS)
+    assert measure.main(["measure.py", "rest"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["residual_mv"]) > 1e6

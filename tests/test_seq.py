@@ -37,6 +37,7 @@ NAMES = {SLEEP: "SLEEP", WAKE: "WAKE", SHORT: "SHORT", ARM1: "ARM1", BYPASS1: "B
 
 WAKE_CYCLES = 4
 WIDTH_MAX = 100
+REST_CYCLES = 32
 
 TESTBENCH = """
 `timescale 1ns / 1ps
@@ -104,6 +105,7 @@ class Model:
     reset_sync: tuple = (0, 0)
     pd_first: int = 1
     pd_sync: int = 1
+    rest: int = 0
 
     def reset(self):
         self.__init__()
@@ -147,7 +149,9 @@ class Model:
                 self.state = SHORT
         elif state == SHORT:
             if self.pd_sync:
-                self.state = SLEEP
+                self.state, self.rest = SLEEP, 0
+            elif self.rest:
+                self.rest -= 1
             elif fire and self.take(inputs):
                 self.queue = self.pulse()
                 self.state = self.queue.pop(0)
@@ -155,6 +159,8 @@ class Model:
                 self.state, self.acknowledge = WAKE, True
         else:
             self.state = self.queue.pop(0) if self.queue else SHORT
+            if self.state == SHORT:
+                self.rest = REST_CYCLES - 1
 
     def row(self):
         return f"{self.d:06b} {self.rng} {self.state}"
@@ -381,7 +387,7 @@ def test_fire_and_pd_request_in_every_state(tmp_path, sources):
         run.cycle(1, pd_req=1, fire=1, width=50, code=63)
         run.cycle(1, pd_req=0, fire=0)
         run.until(SHORT)
-        run.cycle(6)
+        run.cycle(REST_CYCLES + 6)
     trace = compare(run, tmp_path, sources)
     found = pulses(trace)
     ours = [pulse for pulse in found if pulse[0] != 63]
@@ -402,6 +408,23 @@ def test_short_fire_pulse_beside_pd_request(tmp_path, sources, lag):
     run.cycle(30, pd_req=0)
     trace = compare(run, tmp_path, sources)
     assert len(pulses(trace)) == (1 if lag < 2 else 0)
+
+
+def test_back_to_back_pulses_keep_the_rest(tmp_path, sources):
+    run = started(Run())
+    start = len(run.inputs)
+    run.user.fire(Inputs(code=40, width=2, gap=0))
+    run.cycle(12)
+    run.user.fire(Inputs(code=41, width=2, gap=0))
+    run.cycle(REST_CYCLES + 20)
+    trace = compare(run, tmp_path, sources)
+    assert [pulse[0] for pulse in pulses(trace)] == [40, 41]
+    states = rows(trace)[start:]
+    tail = max(index for index, row in enumerate(states) if row == TAIL2 and states[index + 1] == SHORT)
+    first_tail = states.index(TAIL2)
+    rest = states[first_tail + 1:states.index(ARM1, first_tail)]
+    assert rest == [SHORT] * REST_CYCLES
+    assert tail > first_tail
 
 
 def test_pd_request_held_through_a_pulse_sleeps_after_it(tmp_path, sources):

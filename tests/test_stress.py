@@ -95,3 +95,36 @@ def test_command_line_within(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out.strip() == "device_max_v = 5"
     assert stress.main(["stress.py", "--within", "xdeep1", "listing.txt", "on.raw"]) == 0
     assert capsys.readouterr().out.strip() == "device_max_v = 1.8"
+
+
+def test_non_finite_value_fails():
+    text = raw([[0, 1.8, 1.8, 0.2, 5.0]]).replace("1.800000000e+00", "nan", 1)
+    with pytest.raises(stress.StressError):
+        stress.last_point(text)
+    with pytest.raises(stress.StressError):
+        stress.worst(stress.thin_devices(LISTING), {"v(a)": 0.0, "v(y)": float("nan"), "v(vdd)": 1.8,
+                                                     "v(xdeep1.mid)": 0.0})
+
+
+def test_kit_cell_devices_count():
+    cells = ("  9 : m.xseq.x1.x2.msky130_fd_pr__special_nfet_01v8 y a 0 0 "
+             "xseq.x1.x2:sky130_fd_pr__special_nfet_01v8__model.0 l= 0.15 w= 0.65\n"
+             "  10 : m.xseq.x1.x3.msky130_fd_pr__special_pfet_01v8_hvt y a h h "
+             "xseq.x1.x3:sky130_fd_pr__special_pfet_01v8_hvt__model.0 l= 0.15 w= 1\n")
+    devices = stress.thin_devices(cells)
+    assert len(devices) == 2
+    value, name = stress.worst(devices, stress.last_point(raw([[0, 1.0, 1.8, 0.0, 2.4]])))
+    assert value == pytest.approx(2.4)
+    assert "special_pfet" in name
+
+
+def test_end_time_is_checked(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "listing.txt").write_text(LISTING)
+    (tmp_path / "full.raw").write_text(raw([[0, 1.8, 1.8, 0.0, 5.0]] * 3))
+    (tmp_path / "short.raw").write_text(raw([[0, 1.8, 1.8, 0.0, 5.0]] * 2))
+    assert stress.main(["stress.py", "--end", "2e-9", "listing.txt", "full.raw"]) == 0
+    assert capsys.readouterr().out.strip() == "device_max_v = 1.8"
+    assert stress.main(["stress.py", "--end", "2e-9", "listing.txt", "full.raw", "short.raw"]) == 1
+    assert stress.main(["stress.py", "--end", "soon", "listing.txt", "full.raw"]) == 2
+    assert capsys.readouterr().out == ""

@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
 * channel.spice  Channel, sequencer and load sense for benches
 * ------------------------------------------------------------------------------
-* The including deck sets code_bits (0 to 63), width, gap and clock_cycles (the
-* number of clock pulses), drives the nodes pdreq_src, fire_src and range_in,
-* and connects its load from e1_load to e2.
+* The including deck sets code_bits (0 to 63), width, gap, clock_cycles (the
+* number of clock pulses) and reset_at (the start of a second, one-cycle
+* RST_N pulse), drives the nodes pdreq_src, fire_src and range_in, and
+* connects its load from e1_load to e2.
 
 .include spice/tame_pulse.spice
 .include benches/common/tp_seq_harness.spice
@@ -12,10 +13,9 @@
 vdd   vdd   0 {vdd}
 vddh  vddh  0 {vddh}
 
-* clock and controls through kit buffers
-vclk    clk_src   0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u {clock_cycles})
-vrst    rst_src   0 pwl(0 0 2u 0 2.002u {vdd})
-xbclk   clk_src   0 0 vdd vdd clk    sky130_fd_sc_hd__buf_2
+* controls through kit buffers
+vrst    rst_src   0 pwl(0 0 2u 0 2.002u {vdd} {reset_at} {vdd} {reset_at + 2n} 0
++                         {reset_at + 1u} 0 {reset_at + 1.002u} {vdd})
 xbrst   rst_src   0 0 vdd vdd rst_n  sky130_fd_sc_hd__buf_2
 xbpdreq pdreq_src 0 0 vdd vdd pd_req sky130_fd_sc_hd__buf_2
 xbfire  fire_src  0 0 vdd vdd fire   sky130_fd_sc_hd__buf_2
@@ -45,10 +45,11 @@ vgap6 gap6 0 {vdd * (floor(gap / 64)  % 2)}
 vgap7 gap7 0 {vdd * (floor(gap / 128) % 2)}
 
 * sequencer
-xseq vdd 0 clk rst_n fire pd_req code0 code1 code2 code3 code4 code5 range_in
+xseq vdd 0 rst_n fire pd_req code0 code1 code2 code3 code4 code5 range_in
 +    width0 width1 width2 width3 width4 width5 width6 width7
 +    gap0 gap1 gap2 gap3 gap4 gap5 gap6 gap7
 +    d0 d1 d2 d3 d4 d5 range en sp1 sp2 sn1 sn2 pd busy tp_seq_harness
++    cycles={clock_cycles}
 
 * channel
 xchannel vdd vddh 0 e1 e2 pd en d0 d1 d2 d3 d4 d5 range sp1 sp2 sn1 sn2 tame_pulse

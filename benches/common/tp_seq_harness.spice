@@ -5,11 +5,29 @@
 * Icarus shim keeps one simulation a process. The input threshold is the
 * global parameter vdd over two, which every deck defines.
 
-.subckt tp_seq_harness VDD VSS CLK RST_N FIRE PD_REQ
+.subckt tp_seq_harness VDD VSS RST_N FIRE PD_REQ
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RANGE_IN
 + WIDTH0 WIDTH1 WIDTH2 WIDTH3 WIDTH4 WIDTH5 WIDTH6 WIDTH7
 + GAP0 GAP1 GAP2 GAP3 GAP4 GAP5 GAP6 GAP7
-+ D0 D1 D2 D3 D4 D5 RANGE EN SP1 SP2 SN1 SN2 PD BUSY
++ D0 D1 D2 D3 D4 D5 RANGE EN SP1 SP2 SN1 SN2 PD BUSY params: cycles=1e6
+
+* ------------------------------------------------------------------------------
+* Clock
+* ------------------------------------------------------------------------------
+* 1 MHz, first rising edge at 0.5 us, stopped after the given number of
+* cycles. The clock reaches only the RTL, so it is a digital event. An analog
+* clock through a kit buffer forced the solver through every edge and took
+* two thirds of a pulse run; every output still reaches the channel through
+* a kit buffer.
+
+vclock_run clock_run 0 pwl(0 {vdd} {cycles * 1u + 0.2u} {vdd} {cycles * 1u + 0.201u} 0)
+aclock_run [clock_run] [clock_run_d] seq_in
+vclock_control clock_control 0 0
+aclock clock_control clock_free_d clock_osc
+.model clock_osc d_osc cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1n fall_delay=1n
+aclock_gate [clock_free_d clock_run_d] clk_d clock_and
+.model clock_and d_and rise_delay=1n fall_delay=1n
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -17,11 +35,11 @@
 * in_low equals in_high, so a slow edge never passes through an unknown state
 * (0 to x to 1 would clock the RTL twice).
 
-ain [CLK RST_N FIRE PD_REQ
+ain [RST_N FIRE PD_REQ
 +    CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RANGE_IN
 +    WIDTH7 WIDTH6 WIDTH5 WIDTH4 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 +    GAP7 GAP6 GAP5 GAP4 GAP3 GAP2 GAP1 GAP0]
-+   [clk_d rst_n_d fire_d pd_req_d
++   [rst_n_d fire_d pd_req_d
 +    code5_d code4_d code3_d code2_d code1_d code0_d range_d
 +    width7_d width6_d width5_d width4_d width3_d width2_d width1_d width0_d
 +    gap7_d gap6_d gap5_d gap4_d gap3_d gap2_d gap1_d gap0_d] seq_in
@@ -30,14 +48,17 @@ ain [CLK RST_N FIRE PD_REQ
 * ------------------------------------------------------------------------------
 * RTL
 * ------------------------------------------------------------------------------
-* Vector ports are connected most significant bit first.
+* Vector ports are connected most significant bit first. The outputs follow
+* the clock by 250 ns, longer than any deck's largest time step, so d_cosim
+* never has to cut a step short and rewind the solver behind Icarus, which
+* cannot go back in time.
 
 aseq [clk_d rst_n_d fire_d pd_req_d
 +     code5_d code4_d code3_d code2_d code1_d code0_d range_d
 +     width7_d width6_d width5_d width4_d width3_d width2_d width1_d width0_d
 +     gap7_d gap6_d gap5_d gap4_d gap3_d gap2_d gap1_d gap0_d]
 +    [d5_d d4_d d3_d d2_d d1_d d0_d rng_d en_d sp1_d sp2_d sn1_d sn2_d pd_d busy_d] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/tp_seq.vvp"] delay=300p
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/tp_seq.vvp"] delay=250n
 
 * ------------------------------------------------------------------------------
 * Outputs
