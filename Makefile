@@ -6,8 +6,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/tame_pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
+JOBS    ?= 2
 
-.PHONY: all build pulse bench step-check unit signoff test sizing clean
+.PHONY: all build pulse bench sweep step-check unit signoff test sizing clean
 
 all: build
 
@@ -33,6 +34,10 @@ pulse: build
 # one bench at one corner: make bench BENCH=wake CORNER=slow_cold
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# pulse over codes, ranges, widths and gaps, outside continuous integration
+sweep: build
+	$(SIGNOFF) sim sim/sweep.toml sweep --corner typical --samples 0 -j $(JOBS)
 
 # charge integral at the deck's step and at half of it
 step-check: build

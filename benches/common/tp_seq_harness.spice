@@ -14,17 +14,17 @@
 * ------------------------------------------------------------------------------
 * Clock
 * ------------------------------------------------------------------------------
-* 1 MHz, first rising edge at 0.5 us, stopped after the given number of
-* cycles. The clock reaches only the RTL, so it is a digital event. An analog
-* clock through a kit buffer forced the solver through every edge and took
-* two thirds of a pulse run; every output still reaches the channel through
-* a kit buffer.
+* 1 MHz, rising at 0.25 us past each microsecond and stopped after the given
+* number of cycles. The clock reaches only the RTL, so it is a digital event.
+* An analog clock through a kit buffer forced the solver through every edge
+* and took most of a pulse run. Every output still reaches the channel
+* through a kit buffer, at the half microsecond as before.
 
 vclock_run clock_run 0 pwl(0 {vdd} {cycles * 1u + 0.2u} {vdd} {cycles * 1u + 0.201u} 0)
 aclock_run [clock_run] [clock_run_d] seq_in
 vclock_control clock_control 0 0
 aclock clock_control clock_free_d clock_osc
-.model clock_osc d_osc cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=180
+.model clock_osc d_osc cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=90
 + rise_delay=1n fall_delay=1n
 aclock_gate [clock_free_d clock_run_d] clk_d clock_and
 .model clock_and d_and rise_delay=1n fall_delay=1n
