@@ -7,7 +7,7 @@ CONFIG  := signoff/tame_pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 
-.PHONY: all build pulse bench step-check unit signoff test sizing clean
+.PHONY: all build layout layout-png pulse bench step-check unit signoff test sizing clean
 
 all: build
 
@@ -17,7 +17,23 @@ include mk/seq.mk
 # Build
 # ------------------------------------------------------------------------------
 
-build: seq seq-cells
+build: seq seq-cells layout
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+LAYOUTS := build/layout/tp_mirror.gds build/layout/tp_boost.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/draw.py
+	$(PYTHON) layout/draw.py --out build/layout
+
+# pictures for the documents, committed
+layout-png: $(LAYOUTS)
+	klayout -zz -r layout/png.py -rd gds=build/layout/tp_mirror.gds -rd png=doc/tp_mirror_layout.png
+	klayout -zz -r layout/png.py -rd gds=build/layout/tp_boost.gds -rd png=doc/tp_boost_layout.png
 
 sizing:
 	$(PYTHON) sizing/gmid_sweep.py

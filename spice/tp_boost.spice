@@ -32,7 +32,12 @@ xpbc         PBC        PBC        VDDH       VDDH  sky130_fd_pr__pfet_g5v0d10v5
 * the resistor sets XREF there. PTAT over R times R keeps it near 0.35 V.
 xvci_src     VCI        IREF_BOOST VDDH       VDDH  sky130_fd_pr__pfet_g5v0d10v5 w=2     l=4    ad=0.58   as=0.58   pd=4.58   ps=4.58
 xvci         VCI        VCI        VLEVEL     VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xrlevel      VLEVEL     VSS        VSS              sky130_fd_pr__res_high_po w=0.35 l=190
+* Drawn as four strips in series, each 46.76 um so that with its own head
+* the chain equals one strip of 190 um (within 0.05% at every corner).
+xrlevel1     VLEVEL     VLEVEL_1   VSS              sky130_fd_pr__res_high_po w=0.35 l=46.76
+xrlevel2     VLEVEL_1   VLEVEL_2   VSS              sky130_fd_pr__res_high_po w=0.35 l=46.76
+xrlevel3     VLEVEL_2   VLEVEL_3   VSS              sky130_fd_pr__res_high_po w=0.35 l=46.76
+xrlevel4     VLEVEL_3   VSS        VSS              sky130_fd_pr__res_high_po w=0.35 l=46.76
 
 * ------------------------------------------------------------------------------
 * Amplifier
