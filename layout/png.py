@@ -26,4 +26,8 @@ while not layer.at_end():
     layer.next()
 
 view.zoom_fit()
-view.save_image(png, 1200, 900)
+
+# image in the cell's proportions, at most 1000 pixels a side
+box = view.active_cellview().cell.dbbox()
+scale = 1000 / max(box.width(), box.height())
+view.save_image(png, int(box.width() * scale) + 20, int(box.height() * scale) + 20)
