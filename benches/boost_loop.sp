@@ -2,11 +2,11 @@ tame-pulse boost_loop: gain-boost loop gain at code 1 low and code 63 high
 * ------------------------------------------------------------------------------
 * boost_loop.sp  Loop gain and phase margin of the gain-boost loop
 * ------------------------------------------------------------------------------
-* The loop is opened at both booster inputs. Each input reaches its gate through
-* a poly resistor that carries no DC, and only the AC value of that resistor is
-* raised, so the operating point is the closed-loop one. The test signal drives
-* the X-side gate, the XREF-side gate is held at AC ground, and the return is
-* the difference X - XREF that the booster would see.
+* The loop is opened at both booster inputs. Each input reaches the mirror
+* through a short metal wire that carries no DC, and only the AC value of that
+* wire is raised, so the operating point is the closed-loop one. The test
+* signal drives the booster's X input, its XREF input is held at AC ground, and
+* the return is the difference X - XREF that the booster would see.
 .include spice/tame_pulse.spice
 
 * supplies
@@ -56,13 +56,13 @@ xhigh vdd vddh 0 high_e1 high_e2 high_pd high_en high_d0 high_d1 high_d2 high_d3
 rhigh high_e2 high_e1 1k
 
 * ------------------------------------------------------------------------------
-* Test signal at the X-side gates, XREF-side gates at AC ground
+* Test signal at the booster's X inputs, XREF inputs at AC ground
 * ------------------------------------------------------------------------------
 vtest  test 0 dc 0 ac 1
-clowx  test xlow.xboost.gx    1
-clowr  0    xlow.xboost.gref  1
-chighx test xhigh.xboost.gx   1
-chighr 0    xhigh.xboost.gref 1
+clowx  test xlow.xb     1
+clowr  0    xlow.xrefb  1
+chighx test xhigh.xb    1
+chighr 0    xhigh.xrefb 1
 
 .control
 * ------------------------------------------------------------------------------
@@ -74,24 +74,20 @@ let output_high_ua = 1e6 * (v(high_e2) - v(high_e1)) / 1k
 echo "output_low_ua = $&output_low_ua"
 echo "output_high_ua = $&output_high_ua"
 
-alter r.xlow.xboost.xrin_x.rbody ac = 1e13
-alter r.xlow.xboost.xrin_x.rhead ac = 1e13
-alter r.xlow.xboost.xrin_ref.rbody ac = 1e13
-alter r.xlow.xboost.xrin_ref.rhead ac = 1e13
-alter r.xhigh.xboost.xrin_x.rbody ac = 1e13
-alter r.xhigh.xboost.xrin_x.rhead ac = 1e13
-alter r.xhigh.xboost.xrin_ref.rbody ac = 1e13
-alter r.xhigh.xboost.xrin_ref.rhead ac = 1e13
+alter r.xlow.rw_x ac = 1e13
+alter r.xlow.rw_xref ac = 1e13
+alter r.xhigh.rw_x ac = 1e13
+alter r.xhigh.rw_xref ac = 1e13
 
 ac dec 50 1k 10g
 
 * ------------------------------------------------------------------------------
 * Loop gain, margin and unity-gain frequency of each case
 * ------------------------------------------------------------------------------
-let gain_low = -(v(xlow.x) - v(xlow.xref)) / v(xlow.xboost.gx)
-let gain_high = -(v(xhigh.x) - v(xhigh.xref)) / v(xhigh.xboost.gx)
-let open_low = @r.xlow.xboost.xrin_x.rbody[ac] * @r.xlow.xboost.xrin_ref.rbody[ac]
-let open_high = @r.xhigh.xboost.xrin_x.rbody[ac] * @r.xhigh.xboost.xrin_ref.rbody[ac]
+let gain_low = -(v(xlow.x) - v(xlow.xref)) / v(xlow.xb)
+let gain_high = -(v(xhigh.x) - v(xhigh.xref)) / v(xhigh.xb)
+let open_low = @r.xlow.rw_x[ac] * @r.xlow.rw_xref[ac]
+let open_high = @r.xhigh.rw_x[ac] * @r.xhigh.rw_xref[ac]
 let mag_low = abs(gain_low)
 let mag_high = abs(gain_high)
 let phase_low = 180 / pi * cph(gain_low)

@@ -82,107 +82,9 @@ let vdsat = @m.xchannel.xbridge.xsn1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let sn1_drop_mv = 1e3 * vds
 let sn1_vds_margin_mv = 1e3 * (vds - vdsat)
 
-* output cascode, four units from M to X
-let vds = v(xchannel.m) - v(xchannel.x)
-let worst = vds - @m.xchannel.xmirror.xcout1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let next = vds - @m.xchannel.xmirror.xcout2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xcout3.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xcout4.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let cascode_vds_margin_mv = 1e3 * worst
-
-* mirror output units, twenty from X to VSS
-let vds = v(xchannel.x)
-let worst = vds
-let next = vds - @m.xchannel.xmirror.xout01.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout02.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout03.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout04.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout05.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout06.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout07.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout08.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout09.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout10.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout11.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout12.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout13.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout14.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout15.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout16.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout17.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout18.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout19.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let next = vds - @m.xchannel.xmirror.xout20.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-if next lt worst
-  let worst = next
-end
-let mirror_vds_margin_mv = 1e3 * worst
+* output cascode and mirror units, by node voltage because the drawn
+* mirror's devices are renumbered on extraction
+let cascode_vds_mv = 1e3 * (v(xchannel.m) - v(xchannel.x))
 let x_mv = 1e3 * v(xchannel.x)
 let xref_mv = 1e3 * v(xchannel.xref)
 let m_v = v(xchannel.m)
@@ -190,8 +92,7 @@ let m_v = v(xchannel.m)
 echo "load_v = $&load_v"
 echo "sp2_vds_margin_mv = $&sp2_vds_margin_mv"
 echo "sn1_vds_margin_mv = $&sn1_vds_margin_mv"
-echo "cascode_vds_margin_mv = $&cascode_vds_margin_mv"
-echo "mirror_vds_margin_mv = $&mirror_vds_margin_mv"
+echo "cascode_vds_mv = $&cascode_vds_mv"
 echo "sp2_drop_mv = $&sp2_drop_mv"
 echo "sn1_drop_mv = $&sn1_drop_mv"
 echo "x_mv = $&x_mv"
