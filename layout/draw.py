@@ -2,7 +2,6 @@
 # draw.py  Layouts of tp_mirror and tp_boost
 # ------------------------------------------------------------------------------
 import argparse
-import math
 import os
 
 import gdstk
@@ -121,10 +120,10 @@ class Row:
     over: lanes drawn over the diffusion, as {net: fraction of the width}.
     """
 
-    def __init__(self, kind, segments, over=None, gap=1.0, well=None, tap=True):
+    def __init__(self, kind, segments, over=None, gap=1.0, well=None):
         self.kind, self.segments = kind, segments
         self.over = over or {}
-        self.gap, self.well, self.tap = gap, well, tap
+        self.gap, self.well = gap, well
 
     def sd_nets(self):
         nets = []
@@ -154,10 +153,6 @@ class Resistor:
 
     def __init__(self, l, left, right, folds=1):
         self.l, self.left, self.right, self.folds = l, left, right, folds
-
-    @property
-    def length(self):
-        return self.l + 2 * self.HEAD
 
 
 class ResistorRow:
@@ -225,9 +220,8 @@ class Layout:
         width = sum(s.length for s in row.segments) + row.gap * (len(row.segments) - 1)
         x1 = x0 + width
 
-        if row.tap:
-            self.tap_row(self.ground if n_type else row.well, x0, x1, None if n_type else row.well)
-            self.y += TAP_GAP
+        self.tap_row(self.ground if n_type else row.well, x0, x1, None if n_type else row.well)
+        self.y += TAP_GAP
 
         # lanes for sources and drains, below the diffusion
         below = row.sd_nets()
@@ -242,11 +236,9 @@ class Layout:
         strips = []     # (net, x) of every source or drain
         bars = []       # (net, x0, x1) of every gate bar
         x = x0
-        extent = []
         for segment in row.segments:
             w, l = segment.w, segment.l
             canvas.rect("diff", x, y0, x + segment.length, y0 + w)
-            extent.append((x, x + segment.length, w))
             for k, net in enumerate(segment.nets):
                 left = x + k * (SD + l)
                 centre = left + SD / 2
