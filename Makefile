@@ -7,7 +7,7 @@ CONFIG  := signoff/tame_pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 
-.PHONY: all build layout layout-png pulse bench step-check row-check unit signoff test sizing clean
+.PHONY: all build layout layout-png level-check pulse bench step-check row-check unit signoff test sizing clean
 
 all: build
 
@@ -34,6 +34,14 @@ $(LAYOUTS) &: layout/draw.py
 layout-png: $(LAYOUTS)
 	klayout -zz -r layout/png.py -rd gds=build/layout/tp_mirror.gds -rd png=doc/tp_mirror_layout.png
 	klayout -zz -r layout/png.py -rd gds=build/layout/tp_boost.gds -rd png=doc/tp_boost_layout.png
+
+# folded level resistor of tp_boost against one 190 um strip, at three resistor sections
+level-check:
+	mkdir -p build/level_check
+	for section in tt hh ll; do \
+	  sed -e "s/SECTION/$$section/" -e "s|KIT_ROOT|$$PDK_ROOT|" layout/level_chain.sp > build/level_check/$$section.sp; \
+	  echo "$$section:"; ngspice -b build/level_check/$$section.sp 2>&1 | grep "_kohm =\|_pct ="; \
+	done
 
 sizing:
 	$(PYTHON) sizing/gmid_sweep.py

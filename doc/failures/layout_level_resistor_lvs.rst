@@ -9,7 +9,7 @@ length (187.04 um) with the schematic's 190 um. The strips are shortened on
 purpose, because each strip brings its own head resistance.
 
 The schematic now holds the same four strips in series (xrlevel1 to
-xrlevel4). A scratch ngspice run of the kit model gives the chain within
-0.03%, 0.04% and 0.001% of one 190 um strip at tt, with high resistors and
-with low resistors, so the simulated circuit is unchanged. LVS matches and
+xrlevel4). ``make level-check`` gives the chain 0.029% and 0.042% below and
+0.001% above one 190 um strip in the kit's tt, hh and ll sections (typical,
+high and low resistors), so the simulated circuit is unchanged. LVS matches and
 the cell is 5,707 um2 (``signoff run signoff/tp_boost.toml``).
