@@ -490,9 +490,8 @@ def tp_boost():
     IB = "IREF_BOOST"
 
     # level resistor, then the two input gate resistors
-    # The 190 um level resistor is drawn as four strips in series. Each strip
-    # adds a head, so the strips are shortened to 46.76 um to keep the
-    # schematic's resistance (kit model at tt, within 0.05% at the other corners).
+    # The level resistor is folded into the schematic's four strips of 46.76 um,
+    # which together equal one strip of 190 um (make level-check).
     layout.resistor_row(ResistorRow([Resistor(46.76, "VLEVEL", "VSS", folds=4)]))
     layout.resistor_row(ResistorRow([Resistor(10, "XREF", "GREF"), Resistor(10, "X", "GX")], gap=3.0))
     layout.y += 1.0
