@@ -134,3 +134,61 @@ mirror with one output unit fewer. The [[fault]] entries of
 ``signoff/tp_mirror.toml`` show that LVS catches it (480 um of output width
 in the schematic, 432 um in the layout) and that mirror_gain_error fails at
 every corner (10.0% at fast_hot).
+
+6 Channel with the drawn blocks
+===============================
+
+``signoff/tame_pulse.toml`` gives both blocks their layout, so every bench of
+the channel simulates their extracted netlists, while the other blocks stay
+schematics. ``spice/tame_pulse.spice`` keeps only the wire loads between
+blocks on the nets that touch them. The channel's benches were run once at
+typical with ``signoff sim signoff/tame_pulse.toml BENCH --corner typical
+--samples 0``, and their figures are compared in the following table with the
+schematic figures of the README's results table (whole run on commit
+ad81fe1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Extracted blocks
+   * - charge_mismatch (pulse)
+     - 0.01697%
+     - 0.01733%
+   * - full_scale_typical (pulse)
+     - 1001 uA
+     - 1000.8 uA
+   * - swap_difference (pulse)
+     - 0.001673%
+     - 0.001724%
+   * - compliance (at VDDH 4.5 V)
+     - 0.004776%
+     - 0.004619%
+   * - boost_phase_margin (boost_loop)
+     - 71.6 deg
+     - 72.6 deg
+   * - charge_mismatch_low (pulse_low)
+     - 0.04471%
+     - 0.04417%
+   * - wake
+     - 8.308 us
+     - 8.308 us
+   * - idle_current
+     - 32.88 uA
+     - 32.88 uA
+   * - power_down_current (at 85 C)
+     - 0.07693 uA
+     - 0.07718 uA
+   * - thin_oxide_stress (sleep)
+     - 1.8 V
+     - 1.8 V
+   * - stop_double_layer
+     - 0.0001705 mV
+     - 0.0001710 mV
+
+The boost_loop bench was also run at slow_cold and fast_hot (65.7 and
+74.4 deg), and the compliance bench at slow_cold and fast_hot (0.004354% and
+0.004943%). The pulse run at typical took 7.9 minutes of wall time on one
+ngspice thread with the extracted blocks, against the 5.5 CPU-minutes
+recorded for the schematic.
