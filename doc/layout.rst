@@ -187,8 +187,8 @@ ad81fe1).
      - 0.0001705 mV
      - 0.0001710 mV
 
-The boost_loop bench was also run at slow_cold and fast_hot (65.7 and
-74.4 deg), and the compliance bench at slow_cold and fast_hot (0.004354% and
-0.004943%). The pulse run at typical took 7.9 minutes of wall time on one
+The same command at slow_cold and fast_hot gave a charge mismatch of
+0.003349% and 0.08232% (pulse), a phase margin of 65.7 and 74.4 deg
+(boost_loop) and a current change of 0.004354% and 0.004943% (compliance). The pulse run at typical took 7.9 minutes of wall time on one
 ngspice thread with the extracted blocks, against the 5.5 CPU-minutes
 recorded for the schematic.
