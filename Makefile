@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 JOBS    ?= 2
 
-.PHONY: all build pulse bench sweep step-check unit signoff test sizing clean
+.PHONY: all build layout layout-png level-check pulse bench sweep step-check unit signoff test sizing clean
 
 all: build
 
@@ -19,7 +19,31 @@ include mk/scratch.mk
 # Build
 # ------------------------------------------------------------------------------
 
-build: seq seq-cells
+build: seq seq-cells layout
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+LAYOUTS := build/layout/tp_mirror.gds build/layout/tp_boost.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/draw.py
+	$(PYTHON) layout/draw.py --out build/layout
+
+# pictures for the documents, committed
+layout-png: $(LAYOUTS)
+	klayout -zz -r layout/png.py -rd gds=build/layout/tp_mirror.gds -rd png=doc/tp_mirror_layout.png
+	klayout -zz -r layout/png.py -rd gds=build/layout/tp_boost.gds -rd png=doc/tp_boost_layout.png
+
+# folded level resistor of tp_boost against one 190 um strip, at three resistor sections
+level-check:
+	mkdir -p build/level_check
+	for section in tt hh ll; do \
+	  sed -e "s/SECTION/$$section/" -e "s|KIT_ROOT|$$PDK_ROOT|" layout/level_chain.sp > build/level_check/$$section.sp; \
+	  echo "$$section:"; ngspice -b build/level_check/$$section.sp 2>&1 | grep "_kohm =\|_pct ="; \
+	done
 
 sizing:
 	$(PYTHON) sizing/gmid_sweep.py
