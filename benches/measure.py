@@ -156,6 +156,71 @@ def pulse_figures(run, vdd, swap_us=1.0):
 
 
 # ------------------------------------------------------------------------------
+# Bottom-switch gate edges
+# ------------------------------------------------------------------------------
+
+def gate_edge_times(time, gate, window):
+    """10-90% rise and fall of one gate, each found after its command edge.
+    The swing is taken from VSS to the gate's level at the end of the window."""
+    start, stop = window
+    top = float(np.interp(stop, time, gate))
+    if top <= 0:
+        raise MeasureError("gate not raised by its command")
+    earlier = float(np.interp(stop - 0.2 * (stop - start), time, gate))
+    if abs(top - earlier) > 0.05 * top:
+        raise MeasureError("gate not settled at the end of its command")
+    low, high = 0.1 * top, 0.9 * top
+    edges = []
+    for begin, rising, first, second in ((start, True, low, high), (stop, False, high, low)):
+        trig = [t for t in crossing_times(time, gate, first, rising) if t > begin]
+        if not trig:
+            raise MeasureError("gate edge not started")
+        targ = [t for t in crossing_times(time, gate, second, rising) if t > trig[0]]
+        if not targ:
+            raise MeasureError("gate edge not finished")
+        edges.append(targ[0] - trig[0])
+    if start + edges[0] > stop:
+        raise MeasureError("gate still rising at the end of its command")
+    return edges
+
+
+def bottom_gate_edges(run, vdd):
+    """Fastest and slowest 10-90% edge of the two bottom-switch gates."""
+    level = vdd / 2
+    edges = []
+    for command, gate in (("sn1", "gn1"), ("sn2", "gn2")):
+        window = only_window(high_windows(run["time"], run[command], level), command)
+        edges.extend(gate_edge_times(run["time"], run[gate], window))
+    return {
+        "bottom_edge_min_ns": min(edges) * 1e9,
+        "bottom_edge_max_ns": max(edges) * 1e9,
+        "gn1_rise_ns": edges[0] * 1e9,
+        "gn1_fall_ns": edges[1] * 1e9,
+        "gn2_rise_ns": edges[2] * 1e9,
+        "gn2_fall_ns": edges[3] * 1e9,
+    }
+
+
+GATE_COLUMNS = ["sn1", "sn2", "gn1", "gn2"]
+
+
+def gate_edges_main(argv):
+    if len(argv) != 2:
+        print("usage: measure.py gates", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        figures = bottom_gate_edges(read_wrdata(os.path.join(folder, "gates.txt"), GATE_COLUMNS), vdd)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Wake
 # ------------------------------------------------------------------------------
 
@@ -259,4 +324,6 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["gates"]:
+        sys.exit(gate_edges_main(sys.argv))
     sys.exit(main(sys.argv))

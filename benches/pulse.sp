@@ -16,12 +16,13 @@ cdl dl      e2 100n
 rf  dl      e2 1meg
 
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6
-.save i(vsense) v(sp1) v(sp2) v(sn1) v(sn2) v(en)
+.save i(vsense) v(sp1) v(sp2) v(sn1) v(sn2) v(en) v(xchannel.gn1) v(xchannel.gn2)
 .param tmax=50n
 .tran 10n 235u 0 {tmax}
 
 .control
 run
 wrdata pulse.txt i(vsense) v(sp1) v(sp2) v(sn1) v(sn2) v(en)
+wrdata gates.txt v(sn1) v(sn2) v(xchannel.gn1) v(xchannel.gn2)
 .endc
 .end

@@ -11,6 +11,7 @@
 .include tp_bridge.spice
 .include tp_lvlshift.spice
 .include tp_gatedrv.spice
+.include tp_drvbias.spice
 
 .subckt tame_pulse VDD VDDH VSS E1 E2 PD EN D0 D1 D2 D3 D4 D5 RANGE SP1 SP2 SN1 SN2
 
@@ -22,20 +23,23 @@ xdac    VDD VSS PD IREF_DAC D0 D1 D2 D3 D4 D5 RANGE EN IDAC           tp_dac
 xmirror VDD VSS EN IDAC VCI X XREF VG M                               tp_mirror
 xboost  VDD VDDH VSS PD PDH EN IREF_BOOST X XREF VG VCI               tp_boost
 
-* power-down into the VDDH domain
-xls_pd  VDD VDDH VSS PD PDH PDH_B                                     tp_lvlshift
+* power-down into the VDDH domain, forced on while VDD is absent
+xls_pd  VDD VDDH VSS PD PDH PDH_B VSS LOST                            tp_lvlshift
 
-* top switches: gate low is on, fast matched edges
-xls_sp1 VDD VDDH VSS SP1 SP1_H SP1_HB                                 tp_lvlshift
-xls_sp2 VDD VDDH VSS SP2 SP2_H SP2_HB                                 tp_lvlshift
-xdr_sp1 VDDH VSS SP1_HB GP1                                           tp_gatedrv slow=0
-xdr_sp2 VDDH VSS SP2_HB GP2                                           tp_gatedrv slow=0
+* bottom-gate level and VDD loss detector
+xdrvbias VDD VDDH VSS PDH_B GNH LOST                                  tp_drvbias
 
-* bottom switches: gate high is on, slow controlled edges
-xls_sn1 VDD VDDH VSS SN1 SN1_H SN1_HB                                 tp_lvlshift
-xls_sn2 VDD VDDH VSS SN2 SN2_H SN2_HB                                 tp_lvlshift
-xdr_sn1 VDDH VSS SN1_H GN1                                            tp_gatedrv slow=1
-xdr_sn2 VDDH VSS SN2_H GN2                                            tp_gatedrv slow=1
+* top switches: gate low is on, fast matched edges, on while VDD is absent
+xls_sp1 VDD VDDH VSS SP1 SP1_H SP1_HB VSS LOST                        tp_lvlshift
+xls_sp2 VDD VDDH VSS SP2 SP2_H SP2_HB VSS LOST                        tp_lvlshift
+xdr_sp1 VDDH VDDH VSS SP1_HB GP1                                      tp_gatedrv slow=0
+xdr_sp2 VDDH VDDH VSS SP2_HB GP2                                      tp_gatedrv slow=0
+
+* bottom switches: gate high (GNH) is on, slow edges, off while VDD is absent
+xls_sn1 VDD VDDH VSS SN1 SN1_H SN1_HB LOST VSS                        tp_lvlshift
+xls_sn2 VDD VDDH VSS SN2 SN2_H SN2_HB LOST VSS                        tp_lvlshift
+xdr_sn1 VDDH GNH VSS SN1_H GN1                                        tp_gatedrv slow=1
+xdr_sn2 VDDH GNH VSS SN2_H GN2                                        tp_gatedrv slow=1
 
 * H-bridge
 xbridge VDDH VSS E1 E2 M GP1 GP2 GN1 GN2                              tp_bridge
@@ -56,5 +60,7 @@ cw_gn2        GN2        VSS 60f
 cw_e1         E1         VSS 300f
 cw_e2         E2         VSS 300f
 cw_pdh        PDH        VSS 30f
+cw_gnh        GNH        VSS 60f
+cw_lost       LOST       VSS 60f
 
 .ends tame_pulse

@@ -220,3 +220,89 @@ def test_stop_without_second_phase_fails():
 def test_stop_sleep_too_late_to_read_fails():
     with pytest.raises(measure.MeasureError):
         measure.stop_figures(synthetic_stop(sleep_us=400.0), VDD)
+
+
+# ------------------------------------------------------------------------------
+# Bottom-switch gate edges
+# ------------------------------------------------------------------------------
+
+def ramp_gate(time, start, stop, rise, fall, top=4.0):
+    """Gate ramping linearly from VSS to top after start and back after stop;
+    the 10-90% time of a linear ramp is 0.8 of its length."""
+    up = np.clip((time - start) / (rise / 0.8), 0, 1)
+    down = np.clip((time - stop) / (fall / 0.8), 0, 1)
+    return top * (up - down)
+
+
+def synthetic_gates(rise1=150e-9, fall1=250e-9, rise2=120e-9, fall2=200e-9):
+    time = np.linspace(0, 30 * US, 300001)
+    return {
+        "time": time,
+        "sn1": logic(time, [(5 * US, 12 * US)]),
+        "sn2": logic(time, [(17 * US, 24 * US)]),
+        "gn1": ramp_gate(time, 5 * US, 12 * US, rise1, fall1),
+        "gn2": ramp_gate(time, 17 * US, 24 * US, rise2, fall2),
+    }
+
+
+def test_gate_edges_known_answer():
+    figures = measure.bottom_gate_edges(synthetic_gates(), VDD)
+    assert figures["bottom_edge_min_ns"] == pytest.approx(120, abs=0.5)
+    assert figures["bottom_edge_max_ns"] == pytest.approx(250, abs=0.5)
+    assert figures["gn1_rise_ns"] == pytest.approx(150, abs=0.5)
+    assert figures["gn2_fall_ns"] == pytest.approx(200, abs=0.5)
+
+
+def test_gate_edges_worst_in_both_orders():
+    first = measure.bottom_gate_edges(synthetic_gates(rise1=110e-9, fall2=280e-9), VDD)
+    assert first["bottom_edge_min_ns"] == pytest.approx(110, abs=0.5)
+    assert first["bottom_edge_max_ns"] == pytest.approx(280, abs=0.5)
+    second = measure.bottom_gate_edges(synthetic_gates(rise2=105e-9, fall1=290e-9), VDD)
+    assert second["bottom_edge_min_ns"] == pytest.approx(105, abs=0.5)
+    assert second["bottom_edge_max_ns"] == pytest.approx(290, abs=0.5)
+
+
+def test_gate_edges_use_the_gate_swing():
+    low = measure.bottom_gate_edges({**synthetic_gates(), "gn1": ramp_gate(
+        synthetic_gates()["time"], 5 * US, 12 * US, 150e-9, 250e-9, top=2.0)}, VDD)
+    assert low["gn1_rise_ns"] == pytest.approx(150, abs=0.5)
+
+
+def test_gate_that_never_falls_fails():
+    run = synthetic_gates()
+    run["gn2"] = ramp_gate(run["time"], 17 * US, 60 * US, 120e-9, 200e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.bottom_gate_edges(run, VDD)
+
+
+def test_gate_that_never_rises_fails():
+    run = synthetic_gates()
+    run["gn1"] = np.zeros_like(run["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.bottom_gate_edges(run, VDD)
+
+
+def test_gate_rising_past_its_command_fails():
+    run = synthetic_gates()
+    run["gn1"] = ramp_gate(run["time"], 5 * US, 12 * US, 9e-6, 250e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.bottom_gate_edges(run, VDD)
+
+
+def test_command_line_gates(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "gates.txt", synthetic_gates(), measure.GATE_COLUMNS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.gate_edges_main(["measure.py", "gates"]) == 0
+    assert "bottom_edge_max_ns = 250" in capsys.readouterr().out
+
+
+def test_command_line_gates_missing_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.gate_edges_main(["measure.py", "gates"]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_command_line_gates_garbled_file_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "gates.txt").write_text("0 0 0 0 0 0 0 nan\n" * 5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.gate_edges_main(["measure.py", "gates"]) == 1
