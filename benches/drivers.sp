@@ -242,6 +242,8 @@ let gn1_held = 1e9
 let gn2_held = 1e9
 meas tran gn1_held max v(gn1) from=$&hold1_from to=$&sn2_off
 meas tran gn2_held max v(gn2) from=6u to=$&hold2_to
+meas tran gnh_arm find v(gnh) at=$&sn1_on
+meas tran gnh_end find v(gnh) at=$&gn2_at
 let e1_step = 0
 meas tran e1_low  min v(e1) from=$&hold1_from to=$&sn2_off
 meas tran e1_high max v(e1) from=$&hold1_from to=$&sn2_off
@@ -327,11 +329,12 @@ let bottom_gate_after_collapse_v = collapsed ? bottom_c : 1e9
 let bottom_gate_held_v   = (gn1_held + gn2_held + abs(gn1_held - gn2_held))/2
 let drain_step_v         = e1_step
 let gnh_v                = (gn1_top + gn2_top + abs(gn1_top - gn2_top))/2
+let gnh_settle_mv        = 1e3*abs(gnh_arm - gnh_end)
 
 print phase1_us phase2_us gap_us wake_us seq_code
 print top_edge_ns top_edge_mismatch_ns bottom_edge_min_ns bottom_edge_max_ns shift_delay_ns
 print bottom_gate_off_v thin_oxide_max_v
-print top_gate_without_vdd_v bottom_gate_after_collapse_v bottom_gate_held_v drain_step_v gnh_v
+print top_gate_without_vdd_v bottom_gate_after_collapse_v bottom_gate_held_v drain_step_v gnh_v gnh_settle_mv
 .endc
 
 .end

@@ -11,7 +11,7 @@
 * near mid-rail and splits the drain-source voltage of the output stack
 * between the switch and the output cascode.
 
-xlevel       GNH        GNH        VDDH       VDDH  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 1.1 to 1.3 V drop at 2 to 4 uA, 4.4 V at 5.5 V and 0 C
+xlevel       GNH        GNH        VDDH       VDDH  sky130_fd_pr__pfet_g5v0d10v5 w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58  $ wide for a low drop, puts M near mid-rail at ss and ff
 xsink1       GNH        PDH_B      SINK1      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=20   ad=0.122  as=0.122  pd=1.42   ps=1.42   $ stack of four, 2 to 4 uA at full gate drive
 xsink2       SINK1      PDH_B      SINK2      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=20   ad=0.122  as=0.122  pd=1.42   ps=1.42
 xsink3       SINK2      PDH_B      SINK3      VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=20   ad=0.122  as=0.122  pd=1.42   ps=1.42

@@ -8,7 +8,7 @@
 .param width_n  = {slow ? 0.42 : 2}
 .param length_n = {slow ? 20 : 0.5}
 .param width_p  = {slow ? 0.42 : 4}
-.param length_p = {slow ? 13 : 0.5}
+.param length_p = {slow ? 15 : 0.5}
 .param width_s  = {slow ? 0.42 : 40}
 .param length_s = {slow ? 20 : 0.5}
 
@@ -18,10 +18,10 @@ xm1n MID IN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.14
 
 * output stage
 * Fast: 540 and 220 uA/um at 5 V, P twice N, so rise matches fall.
-* Slow: a few uA each way, so the bottom-switch gate and its wire slew in
-* 100-300 ns. The kit has no 0.42 um NMOS longer than 20 um at every corner,
-* so three always-on devices lengthen the pull-down to 80 um. In the fast
-* stage they are wide and short and add under 5% to the pull-down.
+* Slow: long devices, the PMOS from GNH, so the 80 um bottom switch and its
+* wire slew in 100-300 ns. The kit has no 0.42 um NMOS longer than 20 um at
+* every corner, so three always-on devices lengthen the pull-down to 80 um.
+* In the fast stage they are wide and short and add under 5% to the pull-down.
 xm2p OUT MID VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w={width_p} l={length_p}
 + ad={0.29*width_p} as={0.29*width_p} pd={2*(width_p+0.29)} ps={2*(width_p+0.29)}
 xm2n OUT MID S1   VSS  sky130_fd_pr__nfet_g5v0d10v5 w={width_n} l={length_n}
