@@ -161,3 +161,146 @@ changed back to the plan's first behaviour, and the RTL rebuilt.
 The following records of the plan have not been made: the pulse bench over
 codes, ranges, WIDTH 10 and 100 and the fifth pulse of a 1 kHz train; the
 300-sample DNL run; and a power-up with a 10 ms supply ramp.
+
+7 Output stack at the highest VDDH, cold
+========================================
+
+The output bench sweeps the load of the channel in PHASE1 at full scale from
+0 to 2.5 V, which moves the low-side electrode over the range that a pulse
+reaches at VDDH 5.5 V. It prints the lowest output resistance over any 0.4 V
+window, the largest substrate current of the four output cascodes and SN1 as
+a share of the load current, and the largest drain-source voltage of the
+cascodes (M to X) and of the switch (E1 to M). The rows with their own
+setting run it at 0 C and VDDH 5.5 V
+(``signoff sim signoff/tame_pulse.toml output --corner CORNER --samples 0
+--at temp=0 --at vddh=5.5``). The scratch copy without GNH is made and run by
+``make scratch-gate-level-output CORNER=fast_hot``, which exits non-zero
+because the row is missed. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design, corner
+     - Output resistance
+     - Substrate share
+     - Cascode Vds
+     - Switch Vds
+     - M
+   * - GNH, typical
+     - 22.9 Mohm
+     - 44 ppm
+     - 2.57 V
+     - 2.51 V
+     - 2.81 to 2.94 V
+   * - GNH, slow_cold
+     - 14.1 Mohm
+     - 52 ppm
+     - 2.49 V
+     - 2.60 V
+     - 2.75 to 2.85 V
+   * - GNH, fast_hot
+     - 25.8 Mohm
+     - 48 ppm
+     - 2.65 V
+     - 2.41 V
+     - 2.81 to 3.03 V
+   * - without GNH, fast_hot
+     - 0.23 Mohm
+     - 3642 ppm
+     - 3.63 V
+     - 1.44 V
+     - 3.01 to 4.00 V
+
+The GNH diode width was chosen on a scratch copy with the width as a
+parameter. At 4 um the slow_cold figure was 8.6 Mohm, with 2.69 V across the
+switch, at 10 um 11.6 Mohm and at 20 um 14.0 Mohm, where fast_hot still gave
+25.6 Mohm.
+
+The pulse bench at the same setting is run by the rows
+charge_mismatch_cold_high and charge_mismatch_cold_high_stretch. At fast_hot,
+0 C and VDDH 5.5 V it gave 0.0027% with GNH and 0.200% without it (``make
+scratch-gate-level-pulse CORNER=fast_hot``), which misses the 0.2% stretch
+row and meets the 0.5% row. Before the switches were widened, the same setting
+gave 0.135%.
+
+8 Compliance with the wider bottom switches
+===========================================
+
+The compliance bench (``make bench BENCH=compliance CORNER=...``, which runs
+at VDDH 4.5 V) gave the following figures at a 3.0 V load. Both switches are
+in triode there, so their drop is given in place of a saturation margin. The
+margins of the cascode and the mirror are Vds less Vdsat of the worst device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current change
+     - SP2 drop
+     - SN1 drop
+     - Cascode margin
+     - Mirror margin
+     - M
+   * - typical
+     - 0.0019%
+     - 68 mV
+     - 51 mV
+     - 829 mV
+     - 263 mV
+     - 1.38 V
+   * - slow_cold
+     - 0.0024%
+     - 52 mV
+     - 45 mV
+     - 905 mV
+     - 250 mV
+     - 1.40 V
+   * - fast_hot
+     - 0.0030%
+     - 102 mV
+     - 69 mV
+     - 657 mV
+     - 289 mV
+     - 1.33 V
+
+9 Drivers and VDD loss
+======================
+
+The drivers bench loads each driver with tp_bridge and its wire loads, with
+the electrode model between E1 and E2 and a kit resistor and switch drawing
+about 1 mA from M while EN is high. Its double-layer capacitance is 5 nF, so
+the five-cycle phase leaves the double layer at the voltage of a full 100 us
+phase and the top swap steps the drain of the off bottom switch as in the
+channel. The following table gives the figures that have no row of their
+own (``make bench BENCH=drivers CORNER=...``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - GNH
+     - Off gate during the swap
+     - Drain step
+     - GNH change from ARM1 to the end
+   * - typical
+     - 3.93 V
+     - 52 mV
+     - 0.91 V
+     - under 0.01 mV
+   * - slow_cold
+     - GNH_SS
+     - HOLD_SS
+     - STEP_SS
+     - SETTLE_SS
+   * - fast_hot
+     - 4.57 V
+     - 75 mV
+     - 1.24 V
+     - under 0.01 mV
+
+The rows top_gate_without_vdd and bottom_gate_after_collapse were run on a
+copy with the reset inputs of the shifters tied to VSS (``make
+scratch-vdd-loss CORNER=typical``) and gave VDDLOSS_NOFIX. The edge rows were
+run on a copy with the slow stage sized for 0.56 pF (``make
+scratch-driver-load CORNER=typical`` and ``make scratch-driver-load-pulse
+CORNER=typical``) and gave DRV_NOFIX.

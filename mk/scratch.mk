@@ -15,7 +15,7 @@ scratch: build
 	cp -r $(SEQ_BUILD) $(SCRATCH_BUILD)/$(PATCH).$(BENCH).$(CORNER)/build/
 	cd $(SCRATCH_BUILD)/$(PATCH).$(BENCH).$(CORNER) && \
 		patch -p1 --no-backup-if-mismatch < $(CURDIR)/tests/scratch/$(PATCH).patch && \
-		$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 $(AT)
+		$(SIGNOFF) sim $(CONFIG) $(BENCH) -j 1 --corner $(CORNER) --samples 0 $(AT)
 
 # output stack without GNH, VDDH 5.5 V and 0 C
 scratch-gate-level-output:

@@ -22,9 +22,9 @@ xdecouple    GNH        VSS                         sky130_fd_pr__cap_mim_m3_1  
 * VDD loss detector
 * ------------------------------------------------------------------------------
 * LOST is an inverter of VDD in the VDDH domain with a starved pull-up. The
-* diode and the long stack keep the current with VDD present near 0.15 uA at
-* 5.5 V and 85 C, and LOST rises to about VDDH - 0.5 V once VDD is below the
-* NMOS threshold.
+* diode and the long stack keep the current with VDD present under 0.2 uA at
+* ff, 5.5 V and 85 C, and LOST rises to about VDDH - 0.5 V once VDD is below
+* the NMOS threshold.
 
 xlost_dn     LOST       VDD        VSS        VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=1    ad=0.122  as=0.122  pd=1.42   ps=1.42   $ wins over the stack from VDD 0.9 V up
 xlost_diode  UP0        UP0        VDDH       VDDH  sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4    ad=0.122  as=0.122  pd=1.42   ps=1.42   $ source degeneration of the stack
