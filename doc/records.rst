@@ -288,10 +288,10 @@ own (``make bench BENCH=drivers CORNER=...``, schematic).
      - 0.91 V
      - under 0.01 mV
    * - slow_cold
-     - GNH_SS
-     - HOLD_SS
-     - STEP_SS
-     - SETTLE_SS
+     - 3.35 V
+     - 35 mV
+     - 0.66 V
+     - 0.01 mV
    * - fast_hot
      - 4.57 V
      - 75 mV
@@ -300,7 +300,12 @@ own (``make bench BENCH=drivers CORNER=...``, schematic).
 
 The rows top_gate_without_vdd and bottom_gate_after_collapse were run on a
 copy with the reset inputs of the shifters tied to VSS (``make
-scratch-vdd-loss CORNER=typical``) and gave VDDLOSS_NOFIX. The edge rows were
-run on a copy with the slow stage sized for 0.56 pF (``make
-scratch-driver-load CORNER=typical`` and ``make scratch-driver-load-pulse
-CORNER=typical``) and gave DRV_NOFIX.
+scratch-vdd-loss CORNER=typical``). The top gates then ended at 5 V and the
+bottom gate after the collapse at 3.93 V, against 3 nV and 4 nV with the
+reset. The row bottom_gate_without_vdd stays met on that copy (0.13 V),
+because the shifters of the bottom switches still power up cleared.
+
+The edge rows were run on a copy with the slow stage sized for 0.56 pF
+(``make scratch-driver-load CORNER=typical``, drivers bench, and ``make
+scratch-driver-load-pulse CORNER=typical``, pulse bench). The drivers bench
+gave 31 to 55 ns, against 160 to 180 ns with the final stage, DRV_PULSE_NOFIX

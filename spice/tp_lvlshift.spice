@@ -24,7 +24,7 @@ xmpb OUTB OUT  VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.8 ad=0.122 as=0
 xmk  OUT  OUTB VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ off once xmnb pulls OUTB down
 
 * VDDH-level forcing while VDD is absent, the unused one tied to VSS
-xmc  OUT  CLR  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ beats the 0.42/0.8 pull-up fivefold
-xms  OUTB SET  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ beats the 0.42/0.8 pull-up fivefold
+xmc  OUT  CLR  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ overpowers the stacked OUT pull-up
+xms  OUTB SET  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ overpowers the 0.42/0.8 OUTB pull-up
 
 .ends tp_lvlshift

@@ -14,9 +14,10 @@ with "could not find a valid modelname" at fast_hot. At 0.42/20 the fall took
 38 ns at typical. Three always-on devices in series (gate on VDDH) now make
 the pull-down 80 um long. In the fast stage the same three devices are 40/0.5
 and leave the top edges at 0.8 ns with under 0.03 ns of rise-fall mismatch.
-The PMOS is 0.42/13. The drivers bench gives 126 to 166 ns at typical, 112 to
-203 ns at fast_hot and 157 to 178 ns at slow_cold with the PMOS at 0.42/11,
-before the last step to 13 um.
+The PMOS is 0.42/15, so the rise at fast_hot, 0 C and VDDH 5.5 V, the fastest
+case, stays above 100 ns (it was 100.6 ns in the pulse bench with 0.42/13).
+The drivers bench gives 160 to 180 ns at typical, 142 to 206 ns at fast_hot
+and 161 to 226 ns at slow_cold.
 
 The first edge measurement on the new load took 90% of the highest gate
 voltage of the run as its threshold, and a coupling dip at the top-switch
