@@ -1,20 +1,41 @@
 # ------------------------------------------------------------------------------
-# scratch.mk  One bench on a patched copy of the project
+# scratch.mk  Benches on patched copies of the project
 # ------------------------------------------------------------------------------
 # make scratch PATCH=tests/scratch/stop_no_short.patch BENCH=stop CORNER=typical
 # The copy holds the files git tracks, as they stand in the work tree, so a
 # figure made here can be made again from the commit and the patch.
 
 SCRATCH_ROOT := build/scratch
+SCRATCH_DIR   = $(SCRATCH_ROOT)/$(notdir $(basename $(PATCH))).$(subst $(space),+,$(BENCH)).$(CORNER)
+space        := $(subst ,, )
 
-.PHONY: scratch
+.PHONY: scratch scratch-gate-level-output scratch-gate-level-pulse \
+        scratch-driver-load scratch-driver-load-pulse scratch-vdd-loss
 
 scratch:
 	@test -n "$(PATCH)" -a -n "$(BENCH)" || { echo "scratch: set PATCH and BENCH" >&2; exit 2; }
-	rm -rf $(SCRATCH_ROOT)/$(notdir $(basename $(PATCH)))
-	mkdir -p $(SCRATCH_ROOT)/$(notdir $(basename $(PATCH)))
-	git ls-files -z | xargs -0 cp --parents -t $(SCRATCH_ROOT)/$(notdir $(basename $(PATCH)))
-	cd $(SCRATCH_ROOT)/$(notdir $(basename $(PATCH))) && patch -p1 < $(CURDIR)/$(PATCH)
-	$(MAKE) -C $(SCRATCH_ROOT)/$(notdir $(basename $(PATCH))) build
-	cd $(SCRATCH_ROOT)/$(notdir $(basename $(PATCH))) && \
-	  $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 $(AT)
+	rm -rf $(SCRATCH_DIR)
+	mkdir -p $(SCRATCH_DIR)
+	git ls-files -z | xargs -0 cp --parents -t $(SCRATCH_DIR)
+	cd $(SCRATCH_DIR) && patch -p1 --no-backup-if-mismatch < $(CURDIR)/$(PATCH)
+	$(MAKE) -C $(SCRATCH_DIR) build
+	cd $(SCRATCH_DIR) && \
+	  $(SIGNOFF) sim $(CONFIG) $(BENCH) -j 1 --corner $(CORNER) --samples 0 $(AT)
+
+# output stack without GNH, VDDH 5.5 V and 0 C
+scratch-gate-level-output:
+	$(MAKE) scratch PATCH=tests/scratch/without_gate_level.patch BENCH=output AT="--at temp=0 --at vddh=5.5"
+
+scratch-gate-level-pulse:
+	$(MAKE) scratch PATCH=tests/scratch/without_gate_level.patch BENCH=pulse AT="--at temp=0 --at vddh=5.5"
+
+# level shifters without the VDD loss reset
+scratch-vdd-loss:
+	$(MAKE) scratch PATCH=tests/scratch/without_vdd_loss_reset.patch BENCH=drivers
+
+# slow drivers with the stage sized for an ideal 0.56 pF load
+scratch-driver-load:
+	$(MAKE) scratch PATCH=tests/scratch/without_driver_resize.patch BENCH=drivers
+
+scratch-driver-load-pulse:
+	$(MAKE) scratch PATCH=tests/scratch/without_driver_resize.patch BENCH=pulse
