@@ -308,4 +308,44 @@ because the shifters of the bottom switches still power up cleared.
 The edge rows were run on a copy with the slow stage sized for 0.56 pF
 (``make scratch-driver-load CORNER=typical``, drivers bench, and ``make
 scratch-driver-load-pulse CORNER=typical``, pulse bench). The drivers bench
-gave 31 to 55 ns, against 160 to 180 ns with the final stage, DRV_PULSE_NOFIX
+gave 31 to 55 ns and the channel in the pulse bench 30 to 56 ns, so both
+fastest-edge rows are missed. The final stage gives 160 to 180 ns and 162 to
+184 ns there.
+
+10 Supply currents with GNH and the detector
+============================================
+
+GNH and its sink add about 3 uA to the enabled idle current, and the detector
+draws from VDDH while VDD is present. The following figures come from the
+idle and sleep benches (``make bench BENCH=idle CORNER=typical`` and ``make
+bench BENCH=sleep CORNER=...``, schematic). Before these changes the same
+benches gave 32.9 uA idle and 0.077, 0.064 and 0.119 uA in power-down at
+typical, slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Total
+     - From VDDH
+   * - idle, typical
+     - 36.1 uA
+     - 21.3 uA
+   * - sleep, typical
+     - 0.134 uA
+     - 0.065 uA
+   * - sleep, typical at 85 C
+     - 0.151 uA
+     - 0.079 uA
+   * - sleep, slow_cold
+     - 0.132 uA
+     - 0.025 uA
+   * - sleep, slow_cold at 85 C
+     - 0.102 uA
+     - 0.040 uA
+   * - sleep, fast_hot (85 C)
+     - 0.259 uA
+     - 0.154 uA
+
+The thin_oxide_stress row stays at 1.80, 1.62 and 1.98 V at the three
+corners on the same runs.
