@@ -211,10 +211,10 @@ because the row is missed. Every figure is from the schematic.
      - 1.44 V
      - 3.01 to 4.00 V
 
-The GNH diode width was chosen on a scratch copy with the width as a
-parameter. At 4 um the slow_cold figure was 8.6 Mohm, with 2.69 V across the
-switch, at 10 um 11.6 Mohm and at 20 um 14.0 Mohm, where fast_hot still gave
-25.6 Mohm.
+The GNH diode width was chosen on a copy with the width as a parameter
+(``make scratch-gnh-width CORNER=slow_cold WIDTH=10``). At 4 um the slow_cold
+figure was 8.6 Mohm, with 2.69 V across the switch, at 10 um 11.6 Mohm and at
+20 um 14.0 Mohm, where fast_hot still gave 25.6 Mohm.
 
 The pulse bench at the same setting is run by the rows
 charge_mismatch_cold_high and charge_mismatch_cold_high_stretch. At fast_hot,

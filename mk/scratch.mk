@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------------------
-# scratch.mk  Benches on patched copies that remove a fix
+# scratch.mk  Benches on patched copies of the project
 # ------------------------------------------------------------------------------
 
 SCRATCH_BUILD := build/scratch
 
-.PHONY: scratch scratch-gate-level-output scratch-gate-level-pulse \
+.PHONY: scratch scratch-gate-level-output scratch-gate-level-pulse scratch-gnh-width \
         scratch-driver-load scratch-driver-load-pulse scratch-vdd-loss
 
 # make scratch PATCH=without_gate_level BENCH=output CORNER=fast_hot AT="--at temp=0 --at vddh=5.5"
@@ -34,3 +34,7 @@ scratch-driver-load:
 
 scratch-driver-load-pulse:
 	$(MAKE) scratch PATCH=without_driver_resize BENCH=pulse CORNER=$(CORNER)
+
+# output bench against the GNH diode width: make scratch-gnh-width CORNER=slow_cold WIDTH=10
+scratch-gnh-width:
+	$(MAKE) scratch PATCH=gnh_width_parameter BENCH=output CORNER=$(CORNER) AT="--at temp=0 --at vddh=5.5 --at gnh_w=$(WIDTH)"
