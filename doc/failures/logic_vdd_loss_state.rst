@@ -11,6 +11,7 @@ VDD with a starved pull-up, whose output LOST rises once VDD is below the
 NMOS threshold. LOST clears the bottom-switch shifters and sets the top-switch
 and power-down shifters, so the channel ends with both bottom switches off,
 both top switches on and the VDDH domain powered down. The detector draws
-about 0.14 uA from VDDH at 5.5 V and 85 C (ff) while VDD is present.
+from VDDH while VDD is present, and the power-down current of the sleep bench
+at fast_hot rose from 0.119 to 0.259 uA with it.
 ``make scratch-vdd-loss`` runs the drivers bench on a copy with the reset
 inputs tied to VSS (patch ``tests/scratch/without_vdd_loss_reset.patch``).
