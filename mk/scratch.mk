@@ -9,7 +9,7 @@ SCRATCH_ROOT := build/scratch
 SCRATCH_DIR   = $(SCRATCH_ROOT)/$(notdir $(basename $(PATCH))).$(subst $(space),+,$(BENCH)).$(CORNER)
 space        := $(subst ,, )
 
-.PHONY: scratch scratch-gate-level-output scratch-gate-level-pulse \
+.PHONY: scratch scratch-gate-level-output scratch-gate-level-pulse scratch-gnh-width \
         scratch-driver-load scratch-driver-load-pulse scratch-vdd-loss
 
 scratch:
@@ -39,3 +39,7 @@ scratch-driver-load:
 
 scratch-driver-load-pulse:
 	$(MAKE) scratch PATCH=tests/scratch/without_driver_resize.patch BENCH=pulse
+
+# output bench against the GNH diode width: make scratch-gnh-width CORNER=slow_cold WIDTH=10
+scratch-gnh-width:
+	$(MAKE) scratch PATCH=tests/scratch/gnh_width_parameter.patch BENCH=output AT="--at temp=0 --at vddh=5.5 --at gnh_w=$(WIDTH)"
