@@ -12,6 +12,7 @@ CORNER  ?= typical
 all: build
 
 include mk/seq.mk
+include mk/records.mk
 
 # ------------------------------------------------------------------------------
 # Build

@@ -5,6 +5,9 @@ dnl: tp_dac high-range transfer, 64 codes held for 1 us each
 
 .include spice/tp_ref.spice
 .include spice/tp_dac.spice
+.include spice/tp_mirror.spice
+.include spice/tp_boost.spice
+.include spice/tp_lvlshift.spice
 
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
 
@@ -38,19 +41,32 @@ xbuf_d4    D4_IN    0 0 VDD VDD D4    sky130_fd_sc_hd__buf_2
 xbuf_d5    D5_IN    0 0 VDD VDD D5    sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Reference, DAC and mirror input stand-in
+* Reference, DAC and their loads as in the channel
 * ------------------------------------------------------------------------------
 
 xref  VDD VDDH 0 PD IREF_DAC IREF_BOOST  tp_ref
 xdac  VDD 0 PD IREF_DAC D0 D1 D2 D3 D4 D5 RANGE EN IDAC  tp_dac
 
-vsense_idac IDAC  MIRROR_IN  0
-xmirror_in  MIRROR_IN MIRROR_IN 0 0  sky130_fd_pr__nfet_g5v0d10v5  w=20 l=1  ad=5.8 as=5.8 pd=40.58 ps=40.58
-xboost_in   IREF_BOOST IREF_BOOST VDDH VDDH  sky130_fd_pr__pfet_g5v0d10v5  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+vsense_idac  IDAC        MIRROR_IN  0
+vsense_boost BOOST_BIAS  IREF_BOOST 0
+xmirror VDD 0 EN MIRROR_IN VCI X XREF VG M                   tp_mirror
+xboost  VDD VDDH 0 PD PDH EN BOOST_BIAS X XREF VG VCI        tp_boost
+xls_pd  VDD VDDH 0 PD PDH PDH_B                              tp_lvlshift
 
+* output into 2 kOhm from VDDH, M near 2.5 V at full scale as in a phase
+vsense_out LOAD M 0
+xrload     VDDH LOAD 0  sky130_fd_pr__res_high_po w=2 l=12
+
+* wire loads as in the top level
 cw_iref_dac   IREF_DAC   0  20f
 cw_iref_boost IREF_BOOST 0  30f
 cw_idac       IDAC       0  40f
+cw_vci        VCI        0  20f
+cw_x          X          0  30f
+cw_xref       XREF       0  20f
+cw_vg         VG         0  30f
+cw_m          M          0  150f
+cw_pdh        PDH        0  30f
 
 * ------------------------------------------------------------------------------
 * Run: sample each code 50 ns before the next one, write dnl.txt

@@ -1,10 +1,13 @@
-range: tp_dac full scale at code 63 on both ranges
+range: tp_dac full scale at code 63 on both ranges, into the boosted mirror
 * ------------------------------------------------------------------------------
 * range.sp  Full scale of the high and low ranges and their ratio
 * ------------------------------------------------------------------------------
 
 .include spice/tp_ref.spice
 .include spice/tp_dac.spice
+.include spice/tp_mirror.spice
+.include spice/tp_boost.spice
+.include spice/tp_lvlshift.spice
 
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear
 
@@ -32,19 +35,32 @@ xbuf_d4    CODE_IN  0 0 VDD VDD D4    sky130_fd_sc_hd__buf_2
 xbuf_d5    CODE_IN  0 0 VDD VDD D5    sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Reference, DAC and mirror input stand-in
+* Reference, DAC and their loads as in the channel
 * ------------------------------------------------------------------------------
 
 xref  VDD VDDH 0 PD IREF_DAC IREF_BOOST  tp_ref
 xdac  VDD 0 PD IREF_DAC D0 D1 D2 D3 D4 D5 RANGE EN IDAC  tp_dac
 
-vsense_idac IDAC  MIRROR_IN  0
-xmirror_in  MIRROR_IN MIRROR_IN 0 0  sky130_fd_pr__nfet_g5v0d10v5  w=20 l=1  ad=5.8 as=5.8 pd=40.58 ps=40.58
-xboost_in   IREF_BOOST IREF_BOOST VDDH VDDH  sky130_fd_pr__pfet_g5v0d10v5  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+vsense_idac  IDAC        MIRROR_IN  0
+vsense_boost BOOST_BIAS  IREF_BOOST 0
+xmirror VDD 0 EN MIRROR_IN VCI X XREF VG M                   tp_mirror
+xboost  VDD VDDH 0 PD PDH EN BOOST_BIAS X XREF VG VCI        tp_boost
+xls_pd  VDD VDDH 0 PD PDH PDH_B                              tp_lvlshift
 
+* output into 2 kOhm from VDDH, M near 2.5 V at full scale as in a phase
+vsense_out LOAD M 0
+xrload     VDDH LOAD 0  sky130_fd_pr__res_high_po w=2 l=12
+
+* wire loads as in the top level
 cw_iref_dac   IREF_DAC   0  20f
 cw_iref_boost IREF_BOOST 0  30f
 cw_idac       IDAC       0  40f
+cw_vci        VCI        0  20f
+cw_x          X          0  30f
+cw_xref       XREF       0  20f
+cw_vg         VG         0  30f
+cw_m          M          0  150f
+cw_pdh        PDH        0  30f
 
 * ------------------------------------------------------------------------------
 * Run and figures
@@ -55,13 +71,15 @@ tran 10n 30u
 
 meas tran high find i(vsense_idac) at=14.5u
 meas tran low  find i(vsense_idac) at=29.5u
+meas tran out  find i(vsense_out)  at=14.5u
 let high_ua = high * 1e6
 let low_ua  = low * 1e6
+let full_scale_ua = out * 1e6
 let ratio   = 1e9
 if low > 0.1e-6
   let ratio = high / low
 end
-print high_ua low_ua ratio
+print high_ua low_ua ratio full_scale_ua
 .endc
 
 .end

@@ -1,10 +1,13 @@
-ref_start: tp_ref start-up from a VDD ramp and from PD release
+ref_start: tp_ref start-up from a VDD ramp, from PD release and after a VDD dip
 * ------------------------------------------------------------------------------
-* ref_start.sp  Reference start-up on supply ramp and PD release
+* ref_start.sp  Reference start-up on supply ramp, PD release and dip
 * ------------------------------------------------------------------------------
 
 .include spice/tp_ref.spice
 .include spice/tp_dac.spice
+.include spice/tp_mirror.spice
+.include spice/tp_boost.spice
+.include spice/tp_lvlshift.spice
 
 * Trapezoidal integration rings on the capacitive currents after the PD edge
 * and fakes a 0.1% drift for tens of microseconds, so gear is used.
@@ -14,7 +17,8 @@ ref_start: tp_ref start-up from a VDD ramp and from PD release
 * Supplies and controls
 * ------------------------------------------------------------------------------
 
-vvdd   VDD   0  pwl(0 0 2u {vdd})
+* VDD dips to 1.0 V for 10 us at 65 us, while awake
+vvdd   VDD   0  pwl(0 0 2u {vdd} 65u {vdd} 65.5u 1.0 75.5u 1.0 76u {vdd})
 vvddh  VDDH  0  {vddh}
 
 * PD low through the ramp, asserted at 20 us, released at 40 us, and EN
@@ -44,25 +48,35 @@ xref  VDD VDDH 0 PD IREF_DAC IREF_BOOST  tp_ref
 vsense_dac  BIAS  IREF_DAC  0
 xdac  VDD 0 PD BIAS D0 D1 D2 D3 D4 D5 RANGE EN IDAC  tp_dac
 
-* mirror input stand-in
-vsense_idac IDAC  MIRROR_IN  0
-xmirror_in  MIRROR_IN MIRROR_IN 0 0  sky130_fd_pr__nfet_g5v0d10v5  w=20 l=1  ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* booster bias diode stand-in, about 1.2 V below VDDH at 2 uA
+* booster bias input
 vsense_boost BOOST_DIODE IREF_BOOST 0
-xboost_in   BOOST_DIODE BOOST_DIODE VDDH VDDH  sky130_fd_pr__pfet_g5v0d10v5  w=2 l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+vsense_idac  IDAC        MIRROR_IN  0
+xmirror VDD 0 EN MIRROR_IN VCI X XREF VG M                   tp_mirror
+xboost  VDD VDDH 0 PD PDH EN BOOST_DIODE X XREF VG VCI        tp_boost
+xls_pd  VDD VDDH 0 PD PDH PDH_B                              tp_lvlshift
+
+* output into 2 kOhm from VDDH, M near 2.5 V at full scale as in a phase
+vsense_out LOAD M 0
+xrload     VDDH LOAD 0  sky130_fd_pr__res_high_po w=2 l=12
 
 * wire loads as in the top level
 cw_iref_dac   IREF_DAC   0  20f
 cw_iref_boost IREF_BOOST 0  30f
 cw_idac       IDAC       0  40f
+cw_vci        VCI        0  20f
+cw_x          X          0  30f
+cw_xref       XREF       0  20f
+cw_vg         VG         0  30f
+cw_m          M          0  150f
+cw_pdh        PDH        0  30f
 
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
 
 .control
-tran 5n 60u
+tran 5n 100u
 
 let iref  = i(vsense_dac)
 let iboost = i(vsense_boost)
@@ -102,10 +116,21 @@ if idac_final > 10e-6
   let en_settle_ns = (vecmax(time * bad) - 50u) * 1e9
 end
 
+* VDD back at 76 us: sinks and DAC output within 1% of their values before the dip
+meas tran iref_after   find iref   at=99.5u
+meas tran iboost_after find iboost at=99.5u
+meas tran idac_after   find idac   at=99.5u
+let dip_recovery_us = 1e9
+if (iref_final > 1e-6) & (iboost_final > 0.2e-6) & (idac_final > 10e-6)
+  let bad = ((abs(iref / iref_final - 1) gt 0.01) or (abs(iboost / iboost_final - 1) gt 0.01) or (abs(idac / idac_final - 1) gt 0.01)) and (time ge 76u)
+  let dip_recovery_us = (vecmax(time * bad) - 76u) * 1e6
+end
+
 let iref_dac_ua   = iref_final * 1e6
 let iref_boost_ua = iboost_final * 1e6
-let full_scale_ua = idac_final * 1e6
-print start_us pd_start_us bias_start_us en_settle_ns iref_dac_ua iref_boost_ua full_scale_ua
+let dac_full_scale_ua = idac_final * 1e6
+let dac_after_dip_ua  = idac_after * 1e6
+print start_us pd_start_us bias_start_us en_settle_ns dip_recovery_us iref_dac_ua iref_boost_ua dac_full_scale_ua dac_after_dip_ua
 .endc
 
 .end

@@ -6,9 +6,11 @@
 ASCII raw files in $SIGNOFF_DIR, and print the largest voltage between any two
 terminals of a 1.8 V (thin-oxide) device at the last point of any raw file, as
 device_max_v. With --within, only devices inside the named top-level instances
-count, so that the testbench's own stimulus buffers are left out."""
+count, so that the testbench's own stimulus buffers are left out. With --every,
+every point of the raw files counts, so that edges are judged too."""
 
 import itertools
+import math
 import os
 import re
 import sys
@@ -40,8 +42,8 @@ def thin_devices(listing, within=("",)):
     return devices
 
 
-def last_point(raw):
-    """Node voltages at the last point of an ngspice ASCII raw file."""
+def every_point(raw):
+    """Node voltages at each point of an ngspice ASCII raw file, in order."""
     lines = raw.splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -56,14 +58,24 @@ def last_point(raw):
             raise StressError(f"bad variable line: {line!r}")
         names.append(fields[1].lower())
     body = [line.split() for line in lines[values_at:] if line.strip()]
-    if len(body) < count or len(body) % count:
+    if not body or len(body) % count:
         raise StressError(f"{len(body)} value lines for {count} variables")
-    last = body[-count:]
-    try:
-        values = [float(last[0][1])] + [float(fields[0]) for fields in last[1:]]
-    except (ValueError, IndexError):
-        raise StressError("garbled value in the last point") from None
-    return dict(zip(names, values))
+    points = []
+    for first in range(0, len(body), count):
+        rows = body[first:first + count]
+        try:
+            values = [float(rows[0][1])] + [float(fields[0]) for fields in rows[1:]]
+        except (ValueError, IndexError):
+            raise StressError(f"garbled value in point {first // count}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise StressError(f"value that is not finite in point {first // count}")
+        points.append(dict(zip(names, values)))
+    return points
+
+
+def last_point(raw):
+    """Node voltages at the last point of an ngspice ASCII raw file."""
+    return every_point(raw)[-1]
 
 
 def worst(devices, voltages):
@@ -86,11 +98,19 @@ def worst(devices, voltages):
 
 def main(argv):
     within = ("",)
-    if len(argv) > 2 and argv[1] == "--within":
-        within = tuple(argv[2].split(","))
-        argv = argv[:1] + argv[3:]
+    every = False
+    arguments = list(argv[1:])
+    while arguments and arguments[0].startswith("--"):
+        option = arguments.pop(0)
+        if option == "--every":
+            every = True
+        elif option == "--within" and arguments:
+            within = tuple(arguments.pop(0).split(","))
+        else:
+            arguments = []
+    argv = argv[:1] + arguments
     if len(argv) < 3:
-        print("usage: stress.py [--within INSTANCE,...] LISTING RAW [RAW ...]", file=sys.stderr)
+        print("usage: stress.py [--within INSTANCE,...] [--every] LISTING RAW [RAW ...]", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -102,7 +122,10 @@ def main(argv):
             with open(path) as handle:
                 texts.append(handle.read())
         devices = thin_devices(texts[0], within)
-        value, device = max(worst(devices, last_point(raw)) for raw in texts[1:])
+        points = []
+        for raw in texts[1:]:
+            points += every_point(raw) if every else [last_point(raw)]
+        value, device = max(worst(devices, point) for point in points)
     except StressError as error:
         print(f"stress.py: {error}", file=sys.stderr)
         return 1

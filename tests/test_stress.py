@@ -95,3 +95,49 @@ def test_command_line_within(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out.strip() == "device_max_v = 5"
     assert stress.main(["stress.py", "--within", "xdeep1", "listing.txt", "on.raw"]) == 0
     assert capsys.readouterr().out.strip() == "device_max_v = 1.8"
+
+
+def test_every_point_finds_an_edge():
+    text = raw([[0, 1.8, 1.8, 0.0, 5.0], [0, 1.8, 1.8, 2.11, 5.0], [0, 1.8, 1.8, 0.0, 5.0]])
+    points = stress.every_point(text)
+    assert len(points) == 3
+    assert points[1]["time"] == pytest.approx(1e-9)
+    devices = stress.thin_devices(LISTING)
+    assert stress.worst(devices, stress.last_point(text))[0] == pytest.approx(1.8)
+    assert max(stress.worst(devices, point) for point in points) == (
+        pytest.approx(2.11), "m.xdeep1.xn.msky130_fd_pr__nfet_01v8")
+
+
+def test_every_point_worst_in_both_orders():
+    devices = stress.thin_devices(LISTING)
+    early = raw([[0, 2.3, 1.8, 0.0, 5.0], [0, 1.8, 1.8, 2.05, 5.0]])
+    late = raw([[0, 1.8, 1.8, 2.05, 5.0], [0, 2.3, 1.8, 0.0, 5.0]])
+    for text in (early, late):
+        value, name = max(stress.worst(devices, point) for point in stress.every_point(text))
+        assert value == pytest.approx(2.3)
+        assert name == "m.xdeep1.xp.msky130_fd_pr__pfet_01v8"
+
+
+def test_every_point_garbled_or_not_finite_fails():
+    good = raw([[0, 1.8, 1.8, 0.0, 5.0], [0, 1.8, 1.8, 0.0, 5.0], [0, 1.8, 1.8, 0.0, 5.0]])
+    lines = good.splitlines()
+    middle = lines.index(" 1\t1.000000e-09") + 2
+    for bad in ("x", "nan", "inf"):
+        garbled = lines[:middle] + [f"\t{bad}"] + lines[middle + 1:]
+        with pytest.raises(stress.StressError):
+            stress.every_point("\n".join(garbled) + "\n")
+    with pytest.raises(stress.StressError):
+        stress.every_point("\n".join(lines[:-2]) + "\n")
+
+
+def test_command_line_every(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "listing.txt").write_text(LISTING)
+    (tmp_path / "edges.raw").write_text(raw([[0, 1.8, 1.8, 2.11, 5.0], [0, 1.8, 1.8, 0.0, 5.0]]))
+    assert stress.main(["stress.py", "--within", "xdeep1", "listing.txt", "edges.raw"]) == 0
+    assert capsys.readouterr().out.strip() == "device_max_v = 1.8"
+    assert stress.main(["stress.py", "--within", "xdeep1", "--every", "listing.txt", "edges.raw"]) == 0
+    assert capsys.readouterr().out.strip() == "device_max_v = 2.11"
+    assert stress.main(["stress.py", "--every", "--within", "xdeep1", "listing.txt", "edges.raw"]) == 0
+    assert capsys.readouterr().out.strip() == "device_max_v = 2.11"
+    assert stress.main(["stress.py", "--bogus", "listing.txt", "edges.raw"]) == 2
