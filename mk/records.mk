@@ -32,21 +32,26 @@ dnl300:
 	mkdir -p build/dnl300
 	$(SIGNOFF) sim $(CONFIG) dnl --corner typical --samples $(DNL300_SAMPLES) \
 		-j $(DNL300_JOBS) --out build/dnl300/runs 2>&1 | tee build/dnl300/sim.log
-	$(PYTHON) sim/dnl_summary.py build/dnl300/runs/spec/values.csv build/dnl300/summary.txt
+	$(PYTHON) sim/dnl_summary.py build/dnl300/runs/spec/values.csv build/dnl300/summary.txt $(DNL300_SAMPLES)
 
 # ------------------------------------------------------------------------------
 # Rows without their fix
 # ------------------------------------------------------------------------------
 
-# make unfixed-NAME copies the tracked files to build/unfixed/NAME, applies
-# tests/unfixed/NAME.patch there and runs the bench and corner given below.
-UNFIXED_full_scale  := range --corner slow_cold,fast_hot --samples 20 -j 3
-UNFIXED_dip         := ref_start --corner slow_cold --samples 0
-UNFIXED_edges       := edges --corner fast_hot --samples 0
+# make unfixed-NAME copies the tracked files to build/unfixed/NAME, applies the
+# patch named below from tests/unfixed there, and runs the bench that shows
+# the row failing.
+UNFIXED_full_scale        := range --corner slow_cold,fast_hot --samples 20 -j 3
+UNFIXED_full_scale_patch  := reference
+UNFIXED_dip               := ref_start --corner slow_cold --samples 0
+UNFIXED_dip_patch         := reference
+UNFIXED_edges             := edges --corner fast_hot --samples 0
+UNFIXED_edges_patch       := edges
 
-unfixed-%: tests/unfixed/%.patch
+unfixed-%:
+	test -n "$(UNFIXED_$*_patch)"
 	rm -rf build/unfixed/$*
 	mkdir -p build/unfixed/$*
 	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/unfixed/$*
-	patch -d build/unfixed/$* -p1 --no-backup-if-mismatch < $<
+	patch -d build/unfixed/$* -p1 --no-backup-if-mismatch < tests/unfixed/$(UNFIXED_$*_patch).patch
 	cd build/unfixed/$* && $(SIGNOFF) sim $(CONFIG) $(UNFIXED_$*) --out build/sim 2>&1 | tee ../$*.log
