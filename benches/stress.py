@@ -42,8 +42,8 @@ def thin_devices(listing, within=("",)):
     return devices
 
 
-def every_point(raw):
-    """Node voltages at each point of an ngspice ASCII raw file, in order."""
+def points(raw):
+    """Node voltages at each point of an ngspice ASCII raw file, one at a time."""
     lines = raw.splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -57,25 +57,32 @@ def every_point(raw):
         if len(fields) < 2:
             raise StressError(f"bad variable line: {line!r}")
         names.append(fields[1].lower())
-    body = [line.split() for line in lines[values_at:] if line.strip()]
+    body = [line for line in lines[values_at:] if line.strip()]
+    del lines
     if not body or len(body) % count:
         raise StressError(f"{len(body)} value lines for {count} variables")
-    points = []
     for first in range(0, len(body), count):
-        rows = body[first:first + count]
+        rows = [line.split() for line in body[first:first + count]]
         try:
             values = [float(rows[0][1])] + [float(fields[0]) for fields in rows[1:]]
         except (ValueError, IndexError):
             raise StressError(f"garbled value in point {first // count}") from None
         if not all(math.isfinite(value) for value in values):
             raise StressError(f"value that is not finite in point {first // count}")
-        points.append(dict(zip(names, values)))
-    return points
+        yield dict(zip(names, values))
+
+
+def every_point(raw):
+    """Node voltages at each point of an ngspice ASCII raw file, in order."""
+    return list(points(raw))
 
 
 def last_point(raw):
     """Node voltages at the last point of an ngspice ASCII raw file."""
-    return every_point(raw)[-1]
+    last = None
+    for last in points(raw):
+        pass
+    return last
 
 
 def worst(devices, voltages):
@@ -122,10 +129,10 @@ def main(argv):
             with open(path) as handle:
                 texts.append(handle.read())
         devices = thin_devices(texts[0], within)
-        points = []
+        value, device = -1.0, ""
         for raw in texts[1:]:
-            points += every_point(raw) if every else [last_point(raw)]
-        value, device = max(worst(devices, point) for point in points)
+            for point in (points(raw) if every else [last_point(raw)]):
+                value, device = max((value, device), worst(devices, point))
     except StressError as error:
         print(f"stress.py: {error}", file=sys.stderr)
         return 1
