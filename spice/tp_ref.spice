@@ -52,7 +52,7 @@ xnd   CASC       CASC   VSS    VSS  sky130_fd_pr__nfet_01v8       w=0.42  l=6   
 * Booster sink, 2.0 uA
 * ------------------------------------------------------------------------------
 
-xp3   BGATE      PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8       w=1     l=4     ad=0.29    as=0.29    pd=2.58   ps=2.58   $ 0.5 uA into xb0
+xp3   BGATE      PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8       w=1     l=5.4   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ 0.5 uA into xb0
 xb0   BGATE      BGATE  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4     l=4     ad=1.16    as=1.16    pd=8.58   ps=8.58  $ gm/ID 13, thick oxide to match xb1 to xb4
 xb1   IREF_BOOST BGATE  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4     l=4     ad=1.16    as=1.16    pd=8.58   ps=8.58  $ drain on a VDDH node
 xb2   IREF_BOOST BGATE  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5  w=4     l=4     ad=1.16    as=1.16    pd=8.58   ps=8.58
