@@ -41,12 +41,12 @@ dnl300:
 # make unfixed-NAME copies the tracked files to build/unfixed/NAME, applies the
 # patch named below from tests/unfixed there, and runs the bench that shows
 # the row failing.
-UNFIXED_full_scale        := range --corner slow_cold,fast_hot --samples 20 -j 3
+UNFIXED_full_scale        := range --corner fast_hot --samples 20 -j 3
 UNFIXED_full_scale_patch  := reference
 UNFIXED_dip               := ref_start --corner slow_cold --samples 0
 UNFIXED_dip_patch         := reference
 UNFIXED_edges             := edges --corner fast_hot --samples 0
-UNFIXED_edges_patch       := edges
+UNFIXED_edges_patch       := reference_edges
 
 unfixed-%:
 	test -n "$(UNFIXED_$*_patch)"
