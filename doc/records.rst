@@ -155,9 +155,189 @@ changed back to the plan's first behaviour, and the RTL rebuilt.
        started from the bench's initial operating point; the failing order
        (channel asleep, then a one-cycle reset and FIRE) was not simulated
 
-6 Not run yet
-=============
+6 Full scale of the reference and DAC
+=====================================
+
+The range bench drives tp_dac at code 63 into tp_mirror and tp_boost as they
+sit in the channel, and its figure full_scale_ua is the mirror output into
+2 kOhm from VDDH. The following table gives it at the sign-off corners and at
+the crossings, from schematic transistors. The corners come from ``signoff sim
+signoff/tame_pulse.toml range --corner typical,slow_cold,fast_hot --samples 0``
+and the crossings from ``make crossings`` (section 7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Full scale (uA)
+     - High over low range
+   * - typical
+     - 986.4
+     - 9.973
+   * - slow_cold
+     - 837.0
+     - 9.972
+   * - fast_hot
+     - 1214.2
+     - 9.965
+   * - ss, VDD 1.62 V, VDDH 4.5 V, 0 C
+     - 928.7
+     - 9.969
+   * - ff, VDD 1.62 V, VDDH 4.5 V, 85 C
+     - 1049
+     - 9.960
+   * - ss, low resistors, VDD 1.98 V, VDDH 4.5 V, 85 C
+     - 1238.8
+     - 9.966
+   * - ff, high resistors, VDD 1.62 V, VDDH 5.5 V, 0 C
+     - 820.6
+     - 9.974
+   * - tt, VDD 1.62 V, VDDH 5.5 V, 27 C
+     - 966.7
+     - 9.966
+   * - tt, VDD 1.98 V, VDDH 4.5 V, 27 C
+     - 1004.8
+     - 9.974
+
+With mismatch the row full_scale_mismatch (20 fixed-seed samples at each of
+slow_cold and fast_hot, ``signoff sim signoff/tame_pulse.toml range --corner
+slow_cold,fast_hot --samples 20 -j 3``) gave 773.9 to 914.2 uA at slow_cold
+(sigma 30.4 uA) and 1145.8 to 1299.4 uA at fast_hot (sigma 33.4 uA). The DAC
+current alone spreads by 1.8%, so most of the output spread now comes from
+the mirror. In the same run the range ratio spread from 9.83 to 10.22 over
+the samples, so one slow_cold sample lies outside the stretch band.
+
+The first-cut reference, put back on a copy by ``make unfixed-full_scale``
+(which applies ``tests/unfixed/reference.patch`` and runs the 20 samples at
+fast_hot), gave 1360.7 uA nominal and 1080.4 to 1477.8 uA over the samples
+(sigma 111 uA), with 5 of the 20 over 1400 uA, so the row fails without the
+rework.
+
+7 Crossings
+===========
+
+``make crossings`` runs the shortest bench of each block once at each crossing
+of ``sim/crossings.toml`` (kept outside ``signoff/`` so that continuous
+integration does not run it) and writes ``build/crossings/table.txt`` and the
+list-table ``build/crossings/records.rst``. The crossings are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Resistors and capacitors
+     - VDD (V)
+     - VDDH (V)
+     - Temperature (C)
+   * - ss_cold_low
+     - ss
+     - typical
+     - 1.62
+     - 4.5
+     - 0
+   * - ff_hot_low
+     - ff
+     - typical
+     - 1.62
+     - 4.5
+     - 85
+   * - ss_rlow_hot
+     - ss
+     - low
+     - 1.98
+     - 4.5
+     - 85
+   * - ff_rhigh_cold
+     - ff
+     - high
+     - 1.62
+     - 5.5
+     - 0
+   * - vdd_low_vddh_high
+     - tt
+     - typical
+     - 1.62
+     - 5.5
+     - 27
+   * - vdd_high_vddh_low
+     - tt
+     - typical
+     - 1.98
+     - 4.5
+     - 27
+
+The run for the reference and DAC (``make crossings CROSSING_BENCHES="range
+ref_start"``) gave the following figures. The benches of the output stage,
+drivers, booster and whole channel were not run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_low
+     - ff_hot_low
+     - ss_rlow_hot
+     - ff_rhigh_cold
+     - vdd_low_vddh_high
+     - vdd_high_vddh_low
+   * - range.full_scale_ua
+     - 928.7
+     - 1049
+     - 1239
+     - 820.6
+     - 966.7
+     - 1005
+   * - range.ratio
+     - 9.969
+     - 9.96
+     - 9.966
+     - 9.974
+     - 9.966
+     - 9.974
+   * - ref_start.start_us
+     - 2.842
+     - 2.708
+     - 2.462
+     - 2.848
+     - 2.792
+     - 2.509
+   * - ref_start.dip_recovery_us
+     - 0.7586
+     - 0.6187
+     - 0.5282
+     - 0.8054
+     - 0.8874
+     - 0.5669
+
+8 Supply dip while awake
+========================
+
+The ref_start bench drops VDD to 1.0 V for 10 us while the channel is awake at
+code 63, and its figure dip_recovery_us is the time from the return of VDD
+until the reference sinks, the booster bias and the DAC output are back within
+1% of their values before the dip (row reference_dip_recovery, at most 10 us).
+At slow_cold the reworked reference recovers in 0.83 us (``signoff sim
+signoff/tame_pulse.toml ref_start --corner slow_cold --samples 0``), and the
+crossings give 0.53 to 0.89 us. DIP_FIRST_RESULT
+
+9 Thin-oxide stress on edges
+============================
+
+The edges bench takes tp_ref and tp_dac with their real loads through every
+logic edge of the sequencer (EN, all code bits, RANGE) and through PD
+assertion and release, and stress.py reads every point of the transient
+(row thin_oxide_edges, at most 1.98 V). EDGES_RESULT
+
+10 DNL over 300 samples
+=======================
+
+DNL300_RESULT
+
+11 Not run yet
+==============
 
 The following records of the plan have not been made: the pulse bench over
-codes, ranges, WIDTH 10 and 100 and the fifth pulse of a 1 kHz train; the
-300-sample DNL run; and a power-up with a 10 ms supply ramp.
+codes, ranges, WIDTH 10 and 100 and the fifth pulse of a 1 kHz train, and a
+power-up with a 10 ms supply ramp.
