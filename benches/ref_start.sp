@@ -116,12 +116,14 @@ if idac_final > 10e-6
   let en_settle_ns = (vecmax(time * bad) - 50u) * 1e9
 end
 
-* VDD back at 76 us: sinks and DAC output within 1% of their values before the dip
+* VDD back at 76 us: sinks and DAC output within 1% of their values before the
+* dip. The figure stands only if the DAC output fell below half during the dip.
+meas tran idac_dip     find idac   at=75u
 meas tran iref_after   find iref   at=99.5u
 meas tran iboost_after find iboost at=99.5u
 meas tran idac_after   find idac   at=99.5u
 let dip_recovery_us = 1e9
-if (iref_final > 1e-6) & (iboost_final > 0.2e-6) & (idac_final > 10e-6)
+if (iref_final > 1e-6) & (iboost_final > 0.2e-6) & (idac_final > 10e-6) & (idac_dip < 0.5 * idac_final)
   let bad = ((abs(iref / iref_final - 1) gt 0.01) or (abs(iboost / iboost_final - 1) gt 0.01) or (abs(idac / idac_final - 1) gt 0.01)) and (time ge 76u)
   let dip_recovery_us = (vecmax(time * bad) - 76u) * 1e6
 end
@@ -130,7 +132,8 @@ let iref_dac_ua   = iref_final * 1e6
 let iref_boost_ua = iboost_final * 1e6
 let dac_full_scale_ua = idac_final * 1e6
 let dac_after_dip_ua  = idac_after * 1e6
-print start_us pd_start_us bias_start_us en_settle_ns dip_recovery_us iref_dac_ua iref_boost_ua dac_full_scale_ua dac_after_dip_ua
+let dac_during_dip_ua = idac_dip * 1e6
+print start_us pd_start_us bias_start_us en_settle_ns dip_recovery_us iref_dac_ua iref_boost_ua dac_full_scale_ua dac_during_dip_ua dac_after_dip_ua
 .endc
 
 .end

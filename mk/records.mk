@@ -45,6 +45,10 @@ UNFIXED_full_scale        := range --corner fast_hot --samples 20 -j 3
 UNFIXED_full_scale_patch  := reference
 UNFIXED_dip               := ref_start --corner slow_cold --samples 0
 UNFIXED_dip_patch         := reference
+UNFIXED_dip_start         := ref_start --corner slow_cold --samples 0
+UNFIXED_dip_start_patch   := no_start_up
+UNFIXED_dip_event         := ref_start --corner slow_cold --samples 0
+UNFIXED_dip_event_patch   := no_dip
 UNFIXED_edges             := edges --corner fast_hot --samples 0
 UNFIXED_edges_patch       := reference_edges
 
