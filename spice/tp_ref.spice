@@ -44,9 +44,9 @@ xs4   SINK       NGATE  VSS    VSS  sky130_fd_pr__nfet_01v8       w=22    l=4   
 
 * The sink is cascoded because the DAC bias line moves by 0.2 V between the
 * ranges, and the weak-inversion sink alone would shift the range ratio by 3%.
-xnc   IREF_DAC   CASC   SINK   VSS  sky130_fd_pr__nfet_01v8       w=20    l=0.5   ad=5.8     as=5.8     pd=40.58  ps=40.58  $ gm/ID 20, holds SINK at 0.12 V
+xnc   IREF_DAC   CASC   SINK   VSS  sky130_fd_pr__nfet_01v8       w=20    l=0.5   ad=5.8     as=5.8     pd=40.58  ps=40.58  $ gm/ID 20, holds SINK near 0.2 V
 xp4   CASC       PGATE  VDD    VDD  sky130_fd_pr__pfet_01v8       w=0.42  l=2.4   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ 0.25 uA, small gate to limit the PGATE step into CASC
-xnd   CASC       CASC   VSS    VSS  sky130_fd_pr__nfet_01v8       w=0.42  l=6     ad=0.1218  as=0.1218  pd=1.42   ps=1.42  $ W/L 0.07 puts CASC 0.12 V above xnc's VGS
+xnd   CASC       CASC   VSS    VSS  sky130_fd_pr__nfet_01v8       w=0.42  l=6     ad=0.1218  as=0.1218  pd=1.42   ps=1.42  $ W/L 0.07 puts CASC 0.2 V above the VGS of xnc
 
 * ------------------------------------------------------------------------------
 * Booster sink, 2.0 uA
@@ -73,11 +73,11 @@ xsu2  SU         VSS    VDD    VDD  sky130_fd_pr__pfet_01v8       w=0.42  l=8   
 xsu1  DET        PD     SU     VDD  sky130_fd_pr__pfet_01v8       w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ on the DET side, so the channel of xsu2 stays formed in power-down
 xdet  DET        NGATE  VSS    VSS  sky130_fd_pr__nfet_01v8       w=11    l=1     ad=3.19    as=3.19    pd=22.58  ps=22.58  $ twice the W/L of xn1 at an eighth of its area
 xdpd  DET        PD     VSS    VSS  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-xst   PGATE      DET    VSS    VSS  sky130_fd_pr__nfet_01v8       w=1     l=8     ad=0.29    as=0.29    pd=2.58   ps=2.58   $ weak, so PGATE falls over about 100 ns, and its gate steadies DET
+xst   PGATE      DET    VSS    VSS  sky130_fd_pr__nfet_01v8       w=1     l=8     ad=0.29    as=0.29    pd=2.58   ps=2.58   $ weak, so PGATE falls slowly, and its gate steadies DET
 
 * clamps
 xcp   PGATE      PD_N   VDD    VDD  sky130_fd_pr__pfet_01v8       w=4     l=0.3   ad=1.16    as=1.16    pd=8.58   ps=8.58
-xcn   NGATE      PD     VSS    VSS  sky130_fd_pr__nfet_01v8       w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ NGATE falls over about 200 ns, else it pulls DEGEN and SINK below VSS
+xcn   NGATE      PD     VSS    VSS  sky130_fd_pr__nfet_01v8       w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ weak, a fast NGATE fall pulls DEGEN and SINK below VSS
 xcd   DEGEN      PD     VSS    VSS  sky130_fd_pr__nfet_01v8       w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58  $ else the NGATE step pulls DEGEN below VSS
 xcc   CASC       PD     VSS    VSS  sky130_fd_pr__nfet_01v8       w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 xcs   SINK       PD     VSS    VSS  sky130_fd_pr__nfet_01v8       w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
