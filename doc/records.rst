@@ -320,7 +320,22 @@ until the reference sinks, the booster bias and the DAC output are back within
 1% of their values before the dip (row reference_dip_recovery, at most 10 us).
 At slow_cold the reworked reference recovers in 0.83 us (``signoff sim
 signoff/tame_pulse.toml ref_start --corner slow_cold --samples 0``), and the
-crossings give 0.53 to 0.89 us. DIP_FIRST_RESULT
+crossings give 0.53 to 0.89 us. The figure stands only if the DAC output fell below half of
+its value during the dip, so a bench whose dip does not reach the channel
+fails.
+
+The case was also run against the first-cut reference (``make unfixed-dip``,
+the same bench on a copy with ``tests/unfixed/reference.patch``). Its DAC
+output fell to DIP_FIRST_DURING uA during the dip and came back within
+DIP_FIRST_RECOVERY us, because the PGATE kick capacitor of the first cut acts
+on every rise of VDD as well as on the PD release. The first cut was
+therefore not left in its zero state. The level start-up of the reworked
+reference was added for its larger NGATE capacitance and for the PD-edge
+stress. The row was seen failing on two copies: ``make unfixed-dip_start``
+ties off the start-up pull-up (``tests/unfixed/no_start_up.patch``) and gives
+1e9 us for every start figure, and ``make unfixed-dip_event`` takes the dip
+out of the bench (``tests/unfixed/no_dip.patch``) and gives 1e9 us while
+the ramp start stays at 2.89 us.
 
 9 Thin-oxide stress on edges
 ============================
