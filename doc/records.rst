@@ -326,8 +326,8 @@ fails.
 
 The case was also run against the first-cut reference (``make unfixed-dip``,
 the same bench on a copy with ``tests/unfixed/reference.patch``). Its DAC
-output fell to DIP_FIRST_DURING uA during the dip and came back within
-DIP_FIRST_RECOVERY us, because the PGATE kick capacitor of the first cut acts
+output fell to 0.46 uA during the dip and came back within
+0.85 us, because the PGATE kick capacitor of the first cut acts
 on every rise of VDD as well as on the PD release. The first cut was
 therefore not left in its zero state. The level start-up of the reworked
 reference was added for its larger NGATE capacitance and for the PD-edge
@@ -343,12 +343,30 @@ the ramp start stays at 2.89 us.
 The edges bench takes tp_ref and tp_dac with their real loads through every
 logic edge of the sequencer (EN, all code bits, RANGE) and through PD
 assertion and release, and stress.py reads every point of the transient
-(row thin_oxide_edges, at most 1.98 V). EDGES_RESULT
+(row thin_oxide_edges, at most 1.98 V). At fast_hot (VDD 1.98 V) the row is
+missed: ``signoff sim signoff/tame_pulse.toml edges --corner fast_hot
+--samples 0`` gives 2.209 V. The worst device is a pull-up of the bit-5 select
+NAND in tp_dac, when a code step from 0 to 63 turns 32 switches on and their
+gate-channel charge drives SEL_N5 0.2 V below VSS (doc/failures). Every DAC
+bit, the input inverters and the RANGE and PD paths go past 1.98 V by 20 to
+230 mV for under 1 ns, 176 devices of tp_dac in all. In tp_ref 24 devices go
+past it by at most 48 mV, at the PD release, where PD_N undershoots and the
+start-up pulls NGATE 36 mV below VSS.
+
+The first cut (``make unfixed-edges``, ``tests/unfixed/reference_edges.patch``
+puts back the first-cut tp_ref and saves its nodes) gives 2.217 V, with 27
+tp_ref devices past the limit by up to 85 mV at the PD release (KICK_N below
+VSS) and the same 176 in tp_dac.
 
 10 DNL over 300 samples
 =======================
 
-DNL300_RESULT
+``make dnl300`` runs the dnl bench at typical over 300 fixed-seed samples with
+two parallel runs (``-j 2``) and writes the largest DNL and INL, their
+quantiles and the ten largest DNL values to ``build/dnl300/summary.txt`` with
+``sim/dnl_summary.py``. Each sample takes about 1.6 CPU-minutes with the real
+mirror and booster as load, so the whole run takes about 4 hours on two cores.
+DNL300_PARTIAL
 
 11 Not run yet
 ==============
