@@ -345,10 +345,12 @@ logic edge of the sequencer (EN, all code bits, RANGE) and through PD
 assertion and release, and stress.py reads every point of the transient
 (row thin_oxide_edges, at most 1.98 V). At fast_hot (VDD 1.98 V) the row is
 missed: ``signoff sim signoff/tame_pulse.toml edges --corner fast_hot
---samples 0`` gives 2.209 V. The worst device is a pull-up of the bit-5 select
-NAND in tp_dac, when a code step from 0 to 63 turns 32 switches on and their
-gate-channel charge drives SEL_N5 0.2 V below VSS (doc/failures). Every DAC
-bit, the input inverters and the RANGE and PD paths go past 1.98 V by 20 to
+--samples 0`` gives 2.209 V, while typical and slow_cold give 1.962 V and
+1.799 V (``--corner typical,slow_cold``). The worst
+devices are the pull-ups of the bit-4 select NAND and the bit-4 switches in
+tp_dac: a code step from 0 to 63 turns 16 switches on, and their gate-channel
+charge drives SEL_N4 0.23 V below VSS (doc/failures). Every DAC
+bit, the input inverters and the RANGE and PD paths go past 1.98 V by up to
 230 mV for under 1 ns, 176 devices of tp_dac in all. In tp_ref 24 devices go
 past it by at most 48 mV, at the PD release, where PD_N undershoots and the
 start-up pulls NGATE 36 mV below VSS.
