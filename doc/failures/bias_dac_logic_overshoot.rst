@@ -11,7 +11,10 @@ fast edges of the kit buffers lift the outputs of the input inverters up to
 0.1 V above VDD through their gate-drain overlap (edges bench at fast_hot,
 ``signoff sim signoff/tame_pulse.toml edges --corner fast_hot --samples 0``).
 Doubling the NAND pull-down width on a scratch copy of tp_dac only moved the
-worst case to 2.18 V on bit 5.
+worst case to 2.18 V on bit 5. Slow select gates (every NAND device 0.42/1,
+also a scratch copy) made it worse, 2.60 V, because the fast D edge then
+couples through their larger gates into a weakly held select line, so the
+inputs themselves need slower edges before the select gates can be weakened.
 
 Not mended yet. A fix must keep the select lines between the rails, for
 example by slower select edges together with a steering switch that holds
