@@ -27,7 +27,7 @@ FIGURES = (
     ("wake", "wake_us"),
 )
 
-RESULT = re.compile(r"^(\w+) (\w+): (.*)$")
+RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=[^ :,]+)*): (.*)$")
 PAIR = re.compile(r"^\s*(\w+)=([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -42,7 +42,9 @@ def parse(text):
         match = RESULT.match(line)
         if not match or match.group(2) == "mismatch":
             continue
-        bench, corner, rest = match.groups()
+        bench, corner, settings, rest = match.groups()
+        if settings:
+            corner += settings
         figures = {}
         for item in rest.split(","):
             pair = PAIR.match(item)
@@ -64,13 +66,18 @@ def grid(results, corners):
             continue
         cells = []
         for corner in corners:
-            figures = results.get((bench, corner))
+            figures, note = results.get((bench, corner)), ""
+            if figures is None:
+                # rows with their own settings run the bench only at those
+                settled = sorted(where for name, where in results if name == bench and where.startswith(corner + " "))
+                if settled:
+                    figures, note = results[(bench, settled[0])], " (" + settled[0][len(corner) + 1:] + ")"
             if figures is None:
                 cells.append("no run")
             elif figure not in figures:
                 cells.append("missing")
             else:
-                cells.append(f"{figures[figure]:.4g}")
+                cells.append(f"{figures[figure]:.4g}{note}")
         rows.append((f"{bench}.{figure}", cells))
     return rows
 

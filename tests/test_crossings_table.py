@@ -49,3 +49,14 @@ def test_command_line(tmp_path):
     assert crossings_table.main(["x", str(log), str(table), str(rst)]) == 0
     assert "1219" in table.read_text() and "782.6" in rst.read_text()
     assert crossings_table.main(["x", str(tmp_path / "none.log"), str(table), str(rst)]) == 1
+
+
+def test_bench_with_own_settings():
+    log = "compliance ss_rlow_hot vddh=4.5: current_change_pct=0.0067, full_scale_ua=1214\n"
+    results = crossings_table.parse(log)
+    assert crossings_table.corners_in_order(log) == ["ss_rlow_hot"]
+    rows = dict(crossings_table.grid(results, ["ss_rlow_hot"]))
+    assert rows["compliance.current_change_pct"] == ["0.0067 (vddh=4.5)"]
+    both = log + "compliance ss_rlow_hot: current_change_pct=0.5\n"
+    rows = dict(crossings_table.grid(crossings_table.parse(both), ["ss_rlow_hot"]))
+    assert rows["compliance.current_change_pct"] == ["0.5"]
