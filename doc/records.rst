@@ -368,7 +368,13 @@ two parallel runs (``-j 2``) and writes the largest DNL and INL, their
 quantiles and the ten largest DNL values to ``build/dnl300/summary.txt`` with
 ``sim/dnl_summary.py``. Each sample takes about 1.6 CPU-minutes with the real
 mirror and booster as load, so the whole run takes about 4 hours on two cores.
-DNL300_PARTIAL
+The run was started once and stopped after 61 samples, so
+``build/dnl300/summary.txt`` was not written. The post logs of samples 1 to
+61 give a largest DNL of 0.341 LSB (sample 60) and a largest INL of 0.184 LSB
+(sample 46), a mean DNL of 0.140 LSB with a sigma of 0.068 LSB, and a tail of
+0.341, 0.285, 0.265, 0.258, 0.253 and 0.251 LSB. One sample lies above
+0.3 LSB and none above 0.4 LSB. Samples 1 to 20 are the draws of the dnl row
+and reach 0.258 LSB.
 
 11 Not run yet
 ==============
