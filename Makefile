@@ -14,6 +14,7 @@ all: build
 
 include mk/seq.mk
 include mk/scratch.mk
+include mk/records.mk
 
 # ------------------------------------------------------------------------------
 # Build

@@ -6,7 +6,9 @@
 ASCII raw files in $SIGNOFF_DIR, and print the largest voltage between any two
 terminals of a 1.8 V (thin-oxide) device at the last point of any raw file, as
 device_max_v. With --within, only devices inside the named top-level instances
-count, so that the testbench's own stimulus buffers are left out."""
+count, so that the testbench's own stimulus buffers are left out. With --every,
+every point of the raw files counts, so that edges are judged too. With --end,
+each raw file must end at that time, so that a run that stopped early fails."""
 
 import itertools
 import math
@@ -45,8 +47,8 @@ def thin_devices(listing, within=("",)):
     return devices
 
 
-def last_point(raw):
-    """Node voltages at the last point of an ngspice ASCII raw file."""
+def points(raw):
+    """Node voltages at each point of an ngspice ASCII raw file, one at a time."""
     lines = raw.splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -60,17 +62,32 @@ def last_point(raw):
         if len(fields) < 2:
             raise StressError(f"bad variable line: {line!r}")
         names.append(fields[1].lower())
-    body = [line.split() for line in lines[values_at:] if line.strip()]
-    if len(body) < count or len(body) % count:
+    body = [line for line in lines[values_at:] if line.strip()]
+    del lines
+    if not body or len(body) % count:
         raise StressError(f"{len(body)} value lines for {count} variables")
-    last = body[-count:]
-    try:
-        values = [float(last[0][1])] + [float(fields[0]) for fields in last[1:]]
-    except (ValueError, IndexError):
-        raise StressError("garbled value in the last point") from None
-    if not all(math.isfinite(value) for value in values):
-        raise StressError("value not finite in the last point")
-    return dict(zip(names, values))
+    for first in range(0, len(body), count):
+        rows = [line.split() for line in body[first:first + count]]
+        try:
+            values = [float(rows[0][1])] + [float(fields[0]) for fields in rows[1:]]
+        except (ValueError, IndexError):
+            raise StressError(f"garbled value in point {first // count}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise StressError(f"value that is not finite in point {first // count}")
+        yield dict(zip(names, values))
+
+
+def every_point(raw):
+    """Node voltages at each point of an ngspice ASCII raw file, in order."""
+    return list(points(raw))
+
+
+def last_point(raw):
+    """Node voltages at the last point of an ngspice ASCII raw file."""
+    last = None
+    for last in points(raw):
+        pass
+    return last
 
 
 def worst(devices, voltages):
@@ -98,19 +115,25 @@ def worst(devices, voltages):
 
 def main(argv):
     within = ("",)
+    every = False
     end = None
-    while len(argv) > 2 and argv[1] in ("--within", "--end"):
-        if argv[1] == "--within":
-            within = tuple(argv[2].split(","))
-        else:
+    arguments = list(argv[1:])
+    while arguments and arguments[0].startswith("--"):
+        option = arguments.pop(0)
+        if option == "--every":
+            every = True
+        elif option == "--within" and arguments:
+            within = tuple(arguments.pop(0).split(","))
+        elif option == "--end" and arguments:
             try:
-                end = float(argv[2])
+                end = float(arguments.pop(0))
             except ValueError:
-                print(f"stress.py: bad end time {argv[2]!r}", file=sys.stderr)
-                return 2
-        argv = argv[:1] + argv[3:]
+                arguments = []
+        else:
+            arguments = []
+    argv = argv[:1] + arguments
     if len(argv) < 3:
-        print("usage: stress.py [--within INSTANCE,...] [--end SECONDS] LISTING RAW [RAW ...]",
+        print("usage: stress.py [--within INSTANCE,...] [--every] [--end SECONDS] LISTING RAW [RAW ...]",
               file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -123,14 +146,16 @@ def main(argv):
             with open(path) as handle:
                 texts.append(handle.read())
         devices = thin_devices(texts[0], within)
-        results = []
+        value, device = None, ""
         for name, raw in zip(argv[2:], texts[1:]):
-            voltages = last_point(raw)
+            last = last_point(raw)
             # a run that stopped early still writes its raw file
-            if end is not None and abs(voltages["time"] - end) > 1e-6 * end:
-                raise StressError(f"{name}: last point at {voltages['time']:.6g} s, expected {end:.6g} s")
-            results.append(worst(devices, voltages))
-        value, device = max(results)
+            if end is not None and abs(last["time"] - end) > 1e-6 * end:
+                raise StressError(f"{name}: last point at {last['time']:.6g} s, expected {end:.6g} s")
+            for point in (points(raw) if every else [last]):
+                stress, where = worst(devices, point)
+                if value is None or stress > value:
+                    value, device = stress, where
     except StressError as error:
         print(f"stress.py: {error}", file=sys.stderr)
         return 1

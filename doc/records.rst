@@ -155,14 +155,228 @@ changed back to the plan's first behaviour, and the RTL rebuilt.
        started from the bench's initial operating point; the failing order
        (channel asleep, then a one-cycle reset and FIRE) was not simulated
 
-6 Not run yet
-=============
+6 Full scale of the reference and DAC
+=====================================
 
-The following records of the plan have not been made: the pulse bench over
-codes, ranges, WIDTH 10 and 100 and the fifth pulse of a 1 kHz train; the
-300-sample DNL run; and a power-up with a 10 ms supply ramp.
+The range bench drives tp_dac at code 63 into tp_mirror and tp_boost as they
+sit in the channel, and its figure full_scale_ua is the mirror output into
+2 kOhm from VDDH. The following table gives it at the sign-off corners and at
+the crossings, from schematic transistors. The corners come from ``signoff sim
+signoff/tame_pulse.toml range --corner typical,slow_cold,fast_hot --samples 0``
+and the crossings from ``make crossings`` (section 7).
 
-7 Output stack at the highest VDDH, cold
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Full scale (uA)
+     - High over low range
+   * - typical
+     - 986.4
+     - 9.973
+   * - slow_cold
+     - 837.0
+     - 9.972
+   * - fast_hot
+     - 1214.2
+     - 9.965
+   * - ss, VDD 1.62 V, VDDH 4.5 V, 0 C
+     - 928.7
+     - 9.969
+   * - ff, VDD 1.62 V, VDDH 4.5 V, 85 C
+     - 1049
+     - 9.960
+   * - ss, low resistors, VDD 1.98 V, VDDH 4.5 V, 85 C
+     - 1238.8
+     - 9.966
+   * - ff, high resistors, VDD 1.62 V, VDDH 5.5 V, 0 C
+     - 820.6
+     - 9.974
+   * - tt, VDD 1.62 V, VDDH 5.5 V, 27 C
+     - 966.7
+     - 9.966
+   * - tt, VDD 1.98 V, VDDH 4.5 V, 27 C
+     - 1004.8
+     - 9.974
+
+With mismatch the row full_scale_mismatch (20 fixed-seed samples at each of
+slow_cold and fast_hot, ``signoff sim signoff/tame_pulse.toml range --corner
+slow_cold,fast_hot --samples 20 -j 3``) gave 773.9 to 914.2 uA at slow_cold
+(sigma 30.4 uA) and 1145.8 to 1299.4 uA at fast_hot (sigma 33.4 uA). The DAC
+current alone spreads by 1.8%, so most of the output spread now comes from
+the mirror. In the same run the range ratio spread from 9.83 to 10.22 over
+the samples, so one slow_cold sample lies outside the stretch band.
+
+The first-cut reference, put back on a copy by ``make unfixed-full_scale``
+(which applies ``tests/unfixed/reference.patch`` and runs the 20 samples at
+fast_hot), gave 1360.7 uA nominal and 1080.4 to 1477.8 uA over the samples
+(sigma 111 uA), with 5 of the 20 over 1400 uA, so the row fails without the
+rework.
+
+7 Crossings
+===========
+
+``make crossings`` runs the shortest bench of each block once at each crossing
+of ``sim/crossings.toml`` (kept outside ``signoff/`` so that continuous
+integration does not run it) and writes ``build/crossings/table.txt`` and the
+list-table ``build/crossings/records.rst``. The crossings are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Resistors and capacitors
+     - VDD (V)
+     - VDDH (V)
+     - Temperature (C)
+   * - ss_cold_low
+     - ss
+     - typical
+     - 1.62
+     - 4.5
+     - 0
+   * - ff_hot_low
+     - ff
+     - typical
+     - 1.62
+     - 4.5
+     - 85
+   * - ss_rlow_hot
+     - ss
+     - low
+     - 1.98
+     - 4.5
+     - 85
+   * - ff_rhigh_cold
+     - ff
+     - high
+     - 1.62
+     - 5.5
+     - 0
+   * - vdd_low_vddh_high
+     - tt
+     - typical
+     - 1.62
+     - 5.5
+     - 27
+   * - vdd_high_vddh_low
+     - tt
+     - typical
+     - 1.98
+     - 4.5
+     - 27
+
+The run for the reference and DAC (``make crossings CROSSING_BENCHES="range
+ref_start"``) gave the following figures. The benches of the output stage,
+drivers, booster and whole channel were not run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_low
+     - ff_hot_low
+     - ss_rlow_hot
+     - ff_rhigh_cold
+     - vdd_low_vddh_high
+     - vdd_high_vddh_low
+   * - range.full_scale_ua
+     - 928.7
+     - 1049
+     - 1239
+     - 820.6
+     - 966.7
+     - 1005
+   * - range.ratio
+     - 9.969
+     - 9.96
+     - 9.966
+     - 9.974
+     - 9.966
+     - 9.974
+   * - ref_start.start_us
+     - 2.842
+     - 2.708
+     - 2.462
+     - 2.848
+     - 2.792
+     - 2.509
+   * - ref_start.dip_recovery_us
+     - 0.7586
+     - 0.6187
+     - 0.5282
+     - 0.8054
+     - 0.8874
+     - 0.5669
+
+8 Supply dip while awake
+========================
+
+The ref_start bench drops VDD to 1.0 V for 10 us while the channel is awake at
+code 63, and its figure dip_recovery_us is the time from the return of VDD
+until the reference sinks, the booster bias and the DAC output are back within
+1% of their values before the dip (row reference_dip_recovery, at most 10 us).
+At slow_cold the reworked reference recovers in 0.83 us (``signoff sim
+signoff/tame_pulse.toml ref_start --corner slow_cold --samples 0``), and the
+crossings give 0.53 to 0.89 us. The figure stands only if the DAC output fell below half of
+its value during the dip, so a bench whose dip does not reach the channel
+fails.
+
+The case was also run against the first-cut reference (``make unfixed-dip``,
+the same bench on a copy with ``tests/unfixed/reference.patch``). Its DAC
+output fell to 0.46 uA during the dip and came back within
+0.85 us, because the PGATE kick capacitor of the first cut acts
+on every rise of VDD as well as on the PD release. The first cut was
+therefore not left in its zero state. The level start-up of the reworked
+reference was added for its larger NGATE capacitance and for the PD-edge
+stress. The row was seen failing on two copies: ``make unfixed-dip_start``
+ties off the start-up pull-up (``tests/unfixed/no_start_up.patch``) and gives
+1e9 us for every start figure, and ``make unfixed-dip_event`` takes the dip
+out of the bench (``tests/unfixed/no_dip.patch``) and gives 1e9 us while
+the ramp start stays at 2.89 us.
+
+9 Thin-oxide stress on edges
+============================
+
+The edges bench takes tp_ref and tp_dac with their real loads through every
+logic edge of the sequencer (EN, all code bits, RANGE) and through PD
+assertion and release, and stress.py reads every point of the transient
+(row thin_oxide_edges, at most 1.98 V). At fast_hot (VDD 1.98 V) the row is
+missed: ``signoff sim signoff/tame_pulse.toml edges --corner fast_hot
+--samples 0`` gives 2.209 V, while typical and slow_cold give 1.962 V and
+1.799 V (``--corner typical,slow_cold``). The worst
+devices are the pull-ups of the bit-4 select NAND and the bit-4 switches in
+tp_dac: a code step from 0 to 63 turns 16 switches on, and their gate-channel
+charge drives SEL_N4 0.23 V below VSS (doc/failures). Every DAC
+bit, the input inverters and the RANGE and PD paths go past 1.98 V by up to
+230 mV for under 1 ns, 176 devices of tp_dac in all. In tp_ref 24 devices go
+past it by at most 48 mV, at the PD release, where PD_N undershoots and the
+start-up pulls NGATE 36 mV below VSS.
+
+The first cut (``make unfixed-edges``, ``tests/unfixed/reference_edges.patch``
+puts back the first-cut tp_ref and saves its nodes) gives 2.217 V, with 27
+tp_ref devices past the limit by up to 85 mV at the PD release (KICK_N below
+VSS) and the same 176 in tp_dac.
+
+10 DNL over 300 samples
+=======================
+
+``make dnl300`` runs the dnl bench at typical over 300 fixed-seed samples with
+two parallel runs (``-j 2``) and writes the largest DNL and INL, their
+quantiles and the ten largest DNL values to ``build/dnl300/summary.txt`` with
+``sim/dnl_summary.py``. Each sample takes about 1.6 CPU-minutes with the real
+mirror and booster as load, so the whole run takes about 4 hours on two cores.
+The run was started once and stopped after 61 samples, so
+``build/dnl300/summary.txt`` was not written. The post logs of samples 1 to
+61 give a largest DNL of 0.341 LSB (sample 60) and a largest INL of 0.184 LSB
+(sample 46), a mean DNL of 0.140 LSB with a sigma of 0.068 LSB, and a tail of
+0.341, 0.285, 0.265, 0.258, 0.253 and 0.251 LSB. One sample lies above
+0.3 LSB and none above 0.4 LSB. Samples 1 to 20 are the draws of the dnl row
+and reach 0.258 LSB.
+
+11 Output stack at the highest VDDH, cold
 ========================================
 
 The output bench sweeps the load of the channel in PHASE1 at full scale from
@@ -223,7 +437,7 @@ scratch-gate-level-pulse CORNER=fast_hot``), which misses the 0.2% stretch
 row and meets the 0.5% row. Before the switches were widened, the same setting
 gave 0.135%.
 
-8 Compliance with the wider bottom switches
+12 Compliance with the wider bottom switches
 ===========================================
 
 The compliance bench (``make bench BENCH=compliance CORNER=...``, which runs
@@ -263,7 +477,7 @@ margins of the cascode and the mirror are Vds less Vdsat of the worst device.
      - 289 mV
      - 1.33 V
 
-9 Drivers and VDD loss
+13 Drivers and VDD loss
 ======================
 
 The drivers bench loads each driver with tp_bridge and its wire loads, with
@@ -312,7 +526,7 @@ gave 31 to 55 ns and the channel in the pulse bench 30 to 56 ns, so both
 fastest-edge rows are missed. The final stage gives 160 to 180 ns and 162 to
 184 ns there.
 
-10 Supply currents with GNH and the detector
+14 Supply currents with GNH and the detector
 ============================================
 
 GNH and its sink add about 3 uA to the enabled idle current, and the detector
@@ -349,3 +563,10 @@ typical, slow_cold and fast_hot.
 
 The thin_oxide_stress row stays at 1.80, 1.62 and 1.98 V at the three
 corners on the same runs.
+
+11 Not run yet
+==============
+
+The following records of the plan have not been made: the pulse bench over
+codes, ranges, WIDTH 10 and 100 and the fifth pulse of a 1 kHz train, and a
+power-up with a 10 ms supply ramp.
