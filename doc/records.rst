@@ -208,7 +208,7 @@ the mirror. In the same run the range ratio spread from 9.83 to 10.22 over
 the samples, so one slow_cold sample lies outside the stretch band.
 
 The first-cut reference, put back on a copy by ``make unfixed-full_scale``
-(which applies ``tests/unfixed/reference.patch`` and runs the 20 samples at
+(which applies ``tests/scratch/reference.patch`` and runs the 20 samples at
 fast_hot), gave 1360.7 uA nominal and 1080.4 to 1477.8 uA over the samples
 (sigma 111 uA), with 5 of the 20 over 1400 uA, so the row fails without the
 rework.
@@ -325,16 +325,16 @@ its value during the dip, so a bench whose dip does not reach the channel
 fails.
 
 The case was also run against the first-cut reference (``make unfixed-dip``,
-the same bench on a copy with ``tests/unfixed/reference.patch``). Its DAC
+the same bench on a copy with ``tests/scratch/reference.patch``). Its DAC
 output fell to 0.46 uA during the dip and came back within
 0.85 us, because the PGATE kick capacitor of the first cut acts
 on every rise of VDD as well as on the PD release. The first cut was
 therefore not left in its zero state. The level start-up of the reworked
 reference was added for its larger NGATE capacitance and for the PD-edge
 stress. The row was seen failing on two copies: ``make unfixed-dip_start``
-ties off the start-up pull-up (``tests/unfixed/no_start_up.patch``) and gives
+ties off the start-up pull-up (``tests/scratch/no_start_up.patch``) and gives
 1e9 us for every start figure, and ``make unfixed-dip_event`` takes the dip
-out of the bench (``tests/unfixed/no_dip.patch``) and gives 1e9 us while
+out of the bench (``tests/scratch/no_dip.patch``) and gives 1e9 us while
 the ramp start stays at 2.89 us.
 
 9 Thin-oxide stress on edges
@@ -355,7 +355,7 @@ bit, the input inverters and the RANGE and PD paths go past 1.98 V by up to
 past it by at most 48 mV, at the PD release, where PD_N undershoots and the
 start-up pulls NGATE 36 mV below VSS.
 
-The first cut (``make unfixed-edges``, ``tests/unfixed/reference_edges.patch``
+The first cut (``make unfixed-edges``, ``tests/scratch/reference_edges.patch``
 puts back the first-cut tp_ref and saves its nodes) gives 2.217 V, with 27
 tp_ref devices past the limit by up to 85 mV at the PD release (KICK_N below
 VSS) and the same 176 in tp_dac.

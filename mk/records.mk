@@ -10,7 +10,7 @@ CROSSING_JOBS     ?= 3
 DNL300_SAMPLES    ?= 300
 DNL300_JOBS       ?= 2
 
-.PHONY: crossings dnl300 unfixed-% records-unit
+.PHONY: crossings dnl300 unfixed-full_scale unfixed-dip unfixed-dip_start unfixed-dip_event unfixed-edges
 
 # ------------------------------------------------------------------------------
 # Crossings
@@ -38,24 +38,18 @@ dnl300:
 # Rows without their fix
 # ------------------------------------------------------------------------------
 
-# make unfixed-NAME copies the tracked files to build/unfixed/NAME, applies the
-# patch named below from tests/unfixed there, and runs the bench that shows
-# the row failing.
-UNFIXED_full_scale        := range --corner fast_hot --samples 20 -j 3
-UNFIXED_full_scale_patch  := reference
-UNFIXED_dip               := ref_start --corner slow_cold --samples 0
-UNFIXED_dip_patch         := reference
-UNFIXED_dip_start         := ref_start --corner slow_cold --samples 0
-UNFIXED_dip_start_patch   := no_start_up
-UNFIXED_dip_event         := ref_start --corner slow_cold --samples 0
-UNFIXED_dip_event_patch   := no_dip
-UNFIXED_edges             := edges --corner fast_hot --samples 0
-UNFIXED_edges_patch       := reference_edges
+# each runs the bench that shows the row failing on a patched copy (scratch.mk)
+unfixed-full_scale:
+	$(MAKE) scratch PATCH=tests/scratch/reference.patch BENCH=range CORNER=fast_hot SAMPLES=20 SCRATCH_JOBS=3
 
-unfixed-%:
-	test -n "$(UNFIXED_$*_patch)"
-	rm -rf build/unfixed/$*
-	mkdir -p build/unfixed/$*
-	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/unfixed/$*
-	patch -d build/unfixed/$* -p1 --no-backup-if-mismatch < tests/unfixed/$(UNFIXED_$*_patch).patch
-	cd build/unfixed/$* && $(SIGNOFF) sim $(CONFIG) $(UNFIXED_$*) --out build/sim 2>&1 | tee ../$*.log
+unfixed-dip:
+	$(MAKE) scratch PATCH=tests/scratch/reference.patch BENCH=ref_start CORNER=slow_cold
+
+unfixed-dip_start:
+	$(MAKE) scratch PATCH=tests/scratch/no_start_up.patch BENCH=ref_start CORNER=slow_cold
+
+unfixed-dip_event:
+	$(MAKE) scratch PATCH=tests/scratch/no_dip.patch BENCH=ref_start CORNER=slow_cold
+
+unfixed-edges:
+	$(MAKE) scratch PATCH=tests/scratch/reference_edges.patch BENCH=edges CORNER=fast_hot

@@ -6,6 +6,8 @@
 # figure made here can be made again from the commit and the patch.
 
 SCRATCH_ROOT := build/scratch
+SAMPLES      ?= 0
+SCRATCH_JOBS ?= 1
 SCRATCH_DIR   = $(SCRATCH_ROOT)/$(notdir $(basename $(PATCH))).$(subst $(space),+,$(BENCH)).$(CORNER)
 space        := $(subst ,, )
 
@@ -20,7 +22,7 @@ scratch:
 	cd $(SCRATCH_DIR) && patch -p1 --no-backup-if-mismatch < $(CURDIR)/$(PATCH)
 	$(MAKE) -C $(SCRATCH_DIR) build
 	cd $(SCRATCH_DIR) && \
-	  $(SIGNOFF) sim $(CONFIG) $(BENCH) -j 1 --corner $(CORNER) --samples 0 $(AT)
+	  $(SIGNOFF) sim $(CONFIG) $(BENCH) -j $(SCRATCH_JOBS) --corner $(CORNER) --samples $(SAMPLES) $(AT)
 
 # output stack without GNH, VDDH 5.5 V and 0 C
 scratch-gate-level-output:
