@@ -8,6 +8,7 @@ dnl: tp_dac high-range transfer, 64 codes held for 1 us each
 .include spice/tp_mirror.spice
 .include spice/tp_boost.spice
 .include spice/tp_lvlshift.spice
+.include spice/tp_drvbias.spice
 
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
 
@@ -51,7 +52,8 @@ vsense_idac  IDAC        MIRROR_IN  0
 vsense_boost BOOST_BIAS  IREF_BOOST 0
 xmirror VDD 0 EN MIRROR_IN VCI X XREF VG M                   tp_mirror
 xboost  VDD VDDH 0 PD PDH EN BOOST_BIAS X XREF VG VCI        tp_boost
-xls_pd  VDD VDDH 0 PD PDH PDH_B                              tp_lvlshift
+xls_pd  VDD VDDH 0 PD PDH PDH_B 0 LOST                      tp_lvlshift
+xdrvbias VDD VDDH 0 PDH_B GNH LOST                         tp_drvbias
 
 * output into 2 kOhm from VDDH, M near 2.5 V at full scale as in a phase
 vsense_out LOAD M 0

@@ -8,6 +8,7 @@ edges: tp_ref and tp_dac through logic and power-down edges, every node kept
 .include spice/tp_mirror.spice
 .include spice/tp_boost.spice
 .include spice/tp_lvlshift.spice
+.include spice/tp_drvbias.spice
 
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
 
@@ -45,7 +46,8 @@ xdac  VDD 0 PD IREF_DAC D0 D1 D2 D3 D4 D5 RANGE EN IDAC  tp_dac
 vsense_idac IDAC MIRROR_IN 0
 xmirror VDD 0 EN MIRROR_IN VCI X XREF VG M                   tp_mirror
 xboost  VDD VDDH 0 PD PDH EN IREF_BOOST X XREF VG VCI        tp_boost
-xls_pd  VDD VDDH 0 PD PDH PDH_B                              tp_lvlshift
+xls_pd  VDD VDDH 0 PD PDH PDH_B 0 LOST                      tp_lvlshift
+xdrvbias VDD VDDH 0 PDH_B GNH LOST                         tp_drvbias
 xrload  VDDH M 0  sky130_fd_pr__res_high_po w=2 l=12
 
 * wire loads as in the top level

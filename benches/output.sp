@@ -39,10 +39,6 @@ vsense e1_load e1      0
 * Sweep the load from 0 to about 2.5 V, the range of the low-side electrode in a pulse
 * ------------------------------------------------------------------------------
 save i(vsense) v(e1) v(e2) v(e1_load) v(xchannel.m) v(xchannel.x)
-save @m.xchannel.xmirror.xcout1.msky130_fd_pr__nfet_g5v0d10v5[isub]
-save @m.xchannel.xmirror.xcout2.msky130_fd_pr__nfet_g5v0d10v5[isub]
-save @m.xchannel.xmirror.xcout3.msky130_fd_pr__nfet_g5v0d10v5[isub]
-save @m.xchannel.xmirror.xcout4.msky130_fd_pr__nfet_g5v0d10v5[isub]
 save @m.xchannel.xbridge.xsn1.msky130_fd_pr__nfet_g5v0d10v5[isub]
 op
 let rend = 2.5 / i(vsense)
@@ -51,11 +47,9 @@ dc rload 1m $&rend $&rstep
 
 let vload = v(e2) - v(e1_load)
 let iout  = i(vsense)
-let isub  = @m.xchannel.xmirror.xcout1.msky130_fd_pr__nfet_g5v0d10v5[isub]
-let isub  = isub + @m.xchannel.xmirror.xcout2.msky130_fd_pr__nfet_g5v0d10v5[isub]
-let isub  = isub + @m.xchannel.xmirror.xcout3.msky130_fd_pr__nfet_g5v0d10v5[isub]
-let isub  = isub + @m.xchannel.xmirror.xcout4.msky130_fd_pr__nfet_g5v0d10v5[isub]
-let isub  = isub + @m.xchannel.xbridge.xsn1.msky130_fd_pr__nfet_g5v0d10v5[isub]
+* The extracted mirror's devices are renumbered, so the cascodes' substrate
+* current is seen only through the output resistance.
+let isub  = @m.xchannel.xbridge.xsn1.msky130_fd_pr__nfet_g5v0d10v5[isub]
 let points = length(iout)
 
 * secant resistance over every 0.4 V window, and over the whole range
@@ -73,14 +67,14 @@ end
 let rwhole = (vload[points - 1] - vload[0]) / (abs(iout[0] - iout[points - 1]) + 1e-18)
 let swept = vload[points - 1] gt 2.3
 
-* stack voltages and substrate share
+* stack voltages and the switch substrate share
 let cascode = v(xchannel.m) - v(xchannel.x)
 let switch  = v(e1) - v(xchannel.m)
 let share   = abs(isub) / iout
 
 let output_resistance_mohm = swept ? 1e-6 * rmin : 0
 let output_resistance_whole_mohm = swept ? 1e-6 * rwhole : 0
-let substrate_share_ppm    = 1e6 * vecmax(share)
+let switch_substrate_ppm   = 1e6 * vecmax(share)
 let current_change_ppm     = 1e6 * abs(iout[0] - iout[points - 1]) / iout[0]
 let full_scale_ua          = 1e6 * iout[0]
 let cascode_vds_max_v      = vecmax(cascode)
@@ -88,7 +82,7 @@ let switch_vds_max_v       = vecmax(switch)
 let m_min_v                = vecmin(v(xchannel.m))
 let m_max_v                = vecmax(v(xchannel.m))
 let load_max_v             = vload[points - 1]
-print output_resistance_mohm output_resistance_whole_mohm substrate_share_ppm current_change_ppm full_scale_ua
+print output_resistance_mohm output_resistance_whole_mohm switch_substrate_ppm current_change_ppm full_scale_ua
 print cascode_vds_max_v switch_vds_max_v m_min_v m_max_v load_max_v
 .endc
 

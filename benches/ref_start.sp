@@ -8,6 +8,7 @@ ref_start: tp_ref start-up from a VDD ramp, from PD release and after a VDD dip
 .include spice/tp_mirror.spice
 .include spice/tp_boost.spice
 .include spice/tp_lvlshift.spice
+.include spice/tp_drvbias.spice
 
 * Trapezoidal integration rings on the capacitive currents after the PD edge
 * and fakes a 0.1% drift for tens of microseconds, so gear is used.
@@ -54,7 +55,8 @@ vsense_boost BOOST_DIODE IREF_BOOST 0
 vsense_idac  IDAC        MIRROR_IN  0
 xmirror VDD 0 EN MIRROR_IN VCI X XREF VG M                   tp_mirror
 xboost  VDD VDDH 0 PD PDH EN BOOST_DIODE X XREF VG VCI        tp_boost
-xls_pd  VDD VDDH 0 PD PDH PDH_B                              tp_lvlshift
+xls_pd  VDD VDDH 0 PD PDH PDH_B 0 LOST                      tp_lvlshift
+xdrvbias VDD VDDH 0 PDH_B GNH LOST                         tp_drvbias
 
 * output into 2 kOhm from VDDH, M near 2.5 V at full scale as in a phase
 vsense_out LOAD M 0

@@ -159,3 +159,217 @@ not shown to fail in simulation (``doc/records.rst``, section 4).
        and FIRE is sampled from the first WAKE cycle.
      - ``tests/test_seq.py`` gives FIRE at each of the first cycles after
        PD_REQ falls; the wake bench raises FIRE during sleep.
+
+2 First-cut review
+==================
+
+The first transistor cut was read as netlists and waveforms, its benches were
+run again at single corners, and its measurement code was tried with planted
+slips. The findings C1 to C14 and the fix and coverage of each are given in
+the following table. Every figure is from the schematic unless it says
+extracted, and every run named here can be made again from the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - C1
+     - With the bottom-switch gates at VDDH, M followed the low-side
+       electrode in PHASE1 and sat near 3.35 V in PHASE2, so the output
+       cascodes carried up to 3.6 V and their substrate current added to the
+       load current (0.135% at ff, 0 C, VDDH 5.5 V).
+     - high
+     - The bottom-switch gates swing to GNH, one PMOS diode below VDDH
+       (tp_drvbias), so a saturated bottom switch is the upper cascode and
+       holds M near 2.8 V, with at most 2.65 V across either device. The
+       bottom switches are 80 um wide for the compliance at VDDH 4.5 V.
+     - output bench with the row output_resistance (0 C, VDDH 5.5 V, every
+       corner, 14.1 Mohm or more), rows charge_mismatch_cold_high and
+       charge_mismatch_cold_high_stretch, compliance at every corner. Without
+       GNH (``make scratch-gate-level-output`` and ``make
+       scratch-gate-level-pulse``, fast_hot) the output resistance is
+       0.23 Mohm and the mismatch 0.200% (``doc/records.rst``, section 11).
+   * - C2
+     - The bottom-switch drivers were sized against an ideal 0.56 pF, and in
+       the channel the edges took 28 to 30 ns.
+     - medium
+     - Drivers loaded by tp_bridge and its wire loads, slow stage resized
+       (PMOS 0.42/15 from GNH, NMOS 0.42/20 with three always-on 0.42/20 in
+       series), hold clamp rechecked (under 0.08 V).
+     - rows bottom_edge_fastest and bottom_edge_slowest on the real load,
+       rows channel_bottom_edge_fastest and channel_bottom_edge_slowest on the
+       pulse bench (``measure.py gates``). Shown failing by ``make
+       scratch-driver-load`` and ``make scratch-driver-load-pulse`` (31 to
+       55 ns).
+   * - C3
+     - The compliance and boost_loop benches took the reference's on state
+       from .op, which can land in the zero-current state, and nothing bounded
+       their current.
+     - medium
+     - Own rows on each bench's current: compliance_full_scale and
+       boost_loop_full_scale (600 to 1400 uA) and boost_loop_low_current
+       (0.95 to 2.22 uA, the full-scale bounds scaled to one low-range LSB).
+       The level start-up of tp_ref also removes the zero-current solution.
+     - The rows are seen failing with the reference held in its zero state
+       (``make scratch PATCH=tests/scratch/reference_zero_state.patch
+       BENCH="compliance boost_loop"``, ``doc/records.rst``, section 16).
+   * - C4
+     - The stop rows could not see a missing short, because the E1 and E2
+       peaks came from the start of the pulse and the double layer held only
+       1.3 mV before any short.
+     - high
+     - The stop bench moves 50 nC onto the double layer in the gap (0.5 V),
+       so only the short in sleep can bring it under 50 mV, and the peaks are
+       taken after sleep is entered.
+     - stop rows. With both top switches off in sleep (``make scratch
+       PATCH=tests/scratch/stop_no_short.patch BENCH=stop``) the double
+       layer stays at 481 mV and E1 peaks 0.36 V above VDDH at typical.
+   * - C5
+     - The unit tests of the stop figures passed with three planted slips,
+       and a phase still running at the end of the run counted as none.
+     - high
+     - Phases are counted by the rising edges of SN1 and SN2, and a second
+       phase that never ends counts as running at sleep.
+     - ``tests/test_measure.py``: an extra phase, a phase running at the end,
+       sleep before PHASE2 ends, two sleep entries, peaks before sleep, and
+       missing or garbled stop and wake files.
+   * - C6
+     - The order asleep, one-cycle RST_N, then FIRE had not been simulated
+       with the reference off.
+     - medium
+     - The reset bench starts asleep with the reference off, releases PD_REQ,
+       pulses RST_N for one cycle and fires code 1 of the low range.
+     - Own row charge_mismatch_reset at every corner. With the first plan's
+       reset (``tests/scratch/reset_to_short.patch``) the bench gives the
+       same figure (0.040% at typical, 0.054% at slow_cold), because that
+       reset releases PD and kicks the reference 5 us before PHASE1. The row
+       guards the order but cannot tell the two resets apart.
+   * - C7
+     - The pulse sweep, the 300-sample DNL run and the stress inside the
+       sequencer's kit cells were named only in documents.
+     - medium
+     - ``make sweep`` runs codes 1, 2, 32 and 63 of both ranges with WIDTH 1,
+       10 and 100 and GAP 0 and 255; ``make dnl300`` the 300 samples; the
+       kit-cell stress is a scratch copy of the sleep bench.
+     - ``doc/records.rst``, sections 10, 17 and 18. The DNL run and the
+       kit-cell stress stand in ``signoff/pending``.
+   * - C8
+     - The README's results table applied the limits itself and called a row
+       with no values "not built, pending".
+     - medium
+     - ``doc/results_table.py`` takes each row's status from the spec items of
+       signoff's report.json.
+     - ``tests/test_results_table.py``
+   * - C9
+     - The DAC, range and reference benches loaded IDAC with one 20/1 diode
+       and IREF_BOOST with one small diode.
+     - medium
+     - range, dnl and ref_start load IDAC with tp_mirror and IREF_BOOST with
+       tp_boost (PDH from tp_lvlshift), with the channel's wire loads and M
+       into 2 kOhm from VDDH.
+     - rows reference_startup, reference_dip_recovery, dnl,
+       range_ratio_stretch and full_scale_mismatch.
+   * - C10
+     - The stress figure dropped a NaN device silently, missed the kit cells'
+       special thin-oxide models, and did not check the last time point.
+     - medium
+     - stress.py fails on a value that is not finite, covers the special
+       nfet, pfet and SRAM models, and checks each raw file's last time
+       against --end.
+     - ``tests/test_stress.py``
+   * - C11
+     - Several recorded figures came from scratch copies that nobody could run
+       again.
+     - medium
+     - Every recorded figure names a make target, or a committed patch in
+       ``tests/scratch/`` that ``make scratch`` applies to a copy. Figures
+       whose run could not be made again were taken out.
+     - ``doc/records.rst``
+   * - C12
+     - A VDD dip while awake might leave tp_ref in its zero state until the
+       next PD cycle.
+     - medium
+     - Simulated at slow_cold, VDD to 1.0 V for 10 us: the first cut recovered
+       in 0.85 us (``make unfixed-dip``). tp_ref now has a level start-up that
+       needs no edge and recovers in 0.83 us.
+     - row reference_dip_recovery, seen failing with ``make
+       unfixed-dip_start`` and ``make unfixed-dip_event``.
+   * - C13
+     - A FIRE taken in the first cycle of SHORT left a 1 us short between
+       pulses, so back-to-back pulses pumped the double layer up.
+     - medium
+     - After a pulse the short lasts at least 32 cycles before FIRE is taken,
+       which removes a quarter of the double-layer voltage (time constant
+       about 110 us).
+     - rest bench with the own row rest_residual (5.1 mV at typical). Without
+       the rest (``tests/scratch/no_rest.patch``) the steady state is
+       145.7 mV. ``tests/test_seq.py`` checks the 32-cycle rest on the RTL and
+       on the gate netlist.
+   * - C14
+     - A whole clean-clone run took 275 CPU-minutes, mostly in the pulse,
+       stop and sleep decks.
+     - medium
+     - The sequencer clock, which reaches only the RTL, is a digital event in
+       place of an analog clock through a kit buffer, and the pulse decks step
+       at up to 200 ns (``doc/failures/bench_cosim_time_reversal.rst``).
+     - CI_TIME_RECORD
+
+3 Review of the output-stage change
+===================================
+
+The change of C1 (bottom-switch gate level GNH, wider bottom switches) and
+the safe state without VDD were reviewed before they were built, from the
+specification and the changed plan alone, with the kit's models and ideal
+stand-ins for the parts not yet sized. The findings and their outcome are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - A1
+     - A VDD loss detector drawing 0.2 uA from VDDH took the power-down
+       budget of the plan to 1.05 uA.
+     - medium
+     - The detector's pull-up is starved. The power-down current is judged
+       as measured.
+     - power_down_current, 0.259 uA at fast_hot and 85 C, of which 0.154 uA
+       from VDDH (``doc/records.rst``, section 14).
+   * - A2
+     - GNH parked at VDDH in power-down and pulled down by a 1 uA sink might
+       not settle within WAKE, so PHASE1 of the first pulse would start with
+       M 0.7 V higher than PHASE2.
+     - medium
+     - The GNH sink is its own stack gated by PDH_B, with a 20/1 diode and a
+       1.8 pF capacitor.
+     - drivers bench prints GNH at ARM1 and at the end of the run (under
+       0.01 mV apart); the pulse bench fires straight after PD release
+       (charge_mismatch at every corner).
+   * - A3
+     - If the GNH sink were parked with the boost loop in every EN-low state,
+       GNH would creep up during SHORT and start PHASE1 high.
+     - low
+     - The GNH bias stays on in every state but SLEEP.
+     - as A2
+   * - A4
+     - The plan's 2.5 V across each device of the stack is optimistic; the
+       cascode sees 2.6 to 2.8 V at ff and 5.5 V.
+     - low
+     - The figure is stated as measured (at most 2.65 V) and the diode sized
+       for it.
+     - output bench prints the largest drain-source voltage of the cascodes
+       and of the switch (``doc/records.rst``, section 11).
+
+The review also named a slow VDD ramp with RST_N left high, where the VDD
+loss detector releases the shifters before the sequencer is reset. It has
+not been simulated and stands in ``signoff/pending`` (slow_supply_ramp).

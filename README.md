@@ -4,9 +4,9 @@ tame-pulse is a single-channel biphasic current stimulator IP on SKY130 (sky130A
 
 ## 1 Design
 
-A subthreshold delta-VGS/R reference feeds a 6-bit binary PMOS current DAC. The DAC current enters a gain-boosted NMOS mirror of gain 10, whose output cascode gate is driven by a folded-cascode amplifier that forces the output device's drain (X) to the input device's drain (XREF). The mirror sinks the stimulation current through an H-bridge of 5 V switches. The same mirror and the same DAC code serve both phases, so the charge balance rests on the mirror's output impedance and on two matched switch edges, not on device matching.
+A subthreshold delta-VGS/R reference feeds a 6-bit binary PMOS current DAC. The DAC current enters a gain-boosted NMOS mirror of gain 10, whose output cascode gate is driven by a folded-cascode amplifier that forces the output device's drain (X) to the input device's drain (XREF). The mirror sinks the stimulation current through an H-bridge of 5 V switches. The bottom switches are driven to GNH, about one PMOS threshold below VDDH, so a saturated bottom switch is the upper cascode of the output stack and neither NMOS of the stack carries more than 2.65 V, which keeps impact ionisation out of the load current. The same mirror and the same DAC code serve both phases, so the charge balance rests on the mirror's output impedance and on two matched switch edges, not on device matching.
 
-A synchronous sequencer sets the DAC, turns the mirror on through the bypass path of the next phase one cycle before the phase, swaps the top switches with fast matched edges to start the phase, and shorts the electrode through both top switches between pulses. Level shifters lift its outputs to VDDH, and gate drivers give the top switches edges of a few nanoseconds and the bottom switches controlled edges of 100 to 300 ns.
+A synchronous sequencer sets the DAC, turns the mirror on through the bypass path of the next phase one cycle before the phase, swaps the top switches with fast matched edges to start the phase, and shorts the electrode through both top switches between pulses, for at least 32 cycles after each pulse. Level shifters lift its outputs to VDDH, and gate drivers give the top switches edges of about 1 ns and the bottom switches controlled edges of 100 to 300 ns. While VDD is absent, a detector in the VDDH domain turns the bottom switches off and the top switches on, so the electrode stays shorted.
 
 ```
  VDD 1.8 V                                                    VDDH 5.0 V
@@ -15,19 +15,22 @@ A synchronous sequencer sets the DAC, turns the mirror on through the bypass pat
    +--IREF_BOOST-------------------------------------->   cascode)     E1 -load- E2
                                           M -------------------------- SN1      SN2
  tp_seq (1 MHz) -> kit buffers -> tp_lvlshift -> tp_gatedrv -> SP1 SP2 SN1 SN2
+                                      ^ CLR/SET       ^ GNH (SN1, SN2)
+                                      +--- LOST --- tp_drvbias
 ```
 
-The blocks are listed in the following table. Each is a hand-written SPICE subcircuit in `spice/`, sized from the gm/ID tables in `sizing/tables/`, and `spice/tame_pulse.spice` joins them with estimated wire loads.
+The blocks are listed in the following table. Each is a hand-written SPICE subcircuit in `spice/`, sized from the gm/ID tables in `sizing/tables/`, and `spice/tame_pulse.spice` joins them with estimated wire loads between blocks. tp_mirror and tp_boost are drawn by `layout/draw.py` and simulated from their extracted layouts (doc/layout.rst).
 
 | Cell | Function | Supply |
 |---|---|---|
-| tp_ref | delta-VGS/R reference on res_high_po, capacitive start-up kicked by VDD and by PD release | VDD |
+| tp_ref | delta-VGS/R reference on res_generic_nd, 2.8 uA core, level start-up that needs no PD edge | VDD |
 | tp_dac | 6-bit binary PMOS DAC, unit 1.587 uA or 0.1587 uA, RANGE switches a tenfold bias branch | VDD |
-| tp_mirror | NMOS mirror of gain 10, 2 input and 20 output units, wide-swing input cascode | VDD, VSS |
-| tp_boost | folded-cascode boost amplifier with PMOS input pair, makes the input cascode bias | VDDH |
-| tp_bridge | SP1, SP2 (pfet_g5v0d10v5) and SN1, SN2 (nfet_g5v0d10v5) | VDDH |
-| tp_lvlshift | cross-coupled shifter from 1.8 V to VDDH, no static current, powers up with OUT low | VDD, VDDH |
-| tp_gatedrv | VDDH inverter chain, fast matched edges (slow=0) or slow controlled edges (slow=1) | VDDH |
+| tp_mirror | NMOS mirror of gain 10, 2 input and 20 output units in common centroid, wide-swing input cascode, drawn | VDD, VSS |
+| tp_boost | folded-cascode boost amplifier with PMOS input pair, makes the input cascode bias, drawn | VDDH |
+| tp_bridge | SP1, SP2 (pfet_g5v0d10v5 80/0.5) and SN1, SN2 (nfet_g5v0d10v5 80/0.5); a saturated bottom switch is the upper cascode | VDDH |
+| tp_drvbias | bottom-gate level GNH one PMOS diode below VDDH, and the VDD loss detector (LOST) | VDD, VDDH |
+| tp_lvlshift | cross-coupled shifter from 1.8 V to VDDH, no static current, powers up with OUT low; CLR and SET force it while VDD is absent | VDD, VDDH |
+| tp_gatedrv | VDDH inverter chain, fast matched edges (slow=0) or 100 to 300 ns edges from GNH (slow=1) | VDDH |
 | tp_seq | synchronous sequencer in SystemVerilog (`rtl/tp_seq.sv`), 1 MHz clock | VDD |
 
 ## 2 Results
@@ -91,7 +94,7 @@ The channel's ports are given in the following table.
 | CLK | in | VDD | 1 MHz clock |
 | RST_N | in | VDD | asynchronous reset, low active; holds power-down and leaves through WAKE |
 | PD_REQ | in | VDD | power-down request, synchronised, taken only between pulses |
-| FIRE | in | VDD | pulse request with CODE, RANGE, WIDTH and GAP; held until BUSY rises |
+| FIRE | in | VDD | pulse request with CODE, RANGE, WIDTH and GAP; held until BUSY rises; taken no earlier than 32 cycles after the end of the previous pulse |
 | CODE[5:0] | in | VDD | amplitude code |
 | RANGE | in | VDD | 1 selects 1 mA, 0 selects 100 uA full scale |
 | WIDTH[7:0] | in | VDD | phase length in cycles, clamped to 100; 0 fires nothing |
@@ -106,7 +109,7 @@ Every state lasts whole clock cycles. The sequencer's states are listed in the f
 |---|---|---|---|---|---|---|
 | SLEEP | on | on | off | off | 0 | while PD is asserted |
 | WAKE | on | on | off | off | 0 | 4 |
-| SHORT | on | on | off | off | 0 | until FIRE |
+| SHORT | on | on | off | off | 0 | until FIRE, at least 32 after a pulse |
 | ARM1 | on | off | on | off | 0 | 1 |
 | BYPASS1 | on | off | on | off | 1 | 1 |
 | PHASE1 | off | on | on | off | 1 | WIDTH |
@@ -117,33 +120,48 @@ Every state lasts whole clock cycles. The sequencer's states are listed in the f
 | PHASE2 | on | off | off | on | 1 | WIDTH |
 | TAIL2 | on | off | off | on | 0 | 1 |
 
-FIRE is ignored while a pulse runs, and PD_REQ is acted on only in SHORT, so every pulse that starts completes both phases. In every state with EN low the mirror gate and the boost loop are parked at their power-down voltages, so both phases start from the same state at every code. While PD is asserted the sequencer's clock is gated by sky130_fd_sc_hd__dlclkp and only the synchronisers run.
+FIRE is ignored while a pulse runs, and PD_REQ is acted on only in SHORT, so every pulse that starts completes both phases. The short of at least 32 us after a pulse removes a quarter of the double-layer voltage (time constant about 110 us with the electrode model), so back-to-back pulses settle a few millivolts from zero. In every state with EN low the mirror gate and the boost loop are parked at their power-down voltages, so both phases start from the same state at every code. While PD is asserted the sequencer's clock is gated by sky130_fd_sc_hd__dlclkp and only the synchronisers run.
 
 ## 4 Building and testing
 
-The project needs the tools of this machine image, which `.ci/run` checks for and does not install: ngspice 45 with its d_cosim code model and the Icarus shim (ivlng), Icarus Verilog 13, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest (installed by `.ci/run` from `requirements.txt`), and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of `signoff/tame_pulse.toml`, which includes the locked limits `signoff/tame_pulse.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine image, which `.ci/run` checks for and does not install: ngspice 45 with its d_cosim code model and the Icarus shim (ivlng), Icarus Verilog 13, Yosys with read_slang, KLayout, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Python 3 with numpy, pytest and gdstk is installed by `.ci/run` from `requirements.txt`. `signoff run` judges every row of `signoff/tame_pulse.toml`, which includes the locked limits `signoff/tame_pulse.limits.toml`, and the DRC, LVS and own row of each drawn block in `signoff/tp_mirror.toml` and `signoff/tp_boost.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The two commands are:
 
 ```
-make pulse    # builds the sequencer and runs one pulse at the typical corner
+make pulse    # builds the sequencer and the layouts, and runs one pulse at the typical corner
 make test     # builds everything, runs the unit tests and signoff run on each configuration
 ```
 
-`make bench BENCH=wake CORNER=slow_cold` runs one bench at one corner. The plots need matplotlib (`python3 -m pip install matplotlib`).
+Further targets are given in the following table. Their results are recorded in `doc/records.rst`.
+
+| Target | Does |
+|---|---|
+| `make bench BENCH=wake CORNER=slow_cold` | one bench at one corner |
+| `make layout`, `make layout-png` | draws tp_mirror and tp_boost into build/layout/, and renews the layout pictures in doc/ |
+| `make crossings` | the shortest bench of each block at the crossings of `sim/crossings.toml` |
+| `make sweep` | the pulse over codes, ranges, widths and gaps (`sim/sweep.toml`) |
+| `make dnl300` | the dnl bench over 300 samples on two cores |
+| `make scratch PATCH=tests/scratch/NAME.patch BENCH=...` | a bench on a copy with a fix taken out, which shows its row failing; `make unfixed-NAME` and `make scratch-NAME` are named cases of it |
+| `make step-check` | the pulse at the deck's step and at half of it |
+
+The plots need matplotlib (`python3 -m pip install matplotlib`).
 
 ## 5 Open items
 
-`signoff/pending` lists every unmet row with its figure and every part that is not built yet: the Python model and its rows, the sequencer's command benches and flow, the drawn blocks and the planted faults. It also lists what was found outside the sign-off corners and rows: the full scale reaches 1422 uA at ss devices with low resistors, 85 C and VDD 1.98 V, the full scale spreads by 8.7% (one sigma) with mismatch, a bottom switch that is on when VDD collapses stays on, 1.8 V devices of the reference and DAC see up to 2.11 V for under 1 ns on logic edges at fast_hot, and a slow supply ramp has not been simulated. Design failures met on the way are described in `doc/failures/`, runs kept outside continuous integration in `doc/records.rst`, and the plan review with the coverage of each finding in `doc/design_review.rst`.
+`signoff/pending` lists every unmet row with its figure and every part that is not built yet: the Python model and its rows, the sequencer's command benches and flow, and the planted faults of the model and the logic. The row thin_oxide_edges is missed at fast_hot, where 1.8 V devices of tp_dac see up to 2.21 V for under 1 ns on code edges. Also listed are what has not been simulated (a slow supply ramp, a VDD dip that trips the VDD loss detector in the middle of a pulse), the voltages inside the sequencer's kit cells, which no row judges, and the 300-sample DNL run, which was stopped after 61 samples. Design failures met on the way are described in `doc/failures/`, runs kept outside continuous integration in `doc/records.rst`, the plan reviews with the coverage of each finding in `doc/design_review.rst`, and the drawn blocks in `doc/layout.rst`.
 
 ## 6 Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level tame_pulse.spice |
+| layout/ | the gdstk drawing script of tp_mirror and tp_boost, the picture script and the level-resistor check |
 | rtl/ | the sequencer, its clock-gate model and the synthesis scripts |
 | benches/ | ngspice decks, their shared parts in common/, and the Python measurements |
+| sim/ | configurations and scripts of the runs outside continuous integration |
 | sizing/ | gm/ID sweep script and its tables |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurements and the sequencer |
-| doc/ | plan review, design-failure notes and plots |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| mk/ | Makefile parts of the sequencer builds, the records and the scratch copies |
+| tests/ | unit tests; test inputs in cases/, planted faults in faults/, scratch-copy patches in scratch/ |
+| doc/ | plan reviews, records, layout notes, design-failure notes and plots |
