@@ -8,40 +8,34 @@ tame-pulse run records
 
 Runs that are too long for continuous integration, or that need settings that
 the sign-off configuration does not hold, are recorded here with the command
-that made them. Every figure is from schematic transistors.
+that made them. In sections 1 to 5 and 15 to 18, tp_mirror and tp_boost are
+simulated from their extracted layouts and every other block from its
+schematic. Sections 6 to 14 are from schematic transistors throughout: those
+in sections 6 to 10 were made with the new reference and DAC beside the
+first-cut output stage, and those in sections 11 to 14 with the new output
+stage beside the first-cut reference, before the two were joined. The rows
+that they feed were run again on the joined channel by continuous
+integration (README, section 2).
 
 1 Accuracy of the charge integral
 =================================
 
 The pulse bench integrates the E1 current over each bottom-switch window.
-The following table gives the charge mismatch at the typical corner for the
-settings that were tried, so that the effect of the time step and of the
-tolerance can be seen. The command is ``make step-check``, which runs the
-pulse bench at the deck's maximum step of 50 ns and again at 25 ns.
+``make step-check`` runs the pulse bench at the deck's maximum step of 200 ns
+and again at 100 ns, at the typical corner. The following table gives the
+result.
 
 .. list-table::
    :header-rows: 1
 
    * - Maximum step
-     - reltol
      - Charge mismatch
-     - CPU time
-   * - 50 ns
-     - 1e-3
-     - 0.0169649 %
-     - 1.4 min
-   * - 25 ns
-     - 1e-3
-     - 0.0169647 %
-     - 1.9 min
-   * - 50 ns
-     - 1e-4
-     - 0.0169634 %
-     - 6.0 min
+   * - 200 ns
+     - STEP_200
+   * - 100 ns
+     - STEP_100
 
-Halving the step moves the mismatch by 2e-7 percentage points, and a tenfold
-tighter reltol by 1.5e-6, far inside the 0.02% allowed for the simulator. The
-deck runs at 50 ns and reltol 1e-3.
+STEP_TEXT
 
 2 Level shifters and drivers at the supply crossings
 ====================================================
@@ -496,7 +490,58 @@ typical, slow_cold and fast_hot.
 The thin_oxide_stress row stays at 1.80, 1.62 and 1.98 V at the three
 corners on the same runs.
 
-11 Not run yet
+15 Own rows without their fix
+============================
+
+Each row below was run on a copy of the project with its fix taken out, by
+``make scratch PATCH=tests/scratch/NAME.patch BENCH=BENCH CORNER=CORNER``.
+The following table gives the figure with and without the fix, at the commit
+of this record, on the channel with the extracted mirror and booster.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Patch, bench, corner
+     - With the fix
+     - Without it
+   * - stop_double_layer, stop_e1_peak
+     - stop_no_short (both top switches off in sleep), stop, typical
+     - STOP_WITH
+     - STOP_WITHOUT
+   * - rest_residual
+     - no_rest (FIRE taken in the first cycle of SHORT), rest, typical
+     - REST_WITH
+     - REST_WITHOUT
+   * - compliance_full_scale, boost_loop_full_scale, boost_loop_low_current
+     - reference_zero_state (reference held in its zero-current state),
+       compliance and boost_loop, typical
+     - ZERO_WITH
+     - ZERO_WITHOUT
+   * - charge_mismatch_reset
+     - reset_to_short (reset enters SHORT with PD low), reset, typical
+     - RESET_WITH
+     - RESET_WITHOUT
+
+The reset row cannot tell the two resets apart, because the first plan's
+reset releases PD at once and kicks the reference about 5 us before PHASE1.
+
+16 Pulse sweep
+==============
+
+SWEEP_TEXT
+
+17 Voltages inside the sequencer's kit cells
+============================================
+
+KIT_TEXT
+
+18 Continuous-integration time
+==============================
+
+CI_TEXT
+
+19 Not run yet
 ==============
 
 The following records of the plan have not been made: the pulse bench over
