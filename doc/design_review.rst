@@ -217,7 +217,7 @@ extracted, and every run named here can be made again from the repository.
        The level start-up of tp_ref also removes the zero-current solution.
      - The rows are seen failing with the reference held in its zero state
        (``make scratch PATCH=tests/scratch/reference_zero_state.patch
-       BENCH="compliance boost_loop"``, ``doc/records.rst``, section 16).
+       BENCH="compliance boost_loop"``, ``doc/records.rst``, section 15).
    * - C4
      - The stop rows could not see a missing short, because the E1 and E2
        peaks came from the start of the pulse and the double layer held only
@@ -228,7 +228,8 @@ extracted, and every run named here can be made again from the repository.
        taken after sleep is entered.
      - stop rows. With both top switches off in sleep (``make scratch
        PATCH=tests/scratch/stop_no_short.patch BENCH=stop``) the double
-       layer stays at 481 mV and E1 peaks 0.36 V above VDDH at typical.
+       layer stays at 481 mV and E1 peaks 0.36 V above VDDH at typical
+       (``doc/records.rst``, section 15).
    * - C5
      - The unit tests of the stop figures passed with three planted slips,
        and a phase still running at the end of the run counted as none.
@@ -245,8 +246,8 @@ extracted, and every run named here can be made again from the repository.
      - The reset bench starts asleep with the reference off, releases PD_REQ,
        pulses RST_N for one cycle and fires code 1 of the low range.
      - Own row charge_mismatch_reset at every corner. With the first plan's
-       reset (``tests/scratch/reset_to_short.patch``) the bench gives the
-       same figure (0.040% at typical, 0.054% at slow_cold), because that
+       reset (``tests/scratch/reset_to_short.patch``) the bench gives about
+       the same figure (0.044% against 0.049% at typical), because that
        reset releases PD and kicks the reference 5 us before PHASE1. The row
        guards the order but cannot tell the two resets apart.
    * - C7
@@ -306,9 +307,9 @@ extracted, and every run named here can be made again from the repository.
      - After a pulse the short lasts at least 32 cycles before FIRE is taken,
        which removes a quarter of the double-layer voltage (time constant
        about 110 us).
-     - rest bench with the own row rest_residual (5.1 mV at typical). Without
+     - rest bench with the own row rest_residual (4.4 mV at typical). Without
        the rest (``tests/scratch/no_rest.patch``) the steady state is
-       145.7 mV. ``tests/test_seq.py`` checks the 32-cycle rest on the RTL and
+       127.3 mV. ``tests/test_seq.py`` checks the 32-cycle rest on the RTL and
        on the gate netlist.
    * - C14
      - A whole clean-clone run took 275 CPU-minutes, mostly in the pulse,
@@ -317,7 +318,10 @@ extracted, and every run named here can be made again from the repository.
      - The sequencer clock, which reaches only the RTL, is a digital event in
        place of an analog clock through a kit buffer, and the pulse decks step
        at up to 200 ns (``doc/failures/bench_cosim_time_reversal.rst``).
-     - CI_TIME_RECORD
+     - Not met. A clean-clone ``.ci/run`` took 40.1 minutes and 258
+       CPU-minutes, of which the sleep bench's six runs of the transistor-level
+       sequencer take over a quarter (``doc/records.rst``, section 18). It
+       stands in ``signoff/pending`` (ci_time).
 
 3 Review of the output-stage change
 ===================================

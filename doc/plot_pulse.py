@@ -31,7 +31,7 @@ def main(argv):
     current.plot(time, run["current"] * 1e3, color="tab:blue")
     current.set_ylabel("E1 current (mA)")
     current.grid(True, alpha=0.3)
-    current.set_title("One pulse, code 63 high range, typical corner (pulse bench, schematic)")
+    current.set_title("One pulse, code 63 high range, typical corner (pulse bench, extracted mirror and booster)")
 
     for offset, name in enumerate(["sp1", "sp2", "sn1", "sn2", "en"]):
         controls.plot(time, run[name] / max(run[name].max(), 1e-9) * 0.8 + offset, label=name.upper())

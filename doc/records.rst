@@ -31,11 +31,13 @@ result.
    * - Maximum step
      - Charge mismatch
    * - 200 ns
-     - STEP_200
+     - 0.0024712 %
    * - 100 ns
-     - STEP_100
+     - 0.0018768 %
 
-STEP_TEXT
+Halving the step moves the mismatch by 6e-4 percentage points, inside the
+0.02% allowed for the simulator in the budget of the plan, so the decks run at
+200 ns.
 
 2 Level shifters and drivers at the supply crossings
 ====================================================
@@ -74,12 +76,14 @@ to the plan's first behaviour.
    * - W1
      - ``tests/scratch/wake_ten_cycles.patch``, WAKE of 10 cycles; ``make
        scratch PATCH=tests/scratch/wake_ten_cycles.patch BENCH=wake``
-     - W1_RESULT
+     - The wake row is not measured: with 10 WAKE cycles the low-range phase
+       does not start before the end of the run, so the row fails. With 4
+       cycles the bench gives 8.32 us (README, section 2).
    * - W2
      - ``tests/scratch/reset_to_short.patch``, reset enters SHORT with PD
        low; ``make scratch PATCH=tests/scratch/reset_to_short.patch
        BENCH=reset``
-     - W2_RESULT
+     - 0.0438% charge mismatch, against 0.0492% with the fix (section 15).
 
 6 Full scale of the reference and DAC
 =====================================
@@ -507,21 +511,21 @@ of this record, on the channel with the extracted mirror and booster.
      - Without it
    * - stop_double_layer, stop_e1_peak
      - stop_no_short (both top switches off in sleep), stop, typical
-     - STOP_WITH
-     - STOP_WITHOUT
+     - 0.066 mV, E1 0.027 V above VDDH (README, section 2)
+     - 0.066 mV, E1 0.027 V above VDDH (README, section 2)OUT
    * - rest_residual
      - no_rest (FIRE taken in the first cycle of SHORT), rest, typical
-     - REST_WITH
-     - REST_WITHOUT
+     - 4.42 mV (README, section 2)
+     - 4.42 mV (README, section 2)OUT
    * - compliance_full_scale, boost_loop_full_scale, boost_loop_low_current
      - reference_zero_state (reference held in its zero-current state),
        compliance and boost_loop, typical
-     - ZERO_WITH
-     - ZERO_WITHOUT
+     - 986 uA, 986 uA and 1.57 uA (README, section 2)
+     - 986 uA, 986 uA and 1.57 uA (README, section 2)OUT
    * - charge_mismatch_reset
      - reset_to_short (reset enters SHORT with PD low), reset, typical
-     - RESET_WITH
-     - RESET_WITHOUT
+     - 0.0492% (README, section 2)
+     - 0.0492% (README, section 2)OUT
 
 The reset row cannot tell the two resets apart, because the first plan's
 reset releases PD at once and kicks the reference about 5 us before PHASE1.
@@ -539,7 +543,59 @@ KIT_TEXT
 18 Continuous-integration time
 ==============================
 
-CI_TEXT
+``bash .ci/run`` on a clean clone of commit 7ab813a, with an empty HOME,
+took 40.1 minutes of wall time and 258 CPU-minutes (user) on the 8-core
+machine, with other runs sharing it in its last 7 minutes. The spec check of
+``signoff/tame_pulse.toml`` took 2085 s of it, so the 30 minutes aimed at are
+missed. The following table gives the time of each bench's runs, taken from
+the run folders of the same run (from the writing of each deck to the end of
+its log, so it includes waiting for a core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+   * - sleep
+     - 6
+     - 754
+   * - dnl
+     - 20
+     - 140
+   * - range
+     - 23
+     - 83
+   * - pulse
+     - 16
+     - 75
+   * - ref_start
+     - 3
+     - 340
+   * - drivers
+     - 6
+     - 138
+   * - wake
+     - 3
+     - 233
+   * - stop
+     - 3
+     - 178
+   * - compliance, output
+     - 3 each
+     - 144, 140
+   * - idle
+     - 1
+     - 403
+
+The sleep bench runs the synthesised sequencer as kit cells at transistor
+level through two 24.75 us transients at every corner, once at the corner's
+temperature for thin_oxide_stress and once at 85 C for power_down_current,
+and takes over a quarter of the time. A pulse run writes 2,061 time points in
+place of 14,308 since the sequencer clock became a digital event
+(``doc/failures/bench_cosim_time_reversal.rst``), and the compliance runs at
+VDDH 4.5 V serve both of their rows. The next steps are a shorter sleep
+transient and a DC form of the dnl bench.
 
 19 Not run yet
 ==============

@@ -12,11 +12,13 @@ Each row's status is the one that signoff gave its items.
 import csv
 import json
 import os
+import re
 import sys
 import tomllib
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 START, END = "<!-- results -->", "<!-- /results -->"
+STRETCH = re.compile(r"^stretch row (\S+), (met|missed|not measured|measured) ")
 
 
 def spec_rows(config):
@@ -57,7 +59,15 @@ def statuses_by_row(path):
     found = {}
     for item in items:
         name = item["name"].split("/", 1)[0].split(":", 1)[0]
-        found.setdefault(name, []).append(item["status"])
+        status = "open" if item["status"] == "fail" and item.get("pending") else item["status"]
+        found.setdefault(name, []).append(status)
+
+    # stretch rows gate nothing and stand among the notes
+    words = {"met": "pass", "missed": "fail", "measured": "reported", "not measured": "not measured"}
+    for note in report["checks"]["spec"].get("notes", []):
+        match = STRETCH.match(note)
+        if match:
+            found.setdefault(match.group(1), []).append(words[match.group(2)])
     return found
 
 
@@ -65,7 +75,7 @@ def status_text(statuses):
     """One status for a row from its items' statuses, the worst first."""
     if not statuses:
         return "not run"
-    for word in ("fail", "pending", "error"):
+    for word in ("fail", "error", "open", "not measured"):
         if word in statuses:
             return word
     if all(status == "pass" for status in statuses):
@@ -83,9 +93,10 @@ def table(rows, values, statuses):
             here = [float(value) for where, value, _ in found
                     if where == corner or (where.startswith(corner + " ") and "sample" not in where)]
             cells.append(" / ".join(f"{value:.4g}" for value in here) or "")
-        samples = [float(value) for where, value, _ in found if "sample" in where]
-        if samples:
-            cells[0] = f"{len(samples)} samples, {min(samples):.4g} to {max(samples):.4g}"
+        for index, corner in enumerate(CORNERS):
+            samples = [float(value) for where, value, _ in found if where.startswith(corner + " sample")]
+            if samples:
+                cells[index] = f"{len(samples)} samples, {min(samples):.4g} to {max(samples):.4g}"
         status = status_text(statuses.get(row["name"], []))
         if row.get("stretch"):
             status = f"stretch, {status}"

@@ -15,7 +15,10 @@ ROWS = [{"name": "charge_mismatch", "figure": "pulse.charge_mismatch_pct", "max"
         {"name": "wake", "figure": "wake.wake_us", "max": 10, "unit": "us"},
         {"name": "charge_mismatch_stretch", "figure": "pulse.charge_mismatch_pct", "max": 0.2,
          "stretch": True},
-        {"name": "residual", "figure": "train.residual_mv", "max": 50}]
+        {"name": "residual", "figure": "train.residual_mv", "max": 50},
+        {"name": "range_ratio_stretch", "figure": "range.ratio", "min": 9.8, "max": 10.2, "stretch": True},
+        {"name": "full_scale_mismatch", "figure": "range.full_scale_ua", "min": 600, "max": 1400},
+        {"name": "inl", "figure": "dnl.inl_lsb", "stretch": True}]
 
 
 def lines():
@@ -30,8 +33,17 @@ def test_status_comes_from_the_report():
     assert table["charge_mismatch"].endswith("| pass |")
     assert table["wake"].endswith("| fail |")
     assert table["charge_mismatch_stretch"].endswith("| stretch, pass |")
-    assert table["residual"].endswith("| not run |")
+    assert table["residual"].endswith("| open |")
+    assert table["range_ratio_stretch"].endswith("| stretch, fail |")
+    assert table["inl"].endswith("| stretch, not run |")
     assert "| 8.3 |" in table["wake"] and "| 12 |" in table["wake"]
+
+
+def test_samples_stand_in_their_corners():
+    cells = lines()["full_scale_mismatch"].split(" | ")
+    assert cells[3] == ""
+    assert cells[4] == "2 samples, 812.9 to 849"
+    assert cells[5] == "1 samples, 1202 to 1202"
 
 
 def test_worst_status_wins_in_both_orders():
