@@ -146,8 +146,10 @@ schematics. ``spice/tame_pulse.spice`` keeps only the wire loads between
 blocks on the nets that touch them. The channel's benches were run once at
 typical with ``signoff sim signoff/tame_pulse.toml BENCH --corner typical
 --samples 0``, and their figures are compared in the following table with the
-schematic figures of the README's results table (whole run on commit
-ad81fe1).
+schematic figures of the whole run on commit ad81fe1. These runs were made
+with the first-cut reference, DAC and output stage and the analog sequencer
+clock, before the later work on those blocks was joined. The figures of the
+joined channel are in the README's results table.
 
 .. list-table::
    :header-rows: 1
