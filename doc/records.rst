@@ -57,9 +57,9 @@ The compliance and boost_loop benches run at the crossings in section 7.
 ===================================
 
 The idle_current row is specified at the typical corner alone, so continuous
-integration runs the idle bench there only. ``make bench BENCH=idle
-CORNER=slow_cold`` and ``CORNER=fast_hot`` gave IDLE_SC and IDLE_FH
-(schematic, with the extracted mirror and booster).
+integration runs the idle bench there only (40.9 uA, README, section 2).
+``signoff sim signoff/tame_pulse.toml idle --corner slow_cold,fast_hot
+--samples 0`` gave 34.3 uA at slow_cold and 50.3 uA at fast_hot.
 
 5 Cases of the later plan reading
 =================================
