@@ -257,8 +257,10 @@ extracted, and every run named here can be made again from the repository.
      - ``make sweep`` runs codes 1, 2, 32 and 63 of both ranges with WIDTH 1,
        10 and 100 and GAP 0 and 255; ``make dnl300`` the 300 samples; the
        kit-cell stress is a scratch copy of the sleep bench.
-     - ``doc/records.rst``, sections 10, 17 and 18. The DNL run and the
-       kit-cell stress stand in ``signoff/pending``.
+     - ``doc/records.rst``, sections 10, 16 and 17. The sweep found short
+       low pulses unbalanced (code 2 of the low range at WIDTH 1, 4.7%), and
+       they and the unfinished DNL run stand in ``signoff/pending``. The
+       kit-cell stress at slow_cold is 1.63 V.
    * - C8
      - The README's results table applied the limits itself and called a row
        with no values "not built, pending".

@@ -533,12 +533,71 @@ reset releases PD at once and kicks the reference about 5 us before PHASE1.
 16 Pulse sweep
 ==============
 
-SWEEP_TEXT
+``make sweep`` runs the pulse bench at the typical corner over codes 1, 2, 32
+and 63 of both ranges, WIDTH 1, 10 and 100, and GAP 0 and 255
+(``sim/sweep.toml``, commit 7ab813a with the sweep configuration of the
+following commit). The following table gives the charge mismatch in percent,
+for GAP 0 and GAP 255.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, code
+     - WIDTH 1
+     - WIDTH 10
+     - WIDTH 100
+   * - high, 63
+     - 0.018 / 0.0031
+     - 0.00064 / 0.0025
+     - 0.0018 / 0.0024
+   * - high, 32
+     - 0.048 / 0.032
+     - 0.0015 / 0.0046
+     - 0.0015 / 0.0015
+   * - high, 2
+     - 0.18 / 0.24
+     - 0.017 / 0.020
+     - 0.00035 / 0.00028
+   * - high, 1
+     - 0.50 / 0.61
+     - 0.050 / 0.060
+     - 0.0039 / 0.0028
+   * - low, 63
+     - 0.044 / 0.022
+     - 0.0026 / 0.0048
+     - 0.0010 / 0.00097
+   * - low, 32
+     - 0.12 / 0.12
+     - 0.011 / 0.011
+     - 0.00049 / 0.00040
+   * - low, 2
+     - 4.7 / 4.4
+     - 0.23 / 0.24
+     - 0.021 / 0.022
+   * - low, 1
+     - not measured
+     - 0.58 / 0.59
+     - 0.050 / 0.042
+
+Every pulse of 100 us phases stays within 0.05%. Short phases at the lowest
+currents do not: at code 1 of the low range a 1 us phase carries 1.6 pC,
+which the switching charges of the phase edges outweigh, so the two phases
+do not even carry charge of opposite sign and the measurement stops, and a
+10 us phase misses 0.5%. The charge balance of the specification is stated
+for 100 us phases at 1 mA; the short low pulses stand in
+``signoff/pending``.
 
 17 Voltages inside the sequencer's kit cells
 ============================================
 
-KIT_TEXT
+The sleep bench judges the 1.8 V devices inside the channel instance alone.
+``make scratch PATCH=tests/scratch/sleep_every_device.patch BENCH=sleep
+CORNER=slow_cold`` judges every 1.8 V device of the deck, the synthesised
+sequencer's kit cells and the stimulus buffers included, at slow_cold, where
+the first cut had a kit-cell stack node at -0.49 V. It gave 1.628 V at 0 C
+and 1.628 V at 85 C, across a device of the clock's stimulus buffer, so no
+kit-cell node of the present sequencer lies outside the rails there. Only the
+last point of each transient is judged, and no row holds it.
 
 18 Continuous-integration time
 ==============================
@@ -600,6 +659,8 @@ transient and a DC form of the dnl bench.
 19 Not run yet
 ==============
 
-The following records of the plan have not been made: the pulse bench over
-codes, ranges, WIDTH 10 and 100 and the fifth pulse of a 1 kHz train, and a
-power-up with a 10 ms supply ramp.
+The following records have not been made at this commit: the whole of
+``make crossings`` (it was started and did not finish within the session, so
+section 7 keeps the figures of the reference and DAC benches from before the
+blocks were joined), the rest of the 300-sample DNL run (section 10), a
+power-up with a 10 ms supply ramp, and the fifth pulse of a 1 kHz train.
