@@ -198,48 +198,76 @@ following table.
      - 4.5
      - 27
 
-The run for the reference and DAC (``make crossings CROSSING_BENCHES="range
-ref_start"``) gave the following figures. The benches of the output stage,
-drivers, booster and whole channel were not run here.
+``make crossings`` ran range, ref_start, compliance, boost_loop, drivers and
+wake at the six crossings on the joined channel (commit 7ab813a, with the
+extracted mirror and booster). Every row of those benches was met at every
+crossing. The following table gives the worst figure of each row, with the
+crossing where it was found and the range over the six.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Row
+     - Worst
+     - Crossing
+     - Range over the six
+   * - compliance
+     - 0.0028%
+     - ff_hot_low, VDDH 4.5 V
+     - 0.0018 to 0.0028%
+   * - boost_phase_margin
+     - 66.5 deg
      - ss_cold_low
-     - ff_hot_low
+     - 66.5 to 73.3 deg
+   * - compliance_full_scale, boost_loop_full_scale
+     - 1238.8 uA
      - ss_rlow_hot
+     - 820.2 to 1238.8 uA
+   * - boost_loop_low_current
+     - 1.975 uA
+     - ss_rlow_hot
+     - 1.306 to 1.975 uA
+   * - range_ratio_stretch
+     - 9.960
+     - ff_hot_low
+     - 9.960 to 9.974
+   * - reference_startup
+     - 2.85 us
      - ff_rhigh_cold
+     - 2.46 to 2.85 us
+   * - reference_dip_recovery
+     - 0.89 us
      - vdd_low_vddh_high
-     - vdd_high_vddh_low
-   * - range.full_scale_ua
-     - 928.7
-     - 1049
-     - 1239
-     - 820.6
-     - 966.7
-     - 1005
-   * - range.ratio
-     - 9.969
-     - 9.96
-     - 9.966
-     - 9.974
-     - 9.966
-     - 9.974
-   * - ref_start.start_us
-     - 2.842
-     - 2.708
-     - 2.462
-     - 2.848
-     - 2.792
-     - 2.509
-   * - ref_start.dip_recovery_us
-     - 0.7586
-     - 0.6187
-     - 0.5282
-     - 0.8054
-     - 0.8874
-     - 0.5669
+     - 0.53 to 0.89 us
+   * - wake
+     - 8.34 us
+     - ss_rlow_hot
+     - 8.31 to 8.34 us
+   * - top_edge, top_edge_match
+     - 1.00 ns, 0.020 ns
+     - ss_rlow_hot, ss_cold_low
+     - 0.71 to 1.00 ns
+   * - bottom_edge_fastest, bottom_edge_slowest
+     - 115.8 ns, 269.9 ns
+     - ff_rhigh_cold, ss_rlow_hot
+     - 115.8 to 269.9 ns
+   * - shifter_crossing
+     - 4.60 ns
+     - ss_cold_low, VDD 1.62 V, VDDH 5.5 V, 0 C
+     - 3.65 to 4.60 ns
+   * - bottom_gate_without_vdd
+     - 0.147 V
+     - ss_cold_low
+     - 0.097 to 0.147 V
+   * - top_gate_without_vdd, bottom_gate_after_collapse
+     - 17 nV, 4 nV
+     - ff_hot_low, vdd_low_vddh_high
+     -
+
+The figures come from the row lines of ``build/crossings/sim.log``. The
+script that turns the run into ``build/crossings/table.txt`` stopped on a
+drivers line that signoff prints shortened ("and 37 more"), so that table
+was not written; the script stands in ``signoff/pending``.
 
 8 Supply dip while awake
 ========================
@@ -659,8 +687,6 @@ transient and a DC form of the dnl bench.
 19 Not run yet
 ==============
 
-The following records have not been made at this commit: the whole of
-``make crossings`` (it was started and did not finish within the session, so
-section 7 keeps the figures of the reference and DAC benches from before the
-blocks were joined), the rest of the 300-sample DNL run (section 10), a
-power-up with a 10 ms supply ramp, and the fifth pulse of a 1 kHz train.
+The following records have not been made at this commit: the rest of the
+300-sample DNL run (section 10), a power-up with a 10 ms supply ramp, and the
+fifth pulse of a 1 kHz train.
