@@ -201,25 +201,6 @@ def bottom_gate_edges(run, vdd):
     }
 
 
-GATE_COLUMNS = ["sn1", "sn2", "gn1", "gn2"]
-
-
-def gate_edges_main(argv):
-    if len(argv) != 2:
-        print("usage: measure.py gates", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        figures = bottom_gate_edges(read_wrdata(os.path.join(folder, "gates.txt"), GATE_COLUMNS), vdd)
-    except MeasureError as error:
-        print(f"measure.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 # ------------------------------------------------------------------------------
 # Wake
 # ------------------------------------------------------------------------------
@@ -332,11 +313,12 @@ PULSE_COLUMNS = ["current", "sp1", "sp2", "sn1", "sn2", "en"]
 WAKE_COLUMNS = ["current", "pd_req", "sn1", "en"]
 STOP_COLUMNS = ["current", "sn1", "sn2", "pd", "double_layer", "e1_above", "e2_above"]
 REST_COLUMNS = ["sn1", "sn2", "double_layer"]
+GATE_COLUMNS = ["sn1", "sn2", "gn1", "gn2"]
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("pulse", "wake", "stop", "rest"):
-        print("usage: measure.py pulse|wake|stop|rest", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("pulse", "wake", "stop", "rest", "gates"):
+        print("usage: measure.py pulse|wake|stop|rest|gates", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -347,6 +329,8 @@ def main(argv):
             figures = stop_figures(read_wrdata(os.path.join(folder, "stop.txt"), STOP_COLUMNS), vdd)
         elif argv[1] == "rest":
             figures = rest_figures(read_wrdata(os.path.join(folder, "rest.txt"), REST_COLUMNS), vdd)
+        elif argv[1] == "gates":
+            figures = bottom_gate_edges(read_wrdata(os.path.join(folder, "gates.txt"), GATE_COLUMNS), vdd)
         else:
             times = wake_times(read_wrdata(os.path.join(folder, "wake.txt"), WAKE_COLUMNS), vdd)
             if len(times) != 2:
@@ -361,6 +345,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["gates"]:
-        sys.exit(gate_edges_main(sys.argv))
     sys.exit(main(sys.argv))

@@ -148,12 +148,14 @@ def main(argv):
         devices = thin_devices(texts[0], within)
         value, device = None, ""
         for name, raw in zip(argv[2:], texts[1:]):
-            last = last_point(raw)
+            judged = []
+            for last in points(raw):
+                if every:
+                    judged.append(worst(devices, last))
             # a run that stopped early still writes its raw file
             if end is not None and abs(last["time"] - end) > 1e-6 * end:
                 raise StressError(f"{name}: last point at {last['time']:.6g} s, expected {end:.6g} s")
-            for point in (points(raw) if every else [last]):
-                stress, where = worst(devices, point)
+            for stress, where in judged or [worst(devices, last)]:
                 if value is None or stress > value:
                     value, device = stress, where
     except StressError as error:

@@ -394,17 +394,17 @@ def test_gate_rising_past_its_command_fails():
 def test_command_line_gates(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / "gates.txt", synthetic_gates(), measure.GATE_COLUMNS)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.gate_edges_main(["measure.py", "gates"]) == 0
+    assert measure.main(["measure.py", "gates"]) == 0
     assert "bottom_edge_max_ns = 250" in capsys.readouterr().out
 
 
 def test_command_line_gates_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.gate_edges_main(["measure.py", "gates"]) == 1
+    assert measure.main(["measure.py", "gates"]) == 1
     assert "missing" in capsys.readouterr().err
 
 
 def test_command_line_gates_garbled_file_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "gates.txt").write_text("0 0 0 0 0 0 0 nan\n" * 5)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.gate_edges_main(["measure.py", "gates"]) == 1
+    assert measure.main(["measure.py", "gates"]) == 1
