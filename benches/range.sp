@@ -16,13 +16,13 @@ range: tp_dac full scale at code 63 on both ranges, into the boosted mirror
 * Supplies and controls
 * ------------------------------------------------------------------------------
 
-vvdd   VDD   0  pwl(0 0 2u {vdd})
+vvdd   VDD   0  {vdd}
 vvddh  VDDH  0  {vddh}
 
-* high range until 15 us, then low range
+* high range, then low range
 vpd_in    PD_IN    0  0
 ven_in    EN_IN    0  {vdd}
-vrange_in RANGE_IN 0  pwl(0 {vdd} 15u {vdd} 15.001u 0)
+vrange_in RANGE_IN 0  {vdd}
 vcode_in  CODE_IN  0  {vdd}
 
 xbuf_pd    PD_IN    0 0 VDD VDD PD    sky130_fd_sc_hd__buf_2
@@ -69,14 +69,19 @@ cw_pdh        PDH        0  30f
 * ------------------------------------------------------------------------------
 
 .control
-tran 10n 30u
+* The level start-up of tp_ref holds at DC, so the operating point is the
+* started one. A zero state leaves no ratio and fails the full-scale rows.
+op
+let high = i(vsense_idac)
+let out  = i(vsense_out)
 
-meas tran high find i(vsense_idac) at=14.5u
-meas tran low  find i(vsense_idac) at=29.5u
-meas tran out  find i(vsense_out)  at=14.5u
+alter vrange_in dc = 0
+op
+let high = op1.high
+let low  = i(vsense_idac)
 let high_ua = high * 1e6
 let low_ua  = low * 1e6
-let full_scale_ua = out * 1e6
+let full_scale_ua = op1.out * 1e6
 let ratio   = 1e9
 if low > 0.1e-6
   let ratio = high / low

@@ -264,10 +264,11 @@ crossing where it was found and the range over the six.
      - ff_hot_low, vdd_low_vddh_high
      -
 
-The figures come from the row lines of ``build/crossings/sim.log``. The
-script that turns the run into ``build/crossings/table.txt`` stopped on a
-drivers line that signoff prints shortened ("and 37 more"), so that table
-was not written; the script stands in ``signoff/pending``.
+The figures were first taken from the row lines of ``build/crossings/sim.log``,
+because the first table script read the bench lines of that log, which signoff
+prints shortened. ``sim/crossings_table.py`` now reads the run's
+``values.csv`` and was run again on the same run folder (commit 7ab813a), and
+its table gives the same figures.
 
 8 Supply dip while awake
 ========================
@@ -540,20 +541,21 @@ of this record, on the channel with the extracted mirror and booster.
    * - stop_double_layer, stop_e1_peak
      - stop_no_short (both top switches off in sleep), stop, typical
      - 0.066 mV, E1 0.027 V above VDDH (README, section 2)
-     - 0.066 mV, E1 0.027 V above VDDH (README, section 2)OUT
+     - 481 mV, E1 0.362 V above VDDH
    * - rest_residual
      - no_rest (FIRE taken in the first cycle of SHORT), rest, typical
      - 4.42 mV (README, section 2)
-     - 4.42 mV (README, section 2)OUT
+     - 127 mV
    * - compliance_full_scale, boost_loop_full_scale, boost_loop_low_current
      - reference_zero_state (reference held in its zero-current state),
        compliance and boost_loop, typical
      - 986 uA, 986 uA and 1.57 uA (README, section 2)
-     - 986 uA, 986 uA and 1.57 uA (README, section 2)OUT
+     - no figure, so all five rows of both benches fail as not measured
+       (the mirror carries no current and X stays at 0.7 uV)
    * - charge_mismatch_reset
      - reset_to_short (reset enters SHORT with PD low), reset, typical
      - 0.0492% (README, section 2)
-     - 0.0492% (README, section 2)OUT
+     - 0.0438%
 
 The reset row cannot tell the two resets apart, because the first plan's
 reset releases PD at once and kicks the reference about 5 us before PHASE1.

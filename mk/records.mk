@@ -21,7 +21,7 @@ crossings: build
 	mkdir -p build/crossings
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/runs 2>&1 | tee build/crossings/sim.log
-	$(PYTHON) sim/crossings_table.py build/crossings/sim.log build/crossings/table.txt build/crossings/records.rst
+	$(PYTHON) sim/crossings_table.py build/crossings/runs/spec/values.csv build/crossings/table.txt build/crossings/records.rst
 
 # ------------------------------------------------------------------------------
 # DNL over 300 samples
