@@ -7,6 +7,10 @@ tame-pulse drivers bench
 .include spice/tp_gatedrv.spice
 .include spice/tp_drvbias.spice
 .include spice/tp_bridge.spice
+.include spice/tp_ref.spice
+.include spice/tp_dac.spice
+.include spice/tp_mirror.spice
+.include spice/tp_boost.spice
 .include benches/common/tp_seq_harness.spice
 
 .param vdd=1.8 vddh=5.0
@@ -65,8 +69,8 @@ xseq VDD VSS RST_N FIRE PD_REQ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 RANGE_IN
 * ------------------------------------------------------------------------------
 * Shifters, drivers and bridge, wired as in the channel
 * ------------------------------------------------------------------------------
-* The electrode model joins E1 and E2. A kit resistor and switch on EN draw
-* the phase current from M, so the top swaps step the off switch's drain.
+* The electrode model joins E1 and E2. The reference, DAC, mirror and booster
+* sink the phase current from M, so the top swaps step the off switch's drain.
 
 xls_pd   VDD VDDH VSS PD  PDH    PDH_B   VSS  LOST tp_lvlshift
 xdrvbias VDD VDDH VSS PDH_B GNH LOST tp_drvbias
@@ -90,11 +94,22 @@ cw_gn1  GN1  VSS 60f
 cw_gn2  GN2  VSS 60f
 cw_e1   E1   VSS 300f
 cw_e2   E2   VSS 300f
-cw_m    M    VSS 150f
+cw_m    M    VSS 20f
 
-* mirror stand-in, about 1 mA from M while EN is high
-xrmirror M    MSINK VSS sky130_fd_pr__res_high_po w=1 l=8
-xmmirror MSINK EN   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* current path as in the channel
+xref     VDD VDDH VSS PD IREF_DAC IREF_BOOST                tp_ref
+xdac     VDD VSS PD IREF_DAC D0 D1 D2 D3 D4 D5 RANGE EN IDAC tp_dac
+xmirror  VDD VSS EN IDAC VCI X XREF VG M                     tp_mirror
+xboost   VDD VDDH VSS PD PDH EN IREF_BOOST XB XREFB VG VCI   tp_boost
+rw_x     X    XB    sky130_fd_pr__res_generic_m1 w=0.5 l=5
+rw_xref  XREF XREFB sky130_fd_pr__res_generic_m1 w=0.5 l=5
+cw_iref_dac   IREF_DAC   VSS 20f
+cw_iref_boost IREF_BOOST VSS 20f
+cw_idac       IDAC       VSS 10f
+cw_vci        VCI        VSS 5f
+cw_x          X          VSS 5f
+cw_xref       XREF       VSS 5f
+cw_vg         VG         VSS 5f
 
 * electrode, with the double layer scaled down twentyfold so that a phase of
 * five cycles leaves it at the voltage of a full 100 us phase

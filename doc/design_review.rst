@@ -200,7 +200,8 @@ extracted, and every run named here can be made again from the repository.
      - medium
      - Drivers loaded by tp_bridge and its wire loads, slow stage resized
        (PMOS 0.42/15 from GNH, NMOS 0.42/20 with three always-on 0.42/20 in
-       series), hold clamp rechecked (under 0.08 V).
+       series), hold clamp rechecked (under 0.08 V). The drivers bench sinks
+       the phase current through the real reference, DAC, mirror and booster.
      - rows bottom_edge_fastest and bottom_edge_slowest on the real load,
        rows channel_bottom_edge_fastest and channel_bottom_edge_slowest on the
        pulse bench (``measure.py gates``). Shown failing by ``make
