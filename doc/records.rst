@@ -617,6 +617,11 @@ do not even carry charge of opposite sign and the measurement stops, and a
 for 100 us phases at 1 mA; the short low pulses stand in
 ``signoff/pending``.
 
+In charge, the two phases of a 1 us pulse differ by 0.03 to 0.24 pC over
+every code, range and gap of the table, and by 0.06 to 0.15 pC at codes 1 and
+2, so the difference comes from the edges and swaps and does not scale with
+the phase current. Into the 100 nF double layer 0.24 pC leaves 2.4 uV.
+
 17 Voltages inside the sequencer's kit cells
 ============================================
 
