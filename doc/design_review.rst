@@ -71,8 +71,9 @@ before any circuit was drawn.
      - high
      - Every EN-low state parks the mirror gate and the boost loop at their
        power-down voltages.
-     - pulse_low bench with the row charge_mismatch_low at every corner. The
-       sweep over codes, ranges and WIDTH has not been run.
+     - pulse_low bench with the row charge_mismatch_low at every corner.
+       ``make sweep`` over codes, ranges, WIDTH and GAP keeps every 100 us
+       pulse within 0.05% (``doc/records.rst``, section 16).
    * - R6
      - With 100 to 300 ns top-switch edges the two phases' swap charges
        differed by 0.04 to 0.18% of the phase charge.
