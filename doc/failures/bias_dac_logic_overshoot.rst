@@ -68,7 +68,9 @@ DEGEN 8 mV below VSS at PD assertion, and the current at code 63 moves from
 
 Not mended yet. A clamp or switch that turns off always injects charge
 outward, and at fast_hot a node resting at a rail has no margin. Every node of
-tp_ref that a clamp holds at a rail must therefore either touch thick-oxide
+tp_ref that rests at a rail must therefore either touch thick-oxide
 devices alone or be driven inward while its clamp lets go, for example by a
 start-up that lifts NGATE before PGATE moves, and by CASC and BGATE left on
-their diodes in power-down rather than clamped to VSS.
+their diodes in power-down rather than clamped to VSS. DET meets the same
+rule through the detector xdet, whose source is at VSS, so its high level
+must stay below VDD.
