@@ -25,39 +25,38 @@ their own edges by 3 to 23 mV and the select gates lift the D lines up to
 57 mV above VDD. The diode switches see 1.2 to 1.3 V of gate drive above the
 bias line (0.33 to 0.77 V), and their drop is 3 to 12 mV. The 1.8 V devices
 left in tp_dac are the units and the diode units, whose terminals never
-reach VSS. The patch is
-``tests/scratch/dac_thick_oxide.patch``, run by ``make scratch
-PATCH=tests/scratch/dac_thick_oxide.patch BENCH=edges CORNER=fast_hot`` and
-likewise at typical and slow_cold. The tp_dac figure is ``python3
+reach VSS. This is the tp_dac of the design now, and its
+figures are repeated by ``signoff sim signoff/tame_pulse.toml edges --corner
+fast_hot,typical,slow_cold --samples 0``. The tp_dac figure is ``python3
 benches/stress.py --within xdac --every listing.txt edges.raw`` in the run
-folder of the copy, and the committed figures come from ``signoff sim
-signoff/tame_pulse.toml edges --corner fast_hot,typical,slow_cold --samples
-0``. The figures of the edges bench are given in the next table.
+folder. The figures of the edges bench are given in the next table, where
+"before" is the design of commit 8133540.
 
 =========  =========  ===============  ===================
-corner     committed  attempt 3, row   attempt 3, tp_dac
+corner     before     attempt 3, row   attempt 3, tp_dac
 =========  =========  ===============  ===================
 fast_hot   2.209 V    2.021 V          1.555 V
 typical    1.962 V    1.851 V          1.509 V
 slow_cold  1.799 V    1.676 V          1.390 V
 =========  =========  ===============  ===================
 
-The DAC kept its function and its figures, with the patch applied to the work
-tree. At fast_hot it gave 121.4 uA at code 63 before the edges, as before.
+The DAC kept its function and its figures. At fast_hot it gave 121.4 uA at code 63 before the edges, as before.
 The range bench gave a ratio of 9.973 and 985.8 uA out of the mirror at
-typical (9.973 committed) and 9.965 and 835.4 uA at slow_cold (9.972
-committed). The wake bench gave 8.32 us at typical (8.32 us committed), and
-the dnl bench with two samples at typical gave 0.099 to 0.153 LSB, where the
-committed design gives 0.100 to 0.258 LSB with the same seeds. No other bench
-or corner was run with it.
+typical (9.973 before) and 9.965 and 835.4 uA at slow_cold (9.972
+before). The wake bench gave 8.32 us at typical (8.32 us before), and the dnl
+bench with two samples at typical gave 0.099 to 0.153 LSB, where the design
+before gave 0.100 to 0.258 LSB with the same seeds. The other benches and
+corners ran with it in the next whole sign-off run.
 
 The row is still missed, now by 24 tp_ref devices alone, at the PD release.
 Its PD_N falls 41 mV below VSS at the gate of the 1.8 V PGATE clamp xcp
 (2.021 V), PGATE rises 13 mV above VDD as xcp lets go, the start-up pulls
 NGATE, CASC, SINK and BGATE 24 to 36 mV below VSS, and the kit buffer drives
-PD itself 28 mV below VSS at xsu1. The design was therefore restored. A
-second copy, ``tests/scratch/dac_and_reference_thick_oxide.patch`` with the
-same command, adds tp_ref's power-down switches and clamps on g5v0d10v5
+PD itself 28 mV below VSS at xsu1. The tp_dac change was kept, because it
+clears tp_dac at every corner. A scratch copy,
+``tests/scratch/reference_thick_oxide.patch``, run by ``make scratch
+PATCH=tests/scratch/reference_thick_oxide.patch BENCH=edges
+CORNER=fast_hot``, adds tp_ref's power-down switches and clamps on g5v0d10v5
 devices, the NMOS clamps let go by a slow PD_LATE and xcp by a slow PD_N,
 and the DAC sink cascode and its gate diode on g5v0d10v5 devices. It gives
 2.004 V at fast_hot with 15 devices past the limit. NGATE is still pulled
