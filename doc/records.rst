@@ -319,6 +319,13 @@ puts back the first-cut tp_ref and saves its nodes) gives 2.217 V, with 27
 tp_ref devices past the limit by up to 85 mV at the PD release (KICK_N below
 VSS) and the same 176 in tp_dac.
 
+With the tp_dac logic and switches on g5v0d10v5 devices (the third attempt of
+``doc/failures/bias_dac_logic_overshoot.rst``, now the design) the same
+command gives 2.021 V at fast_hot, 1.851 V at typical and 1.676 V at
+slow_cold. Every tp_dac device stays within 1.56 V, and the 24 tp_ref devices
+at the PD release remain past the limit at fast_hot, so the row stays
+unmet.
+
 10 DNL over 300 samples
 =======================
 
