@@ -1,4 +1,4 @@
-dnl: tp_dac high-range transfer, 64 codes held for 1 us each
+dnl: tp_dac high-range transfer, operating point at each of the 64 codes
 * ------------------------------------------------------------------------------
 * dnl.sp  High-range DAC transfer at DC, written for dnl.py
 * ------------------------------------------------------------------------------
@@ -10,26 +10,30 @@ dnl: tp_dac high-range transfer, 64 codes held for 1 us each
 .include spice/tp_lvlshift.spice
 .include spice/tp_drvbias.spice
 
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 noopiter
+
+* The direct Newton solve from the initial guess fails at almost every code
+* and costs 100 iterations before gmin stepping takes over, so noopiter goes
+* to gmin stepping at once.
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
 * ------------------------------------------------------------------------------
 
-vvdd   VDD   0  pwl(0 0 2u {vdd})
+vvdd   VDD   0  {vdd}
 vvddh  VDDH  0  {vddh}
 
 vpd_in    PD_IN    0  0
 ven_in    EN_IN    0  {vdd}
 vrange_in RANGE_IN 0  {vdd}
 
-* binary count from 10 us, one code every 1 us
-vd0_in  D0_IN  0  pulse(0 {vdd} 11u 1n 1n 0.999u  2u)
-vd1_in  D1_IN  0  pulse(0 {vdd} 12u 1n 1n 1.999u  4u)
-vd2_in  D2_IN  0  pulse(0 {vdd} 14u 1n 1n 3.999u  8u)
-vd3_in  D3_IN  0  pulse(0 {vdd} 18u 1n 1n 7.999u  16u)
-vd4_in  D4_IN  0  pulse(0 {vdd} 26u 1n 1n 15.999u 32u)
-vd5_in  D5_IN  0  pulse(0 {vdd} 42u 1n 1n 31.999u 64u)
+* code bits, set by the control block
+vd0_in  D0_IN  0  0
+vd1_in  D1_IN  0  0
+vd2_in  D2_IN  0  0
+vd3_in  D3_IN  0  0
+vd4_in  D4_IN  0  0
+vd5_in  D5_IN  0  0
 
 xbuf_pd    PD_IN    0 0 VDD VDD PD    sky130_fd_sc_hd__buf_2
 xbuf_en    EN_IN    0 0 VDD VDD EN    sky130_fd_sc_hd__buf_2
@@ -45,9 +49,10 @@ xbuf_d5    D5_IN    0 0 VDD VDD D5    sky130_fd_sc_hd__buf_2
 * Reference, DAC and their loads as in the channel
 * ------------------------------------------------------------------------------
 
-xref  VDD VDDH 0 PD IREF_DAC IREF_BOOST  tp_ref
+xref  VDD VDDH 0 PD IREF_SINK IREF_BOOST  tp_ref
 xdac  VDD 0 PD IREF_DAC D0 D1 D2 D3 D4 D5 RANGE EN IDAC  tp_dac
 
+vsense_iref  IREF_DAC    IREF_SINK  0
 vsense_idac  IDAC        MIRROR_IN  0
 vsense_boost BOOST_BIAS  IREF_BOOST 0
 xmirror VDD 0 EN MIRROR_IN VCI X XREF VG M                   tp_mirror
@@ -71,29 +76,44 @@ cw_m          M          0  150f
 cw_pdh        PDH        0  30f
 
 * ------------------------------------------------------------------------------
-* Run: sample each code 50 ns before the next one, write dnl.txt
+* Run: operating point at each code, write dnl.txt
 * ------------------------------------------------------------------------------
 
 .control
-tran 50n 74u
-
+let high = @vvdd[dc]
 let currents = vector(64)
+let references = vector(64)
+
+* Each code is a fresh operating point, so the reference must start at every
+* one of them.
 let code = 0
 while code < 64
-  let sample_time = 10u + (code + 1) * 1u - 0.05u
-  meas tran sample find i(vsense_idac) at=$&sample_time
-  let currents[code] = sample
+  let weight = 1
+  foreach source vd0_in vd1_in vd2_in vd3_in vd4_in vd5_in
+    let level = high * (floor(code / weight) - 2 * floor(code / (2 * weight)))
+    alter $source dc = $&level
+    let weight = 2 * weight
+  end
+  op
+  let currents[code] = i(vsense_idac)
+  let references[code] = i(vsense_iref)
+  destroy $curplot
   let code = code + 1
 end
 
+let reference_ua = vecmin(references) * 1e6
 let full_scale_ua = currents[63] * 1e6
-print full_scale_ua
+print reference_ua full_scale_ua
 
-setplot new
-let code = vector(64)
-let current = tran1.currents
-setscale current code
-wrdata dnl.txt current
+* A reference left in its zero-current state writes no dnl.txt, so dnl.py
+* prints nothing and the run fails.
+if reference_ua gt 5
+  setplot new
+  let code = vector(64)
+  let current = const.currents
+  setscale current code
+  wrdata dnl.txt current
+end
 .endc
 
 .end
