@@ -8,7 +8,9 @@ terminals of a 1.8 V (thin-oxide) device at the last point of any raw file, as
 device_max_v. With --within, only devices inside the named top-level instances
 count, so that the testbench's own stimulus buffers are left out. With --every,
 every point of the raw files counts, so that edges are judged too. With --end,
-each raw file must end at that time, so that a run that stopped early fails."""
+each raw file must end at that time, so that a run that stopped early fails.
+With --window, every point from START to STOP counts and no other, and each
+raw file must reach STOP."""
 
 import itertools
 import math
@@ -117,6 +119,7 @@ def main(argv):
     within = ("",)
     every = False
     end = None
+    window = None
     arguments = list(argv[1:])
     while arguments and arguments[0].startswith("--"):
         option = arguments.pop(0)
@@ -129,11 +132,19 @@ def main(argv):
                 end = float(arguments.pop(0))
             except ValueError:
                 arguments = []
+        elif option == "--window" and len(arguments) >= 2:
+            try:
+                window = (float(arguments.pop(0)), float(arguments.pop(0)))
+            except ValueError:
+                arguments = []
+            if window is not None and not window[0] < window[1]:
+                arguments = []
         else:
             arguments = []
     argv = argv[:1] + arguments
     if len(argv) < 3:
-        print("usage: stress.py [--within INSTANCE,...] [--every] [--end SECONDS] LISTING RAW [RAW ...]",
+        print("usage: stress.py [--within INSTANCE,...] [--every] [--end SECONDS] [--window START STOP]\n"
+              "                 LISTING RAW [RAW ...]",
               file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -150,11 +161,19 @@ def main(argv):
         for name, raw in zip(argv[2:], texts[1:]):
             judged = []
             for last in points(raw):
-                if every:
+                if window is not None:
+                    if window[0] <= last["time"] <= window[1]:
+                        judged.append(worst(devices, last))
+                elif every:
                     judged.append(worst(devices, last))
             # a run that stopped early still writes its raw file
             if end is not None and abs(last["time"] - end) > 1e-6 * end:
                 raise StressError(f"{name}: last point at {last['time']:.6g} s, expected {end:.6g} s")
+            if window is not None:
+                if last["time"] < window[1]:
+                    raise StressError(f"{name}: last point at {last['time']:.6g} s, before the window ends")
+                if not judged:
+                    raise StressError(f"{name}: no point in the window")
             for stress, where in judged or [worst(devices, last)]:
                 if value is None or stress > value:
                     value, device = stress, where

@@ -174,3 +174,30 @@ def test_command_line_every(tmp_path, monkeypatch, capsys):
     assert stress.main(["stress.py", "--every", "--within", "xdeep1", "listing.txt", "edges.raw"]) == 0
     assert capsys.readouterr().out.strip() == "device_max_v = 2.11"
     assert stress.main(["stress.py", "--bogus", "listing.txt", "edges.raw"]) == 2
+
+
+def test_command_line_window(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "listing.txt").write_text(LISTING)
+    (tmp_path / "ramp.raw").write_text(raw([[0, 1.8, 1.8, 2.3, 5.0], [0, 1.8, 1.8, 2.05, 5.0],
+                                            [0, 1.8, 1.8, 0.0, 5.0], [0, 2.6, 1.8, 0.0, 5.0]]))
+    window = ["stress.py", "--within", "xdeep1", "--window"]
+    assert stress.main(window + ["0.5e-9", "2.5e-9", "listing.txt", "ramp.raw"]) == 0
+    assert capsys.readouterr().out.strip() == "device_max_v = 2.05"
+    assert stress.main(window + ["0", "1e-9", "listing.txt", "ramp.raw"]) == 0
+    assert capsys.readouterr().out.strip() == "device_max_v = 2.3"
+    assert stress.main(window + ["2.5e-9", "3e-9", "listing.txt", "ramp.raw"]) == 0
+    assert capsys.readouterr().out.strip() == "device_max_v = 2.6"
+
+
+def test_window_outside_the_run_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "listing.txt").write_text(LISTING)
+    (tmp_path / "ramp.raw").write_text(raw([[0, 1.8, 1.8, 0.0, 5.0]] * 3))
+    window = ["stress.py", "--window"]
+    assert stress.main(window + ["0", "5e-9", "listing.txt", "ramp.raw"]) == 1
+    assert stress.main(window + ["0.2e-9", "0.8e-9", "listing.txt", "ramp.raw"]) == 1
+    assert stress.main(window + ["2e-9", "1e-9", "listing.txt", "ramp.raw"]) == 2
+    assert stress.main(window + ["soon", "1e-9", "listing.txt", "ramp.raw"]) == 2
+    assert stress.main(window + ["1e-9", "listing.txt", "ramp.raw"]) == 2
+    assert capsys.readouterr().out == ""
