@@ -10,7 +10,10 @@ CROSSING_JOBS     ?= 3
 DNL300_SAMPLES    ?= 300
 DNL300_JOBS       ?= 2
 
-.PHONY: crossings dnl300 unfixed-full_scale unfixed-dip unfixed-dip_start unfixed-dip_event unfixed-edges
+SUPPLY            := sim/supply.toml
+SUPPLY_JOBS       ?= 2
+
+.PHONY: crossings dnl300 ramp dip unfixed-full_scale unfixed-dip unfixed-dip_start unfixed-dip_event unfixed-edges
 
 # ------------------------------------------------------------------------------
 # Crossings
@@ -33,6 +36,21 @@ dnl300:
 	$(SIGNOFF) sim $(CONFIG) dnl --corner typical --samples $(DNL300_SAMPLES) \
 		-j $(DNL300_JOBS) --out build/dnl300/runs 2>&1 | tee build/dnl300/sim.log
 	$(PYTHON) sim/dnl_summary.py build/dnl300/runs/spec/values.csv build/dnl300/summary.txt $(DNL300_SAMPLES)
+
+# ------------------------------------------------------------------------------
+# Supply ramp, dip and collapse
+# ------------------------------------------------------------------------------
+
+# one corner each: make dip CORNER=slow_cold
+ramp: build
+	mkdir -p build/supply
+	$(SIGNOFF) sim $(SUPPLY) ramp ramp_high --corner $(CORNER) --samples 0 \
+		-j $(SUPPLY_JOBS) --out build/supply/ramp.$(CORNER) 2>&1 | tee build/supply/ramp.$(CORNER).log
+
+dip: build
+	mkdir -p build/supply
+	$(SIGNOFF) sim $(SUPPLY) dip collapse --corner $(CORNER) --samples 0 \
+		-j $(SUPPLY_JOBS) --out build/supply/dip.$(CORNER) 2>&1 | tee build/supply/dip.$(CORNER).log
 
 # ------------------------------------------------------------------------------
 # Rows without their fix
