@@ -8,9 +8,9 @@ tame-pulse run records
 
 Runs that are too long for continuous integration, or that need settings that
 the sign-off configuration does not hold, are recorded here with the command
-that made them. In sections 1 to 5 and 15 to 18, tp_mirror and tp_boost are
-simulated from their extracted layouts and every other block from its
-schematic. Sections 6 to 14 are from schematic transistors throughout: those
+that made them. In sections 1 to 5, 15 to 18, 20 and 21, tp_mirror and
+tp_boost are simulated from their extracted layouts and every other block
+from its schematic. Sections 6 to 14 are from schematic transistors throughout: those
 in sections 6 to 10 were made with the new reference and DAC beside the
 first-cut output stage, and those in sections 11 to 14 with the new output
 stage beside the first-cut reference, before the two were joined. The rows
@@ -688,5 +688,223 @@ transient and a DC form of the dnl bench.
 ==============
 
 The following records have not been made at this commit: the rest of the
-300-sample DNL run (section 10), a power-up with a 10 ms supply ramp, and the
-fifth pulse of a 1 kHz train.
+300-sample DNL run (section 10) and the fifth pulse of a 1 kHz train.
+
+20 Supply ramp
+==============
+
+The ramp and ramp_high benches of ``sim/supply.toml`` power up the whole
+channel with VDDH present from the start and VDD ramping linearly from 0 V.
+The sequencer runs in d_cosim behind its kit buffers, and the electrode model
+(1 kOhm, 100 nF parallel to 1 Mohm) sits between E1 and E2. In the ramp bench
+VDD ramps in 10 ms with RST_N held low, and RST_N is released 20 us after the
+ramp. In the ramp_high bench VDD ramps in 1 ms with RST_N high from the start,
+and a one-cycle reset follows 20 us after the ramp. In both, the channel then
+wakes and fires one pulse of code 63, high range, 100 us phases, which
+measure.py judges as in the pulse bench. stress.py judges every time point
+from the start of the ramp to the release of RST_N. The following table gives
+the figures at the typical corner (``make ramp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, up to the release of RST_N
+     - ramp (10 ms, RST_N low)
+     - ramp_high (1 ms, RST_N high)
+   * - VDD at which LOST falls
+     - 0.826 V
+     - 0.828 V
+   * - Largest load current
+     - 0.045 pA
+     - 0.23 pA
+   * - Largest bottom-gate voltage
+     - 6.9 nV
+     - 15 nV
+   * - Largest top-gate voltage (top switches on)
+     - 27 nV
+     - 27 nV
+   * - Largest VDDH current
+     - 0.196 uA
+     - 0.196 uA
+   * - VDDH current at the end
+     - 0.061 uA
+     - 0.061 uA
+   * - Largest double-layer voltage
+     - under 1 nV
+     - under 1 nV
+   * - Largest voltage across a 1.8 V device
+     - 1.80 V
+     - 1.80 V
+   * - Pulse after the reset, full scale and charge mismatch
+     - 986.4 uA, 0.0019 %
+     - 986.4 uA, 0.0019 %
+   * - Time points of the whole run
+     - 5323
+     - 4565
+
+The top switches stay on and the bottom switches off through both ramps, so
+the electrode stays shorted and carries no stimulation current, and the only
+VDDH current is that of GNH and the loss detector. LOST releases the shifters
+at 0.83 V. The pulse after the reset has the full scale of the pulse bench
+(986.4 uA), and its charge mismatch differs from the pulse bench's 0.0025%
+only through the integration settings below.
+
+The sequencer clock is a digital event and forces no analog time step while
+the outputs of d_cosim stand still. With the clock running, ramp_high took
+1144 time points up to the release of RST_N at its 1 us maximum step, fewer
+than the 2040 clock edges. A step longer than the 250 ns output delay of
+d_cosim can still end a run with a time reversal in the Icarus shim, and the
+10 ms ramp did so with the clock running through it. The ramp bench therefore
+pauses the clock from 5.9 us until 10.9 us after the ramp and runs at a 5 us
+maximum step. The pause sits on one more input of the clock gate, in a copy
+of the harness (``benches/common/tp_seq_harness_paused.spice``). Put into the
+shared harness, that input alone moved the pulse bench at typical from
+0.0025% to 0.0017% charge mismatch and its fastest bottom-gate edge from 161.8
+to 148.0 ns (``signoff sim signoff/tame_pulse.toml pulse --corner typical
+--samples 0``), so the shared harness is left as it was. The ngspice run of
+the ramp bench took 2.7 minutes, and a whole ``make ramp`` 3.9 minutes on two
+cores.
+
+The supply benches run with method=gear and reltol 1e-4, as the edges bench
+does. At reltol 1e-3 a ramp of 1 ms gave a start-up node of tp_ref (SU, the
+source of xsu1) 4.1 V below VSS for 1 ns at the PD release with trapezoidal
+integration and 3.1 V with gear, and left the DAC node ENABLE_M at -0.41 V
+after each EN fall. Both are gone at reltol 1e-4. The pulse bench runs at
+reltol 1e-3 and judges no device voltage, so its figures are not affected.
+
+With the logic edges of the pulse included
+(``SIGNOFF_DIR=build/supply/ramp.typical/spec/ramp/typical python3
+benches/stress.py --within xchannel --every listing.txt ramp.raw``),
+the largest voltage is 2.086 V, across the input inverter PMOS (xmip) of
+the tp_lvlshift instances for about 1 ns at the sequencer's output edges. The
+kit-buffer edges lift their inputs above VDD, as they do for the DAC input
+inverters of the thin_oxide_edges row, and no row judges the shifters'
+inverters yet.
+
+The first edges of the sequencer after a power-up with VDDH present differ
+between the bench and the silicon. In ramp_high the RTL starts with an
+unknown state in Icarus, the case default sends it to SHORT (top switches on)
+at the first clock edge (outputs at 0.5 us), and the power-down synchroniser
+takes it to SLEEP at 2.5 us, while VDD is still 4.5 mV. It is therefore in a
+safe state long before LOST releases the shifters at 460 us. The kit flops
+instead take an arbitrary state as VDD rises, and tp_seq has no power-on
+reset, so with RST_N high the shifters follow whatever state the flops hold
+when LOST falls. That can be a phase state with a bottom switch and EN on,
+which the sequencer runs out before it reaches SHORT. The bench cannot show
+this case, so RST_N must be held low until VDD has passed the LOST release
+(0.9 V), as in the ramp bench, or tp_seq needs a power-on reset.
+
+21 VDD dip and collapse while awake
+===================================
+
+The dip and collapse benches of ``sim/supply.toml`` use the channel of
+section 20 with VDD driven by the deck and RST_N, FIRE and PD_REQ from
+buffers on a host supply that stays at VDD's nominal value. In the dip bench
+VDD falls to 0.6 V in 0.5 us at 60 us, halfway through PHASE1 of a first
+pulse, stays there for 10 us and returns in 0.5 us. RST_N stays high and a
+second FIRE at 300 us shows the recovery. In the collapse bench FIRE is held
+from 10.4 us to 600 us, so pulses follow one another while VDD falls
+linearly from 200 us to 0 V at 1.2 ms. VDD stays off for 100 us and ramps
+back in 100 us, RST_N is low from 1.25 to 1.42 ms, and a last FIRE at 1.45 ms
+shows the recovery. stress.py judges the points from 60 to 80 us in the dip
+bench and from 200 us to 1.42 ms in the collapse bench. The following tables
+give the figures of ``make dip`` and ``make dip CORNER=slow_cold``, with the
+E1 and E2 peaks relative to VDDH. The first is for the dip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+   * - Time with LOST high
+     - 9.49 us
+     - 9.00 us
+   * - Phase charges of the cut pulse
+     - 84.5 nC, 98.5 nC
+     - 71.6 nC, 83.6 nC
+   * - Charge left on the double layer after it
+     - 14.1 nC (141 mV)
+     - 12.1 nC (121 mV)
+   * - Double layer at the next pulse, 72 us later
+     - 75 mV
+     - 64 mV
+   * - Bottom gate and top gates while LOST is high
+     - 0.2 uV, 11 nV
+     - 0.14 uV, 11 nV
+   * - Largest VDDH current while LOST is high
+     - 3.7 uA
+     - 2.4 uA
+   * - E1 and E2 peak over the run
+     - 7.9 mV, 72 mV
+     - 6.9 mV, 69 mV
+   * - Largest voltage across a 1.8 V device
+     - 1.80 V
+     - 1.62 V
+   * - Next pulse, full scale and charge mismatch
+     - 986.4 uA, 0.0017 %
+     - 837.0 uA, 0.0014 %
+
+The second table is for the collapse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+   * - VDD at which LOST rises and falls
+     - 0.818 V, 0.843 V
+     - 0.854 V, 0.892 V
+   * - Bottom gates and top gates from 10 us after LOST to the reset
+     - 30 nV, 7 nV
+     - 0.36 uV, 2.2 uV
+   * - Load current 10 us after LOST, decaying
+     - 239 uA
+     - 257 uA
+   * - Double layer at 1.3 ms
+     - -2.1 mV
+     - -1.2 mV
+   * - E1 and E2 peak over the run
+     - 15 mV, 317 mV
+     - 4 mV, 399 mV
+   * - Largest voltage across a 1.8 V device
+     - 2.025 V
+     - 1.82 V
+   * - Last pulse, full scale and charge mismatch
+     - 986.4 uA, 0.0019 %
+     - 837.0 uA, 0.0020 %
+
+In the dip, LOST rises 0.7 us after VDD reaches 0.6 V and forces the safe
+state: the bottom switch turns off, both top switches turn on, and the
+electrode is shorted. Once VDD returns, LOST falls at 1.13 V on the return
+edge, and every shifter takes the level of its sequencer output again,
+because the shifter inputs act on levels. The sequencer, which kept running,
+is still in PHASE1, so the phase resumes and ends on time. The cut phase
+carries 14 nC less than the full second phase, and that charge is left on
+the double layer and is only drawn off by the short after the pulse (75 mV
+remain when the next pulse starts). The next pulse is normal. No device
+passes its rating in the dip window.
+
+The slow collapse fails. The bridge states below are read from the typical
+run's collapse.raw. Between about 1.1 V and the LOST threshold (0.82 V
+typical, 0.85 V slow_cold) the shifters can no longer flip. At VDD 1.05 V
+(615.5 us) SP1 is commanded on, but its shifter stops halfway, with
+SP1_HB at 2.2 to 2.4 V. The fast driver follows that level, so the top
+switch turns on and then off again at 623.6 us as VDD falls further, while
+the SN2 shifter never turns the bottom switch on. From 623.6 us until LOST
+rises at 745.8 us all four bridge switches are off, with -0.30 V (30 nC)
+left on the double layer by the PHASE1 of the pulse whose PHASE2 never ran,
+and E2 floats 0.32 V above VDDH (0.40 V at slow_cold, at VDD 1.18 V), above
+the 0.3 V that the stop rows allow. The pulses earlier in the collapse are
+unbalanced as well, by 7.6 nC for the pulse that ran from VDD 1.5 to 1.3 V.
+Once LOST rises the safe state holds, the short draws the charge off, and
+after the reset the channel pulses normally. The stress figure of 2.025 V
+comes from a shifter input inverter (xls_sn2.xmip) at the SN2 edge of an
+ordinary pulse at 228.5 us, with VDD still at 1.75 V, not from the collapse
+itself.
+
+The cause is that LOST asserts below the lowest VDD at which tp_lvlshift
+flips. Either the detector threshold must rise above that VDD at every
+corner, with margin below 1.62 V, or the shifters' input pull-downs must
+flip the latch down to the detector threshold. Neither change has been made.
