@@ -24,7 +24,7 @@ The blocks are listed in the following table. Each is a hand-written SPICE subci
 | Cell | Function | Supply |
 |---|---|---|
 | tp_ref | delta-VGS/R reference on res_generic_nd, 2.8 uA core, level start-up that needs no PD edge | VDD |
-| tp_dac | 6-bit binary PMOS DAC, unit 1.587 uA or 0.1587 uA, RANGE switches a tenfold bias branch | VDD |
+| tp_dac | 6-bit binary PMOS DAC, unit 1.587 uA or 0.1587 uA, RANGE switches a tenfold bias branch; its logic and switches are g5v0d10v5 devices, so code edges cannot push a thin gate past the rails | VDD |
 | tp_mirror | NMOS mirror of gain 10, 2 input and 20 output units in common centroid, wide-swing input cascode, drawn | VDD, VSS |
 | tp_boost | folded-cascode boost amplifier with PMOS input pair, makes the input cascode bias, drawn | VDDH |
 | tp_bridge | SP1, SP2 (pfet_g5v0d10v5 80/0.5) and SN1, SN2 (nfet_g5v0d10v5 80/0.5); a saturated bottom switch is the upper cascode | VDDH |
