@@ -919,6 +919,34 @@ ordinary pulse at 228.5 us, with VDD still at 1.75 V, not from the collapse
 itself.
 
 The cause is that LOST asserts below the lowest VDD at which tp_lvlshift
-flips. Either the detector threshold must rise above that VDD at every
-corner, with margin below 1.62 V, or the shifters' input pull-downs must
-flip the latch down to the detector threshold. Neither change has been made.
+flips. The loss bench of ``sim/loss.toml`` (``make loss CORNER=C``) measures
+both on one falling VDD. The following table gives its figures on the
+committed design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - VDD at which LOST rises and falls
+     - 0.818 V, 0.828 V
+     - 0.854 V, 0.872 V
+     - 0.736 V, 0.742 V
+   * - Lowest VDD of a full shifter flip
+     - 1.085 V
+     - 1.113 V
+     - 1.036 V
+   * - Detector current from VDDH with VDD present
+     - 0.060 uA
+     - 0.020 uA
+     - 0.135 uA
+
+LOST asserts 0.26 to 0.30 V below the flip floor at every corner run,
+including ss_cold_low at VDDH 5.5 V (0.916 V against 1.178 V) and ff_hot_low
+(0.682 V against 0.970 V). A ratioed detector that asserted at 1.26 to 1.42 V
+removed the stall, but its soft output edge cleared a bottom-switch shifter
+before the top-switch shifters were set, and E2 reached 0.709 V above VDDH at
+slow_cold. It is not committed, and its figures and the next step are in
+doc/failures/supply_collapse_shifter_stall.rst.

@@ -13,7 +13,9 @@ DNL300_JOBS       ?= 2
 SUPPLY            := sim/supply.toml
 SUPPLY_JOBS       ?= 2
 
-.PHONY: crossings dnl300 ramp dip unfixed-full_scale unfixed-dip unfixed-dip_start unfixed-dip_event unfixed-edges
+LOSS              := sim/loss.toml
+
+.PHONY: crossings dnl300 ramp dip loss unfixed-full_scale unfixed-dip unfixed-dip_start unfixed-dip_event unfixed-edges
 
 # ------------------------------------------------------------------------------
 # Crossings
@@ -51,6 +53,12 @@ dip: build
 	mkdir -p build/supply
 	$(SIGNOFF) sim $(SUPPLY) dip collapse --corner $(CORNER) --samples 0 \
 		-j $(SUPPLY_JOBS) --out build/supply/dip.$(CORNER) 2>&1 | tee build/supply/dip.$(CORNER).log
+
+# loss threshold and shifter flip floor: make loss CORNER=slow_cold
+loss: build
+	mkdir -p build/supply
+	$(SIGNOFF) sim $(LOSS) loss --corner $(CORNER) --samples 0 \
+		--out build/supply/loss.$(CORNER) 2>&1 | tee build/supply/loss.$(CORNER).log
 
 # ------------------------------------------------------------------------------
 # Rows without their fix
