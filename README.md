@@ -107,7 +107,7 @@ The channel's ports are given in the following table.
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | CLK | in | VDD | 1 MHz clock |
-| RST_N | in | VDD | asynchronous reset, low active; holds power-down and leaves through WAKE |
+| RST_N | in | VDD | asynchronous reset, low active; holds power-down and leaves through WAKE; must be held low at power-up until VDD is within its range, because tp_seq has no power-on reset of its own |
 | PD_REQ | in | VDD | power-down request, synchronised, taken only between pulses |
 | FIRE | in | VDD | pulse request with CODE, RANGE, WIDTH and GAP; held until BUSY rises; taken no earlier than 32 cycles after the end of the previous pulse |
 | CODE[5:0] | in | VDD | amplitude code |
