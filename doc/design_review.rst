@@ -142,8 +142,10 @@ not shown to fail in simulation (``doc/records.rst``, section 4).
      - RST_N holds PD asserted and the sequencer leaves reset through SLEEP and
        WAKE, so every start goes through the PD-release kick.
      - ``tests/test_seq.py`` fires straight after reset in Icarus; pulse_low
-       fires straight after reset on transistors. The 10 ms supply ramp has
-       not been simulated.
+       fires straight after reset on transistors. ``make ramp`` runs the 10 ms
+       VDD ramp with RST_N low and a 1 ms ramp with RST_N high on the whole
+       channel, and the pulse after each is normal (``doc/records.rst``,
+       section 20).
    * - W3
      - No bench ran the level shifters at VDD 1.62 V with VDDH 5.5 V, where a
        thin NMOS drive must overpower a PMOS with the whole of VDDH.
@@ -379,5 +381,7 @@ given in the following table.
        and of the switch (``doc/records.rst``, section 11).
 
 The review also named a slow VDD ramp with RST_N left high, where the VDD
-loss detector releases the shifters before the sequencer is reset. It has
-not been simulated and stands in ``signoff/pending`` (slow_supply_ramp).
+loss detector releases the shifters before the sequencer is reset. The ramp
+bench shows the channel safe through it in simulation, but the kit flops can
+power up in a phase state that d_cosim does not model, so RST_N must be held
+low until VDD is within its range (README, section 3).
