@@ -321,18 +321,44 @@ VSS) and the same 176 in tp_dac.
 10 DNL over 300 samples
 =======================
 
-``make dnl300`` runs the dnl bench at typical over 300 fixed-seed samples with
-two parallel runs (``-j 2``) and writes the largest DNL and INL, their
-quantiles and the ten largest DNL values to ``build/dnl300/summary.txt`` with
-``sim/dnl_summary.py``. Each sample takes about 1.6 CPU-minutes with the real
-mirror and booster as load, so the whole run takes about 4 hours on two cores.
-The run was started once and stopped after 61 samples, so
-``build/dnl300/summary.txt`` was not written. The post logs of samples 1 to
-61 give a largest DNL of 0.341 LSB (sample 60) and a largest INL of 0.184 LSB
-(sample 46), a mean DNL of 0.140 LSB with a sigma of 0.068 LSB, and a tail of
-0.341, 0.285, 0.265, 0.258, 0.253 and 0.251 LSB. One sample lies above
-0.3 LSB and none above 0.4 LSB. Samples 1 to 20 are the draws of the dnl row
-and reach 0.258 LSB.
+``make dnl300`` runs the dnl bench at typical over 300 fixed-seed samples and
+writes the largest DNL and INL, their quantiles and the ten largest DNL values
+to ``build/dnl300/summary.txt`` with ``sim/dnl_summary.py``. The bench solves
+one operating point at each of the 64 codes of the high range and takes about
+1.4 minutes a sample on one core.
+
+``make dnl300 DNL300_JOBS=3`` was run at commit 584c8a6, on the joined channel
+with tp_mirror and tp_boost from their extracted layouts and every other block
+from its schematic, with mismatch on every transistor. It was stopped after
+180 of the 300 samples, so ``build/dnl300/summary.txt`` was not written. The
+figures below come from ``sim/dnl_summary.py`` run on the post logs of samples
+1 to 180. The following table gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - DNL
+     - INL
+   * - Largest
+     - 0.345 LSB (sample 78)
+     - 0.184 LSB (sample 46)
+   * - Mean
+     - 0.129 LSB
+     - 0.088 LSB
+   * - Sigma
+     - 0.062 LSB
+     - 0.033 LSB
+   * - 99% quantile
+     - 0.326 LSB
+     - 0.177 LSB
+
+Three samples lie above 0.3 LSB (0.345, 0.341 and 0.322 LSB) and none above
+0.4 LSB. Samples 1 to 20 are the draws of the dnl row. An earlier run with the
+transient form of the bench, at 1.6 CPU-minutes a sample, was stopped after 61
+samples with a largest DNL of 0.341 LSB (sample 60). The DC form gives the same
+largest DNL and INL and the same six largest DNL values over those samples, to
+the third decimal.
 
 11 Output stack at the highest VDDH, cold
 ========================================
@@ -683,10 +709,14 @@ place of 14,308 since the sequencer clock became a digital event
 (``doc/failures/bench_cosim_time_reversal.rst``), and the compliance runs at
 VDDH 4.5 V serve both of their rows. The next steps are a shorter sleep
 transient and a DC form of the dnl bench.
+In its DC form (commit 584c8a6) a dnl run takes 62 s of CPU time against
+134 s for the transient form, both measured on the deck of sample 1 of
+``signoff sim signoff/tame_pulse.toml dnl --corner typical --samples 3`` run
+again alone by ngspice.
 
 19 Not run yet
 ==============
 
-The following records have not been made at this commit: the rest of the
-300-sample DNL run (section 10), a power-up with a 10 ms supply ramp, and the
+The following records have not been made at this commit: samples 181 to 300
+of the DNL run (section 10), a power-up with a 10 ms supply ramp, and the
 fifth pulse of a 1 kHz train.
