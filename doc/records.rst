@@ -951,7 +951,7 @@ itself.
 The cause is that LOST asserts below the lowest VDD at which tp_lvlshift
 flips. The loss bench of ``sim/loss.toml`` (``make loss CORNER=C``) measures
 both on one falling VDD. The following table gives its figures on the
-committed design.
+detector of commit 554cc77.
 
 .. list-table::
    :header-rows: 1
@@ -975,8 +975,13 @@ committed design.
 
 LOST asserts 0.26 to 0.30 V below the flip floor at every corner run,
 including ss_cold_low at VDDH 5.5 V (0.916 V against 1.178 V) and ff_hot_low
-(0.682 V against 0.970 V). A ratioed detector that asserted at 1.26 to 1.42 V
-removed the stall, but its soft output edge cleared a bottom-switch shifter
-before the top-switch shifters were set, and E2 reached 0.709 V above VDDH at
-slow_cold. It is not committed, and its figures and the next step are in
-doc/failures/supply_collapse_shifter_stall.rst.
+(0.682 V against 0.970 V). The detector is now a ratioed stage with two
+inverters behind it (doc/failures/supply_collapse_shifter_stall.rst). It
+asserts LOST at 1.17 to 1.32 V, at least 0.2 V above the flip floor, and
+releases at 1.20 to 1.35 V on the loss bench, and the rows loss_margin and
+loss_release_headroom hold both at every corner. With it the collapse bench
+(``signoff sim sim/supply.toml collapse --corner slow_cold,typical,fast_hot
+--samples 0``) gives E2 peaks of 72, 167 and 78 mV above VDDH at typical,
+slow_cold and fast_hot, and the last pulse is normal at all three. The
+tables above were not rerun with the new detector, except where the failure
+note says so.
