@@ -333,14 +333,12 @@ unmet.
 writes the largest DNL and INL, their quantiles and the ten largest DNL values
 to ``build/dnl300/summary.txt`` with ``sim/dnl_summary.py``. The bench solves
 one operating point at each of the 64 codes of the high range and takes about
-1.4 minutes a sample on one core.
+one CPU-minute a sample.
 
-``make dnl300 DNL300_JOBS=3`` was run at commit 584c8a6, on the joined channel
-with tp_mirror and tp_boost from their extracted layouts and every other block
-from its schematic, with mismatch on every transistor. It was stopped after
-180 of the 300 samples, so ``build/dnl300/summary.txt`` was not written. The
-figures below come from ``sim/dnl_summary.py`` run on the post logs of samples
-1 to 180. The following table gives them.
+``make dnl300 DNL300_JOBS=5`` ran all 300 samples at commit 0b48508, with the
+tp_dac logic and switches on g5v0d10v5 devices, tp_mirror and tp_boost from
+their extracted layouts and every other block from its schematic, with
+mismatch on every transistor. The following table gives its summary.
 
 .. list-table::
    :header-rows: 1
@@ -349,24 +347,29 @@ figures below come from ``sim/dnl_summary.py`` run on the post logs of samples
      - DNL
      - INL
    * - Largest
-     - 0.345 LSB (sample 78)
-     - 0.184 LSB (sample 46)
+     - 0.376 LSB (sample 269)
+     - 0.257 LSB (sample 269)
    * - Mean
-     - 0.129 LSB
-     - 0.088 LSB
+     - 0.122 LSB
+     - 0.087 LSB
    * - Sigma
-     - 0.062 LSB
+     - 0.056 LSB
      - 0.033 LSB
    * - 99% quantile
-     - 0.326 LSB
-     - 0.177 LSB
+     - 0.276 LSB
+     - 0.169 LSB
 
-Three samples lie above 0.3 LSB (0.345, 0.341 and 0.322 LSB) and none above
-0.4 LSB. Samples 1 to 20 are the draws of the dnl row. An earlier run with the
-transient form of the bench, at 1.6 CPU-minutes a sample, was stopped after 61
-samples with a largest DNL of 0.341 LSB (sample 60). The DC form gives the same
-largest DNL and INL and the same six largest DNL values over those samples, to
-the third decimal.
+Every sample meets the dnl row's 0.5 LSB. One sample lies above 0.3 LSB and
+none above 0.4 LSB. Samples 1 to 20 are the draws of the dnl row.
+
+Two earlier runs were stopped before the end, both with the tp_dac switches
+and logic on 1.8 V devices. The transient form of the bench, at 1.6
+CPU-minutes a sample, reached 61 samples (largest DNL 0.341 LSB), and the DC
+form at commit 584c8a6 reached 180 samples (largest DNL 0.345 LSB, INL
+0.184 LSB). Over the samples that both ran, the two forms gave the same
+largest DNL and INL to the third decimal. The switch change alters the order
+of the mismatch draws, so the samples of the runs before and after it are
+not the same draws.
 
 11 Output stack at the highest VDDH, cold
 ========================================
@@ -731,8 +734,7 @@ again alone by ngspice.
 19 Not run yet
 ==============
 
-The following records have not been made at this commit: samples 181 to 300
-of the DNL run (section 10) and the fifth pulse of a 1 kHz train.
+The fifth pulse of a 1 kHz train has not been recorded at this commit.
 
 20 Supply ramp
 ==============
