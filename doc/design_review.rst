@@ -88,8 +88,8 @@ before any circuit was drawn.
        20-sample runs.
      - medium
      - DAC unit area at least 8.5 um2.
-     - dnl row with 20 mismatch samples. The 300-sample record has not been
-       run.
+     - dnl row with 20 mismatch samples; ``make dnl300`` gives at most
+       0.376 LSB over 300 samples (``doc/records.rst``, section 10).
    * - R8
      - The IREF_BOOST sink in tp_ref had its drain on a VDDH node, so a 1.8 V
        device there would see 5.5 V in power-down.
@@ -263,8 +263,8 @@ extracted, and every run named here can be made again from the repository.
        kit-cell stress is a scratch copy of the sleep bench.
      - ``doc/records.rst``, sections 10, 16 and 17. The sweep found short
        low pulses unbalanced (code 2 of the low range at WIDTH 1, 4.7%), and
-       they and the unfinished DNL run stand in ``signoff/pending``. The
-       kit-cell stress at slow_cold is 1.63 V.
+       they stand in ``signoff/pending``. The 300 DNL samples stay within
+       0.376 LSB. The kit-cell stress at slow_cold is 1.63 V.
    * - C8
      - The README's results table applied the limits itself and called a row
        with no values "not built, pending".

@@ -6,7 +6,7 @@ tame-pulse is a single-channel biphasic current stimulator IP on SKY130 (sky130A
 
 A subthreshold delta-VGS/R reference feeds a 6-bit binary PMOS current DAC. The DAC current enters a gain-boosted NMOS mirror of gain 10, whose output cascode gate is driven by a folded-cascode amplifier that forces the output device's drain (X) to the input device's drain (XREF). The mirror sinks the stimulation current through an H-bridge of 5 V switches. The bottom switches are driven to GNH, about one PMOS threshold below VDDH, so a saturated bottom switch is the upper cascode of the output stack and neither NMOS of the stack carries more than 2.65 V, which keeps impact ionisation out of the load current. The same mirror and the same DAC code serve both phases, so the charge balance rests on the mirror's output impedance and on two matched switch edges, not on device matching.
 
-A synchronous sequencer sets the DAC, turns the mirror on through the bypass path of the next phase one cycle before the phase, swaps the top switches with fast matched edges to start the phase, and shorts the electrode through both top switches between pulses, for at least 32 cycles after each pulse. Level shifters lift its outputs to VDDH, and gate drivers give the top switches edges of about 1 ns and the bottom switches controlled edges of 100 to 300 ns. While VDD is absent, a detector in the VDDH domain turns the bottom switches off and the top switches on, so the electrode stays shorted.
+A synchronous sequencer sets the DAC, turns the mirror on through the bypass path of the next phase one cycle before the phase, swaps the top switches with fast matched edges to start the phase, and shorts the electrode through both top switches between pulses, for at least 32 cycles after each pulse. Level shifters lift its outputs to VDDH, and gate drivers give the top switches edges of about 1 ns and the bottom switches controlled edges of 100 to 300 ns. While VDD is absent or below about 1.3 V, a detector in the VDDH domain turns the bottom switches off and the top switches on, so the electrode stays shorted.
 
 ```
  VDD 1.8 V                                                    VDDH 5.0 V
@@ -28,7 +28,7 @@ The blocks are listed in the following table. Each is a hand-written SPICE subci
 | tp_mirror | NMOS mirror of gain 10, 2 input and 20 output units in common centroid, wide-swing input cascode, drawn | VDD, VSS |
 | tp_boost | folded-cascode boost amplifier with PMOS input pair, makes the input cascode bias, drawn | VDDH |
 | tp_bridge | SP1, SP2 (pfet_g5v0d10v5 80/0.5) and SN1, SN2 (nfet_g5v0d10v5 80/0.5); a saturated bottom switch is the upper cascode | VDDH |
-| tp_drvbias | bottom-gate level GNH one PMOS diode below VDDH, and the VDD loss detector (LOST) | VDD, VDDH |
+| tp_drvbias | bottom-gate level GNH one PMOS diode below VDDH, and the VDD loss detector (LOST), which asserts at VDD 1.17 to 1.32 V, above the lowest VDD at which the level shifters flip | VDD, VDDH |
 | tp_lvlshift | cross-coupled shifter from 1.8 V to VDDH, no static current, powers up with OUT low; CLR and SET force it while VDD is absent | VDD, VDDH |
 | tp_gatedrv | VDDH inverter chain, fast matched edges (slow=0) or 100 to 300 ns edges from GNH (slow=1) | VDDH |
 | tp_seq | synchronous sequencer in SystemVerilog (`rtl/tp_seq.sv`), 1 MHz clock | VDD |
@@ -156,7 +156,8 @@ Further targets are given in the following table. Their results are recorded in 
 | `make layout`, `make layout-png` | draws tp_mirror and tp_boost into build/layout/, and renews the layout pictures in doc/ |
 | `make crossings` | the shortest bench of each block at the crossings of `sim/crossings.toml` |
 | `make sweep` | the pulse over codes, ranges, widths and gaps (`sim/sweep.toml`) |
-| `make dnl300` | the dnl bench over 300 samples on two cores |
+| `make dnl300` | the dnl bench over 300 samples, DNL300_JOBS runs at a time (default 2) |
+| `make ramp`, `make dip`, `make loss` | at one corner (CORNER=), the supply ramps, the VDD dip and slow collapse while pulsing, and the VDD loss threshold against the lowest VDD at which the level shifters flip |
 | `make scratch PATCH=tests/scratch/NAME.patch BENCH=...` | a bench on a copy with a fix taken out, which shows its row failing; `make unfixed-NAME` and `make scratch-NAME` are named cases of it |
 | `make step-check` | the pulse at the deck's step and at half of it |
 
@@ -164,7 +165,7 @@ The plots need matplotlib (`python3 -m pip install matplotlib`).
 
 ## 5 Open items
 
-`signoff/pending` lists every unmet row with its figure and every part that is not built yet: the Python model and its rows, the sequencer's command benches and flow, and the planted faults of the model and the logic. The row thin_oxide_edges is missed at fast_hot, where 1.8 V devices of tp_dac see up to 2.21 V for under 1 ns on code edges. Also listed are what has not been simulated (a slow supply ramp, a VDD dip that trips the VDD loss detector in the middle of a pulse), short phases at the lowest currents, which the pulse sweep found unbalanced (4.7% at code 2 of the low range with 1 us phases, while every 100 us pulse stays within 0.05%), the 300-sample DNL run, which was stopped after 61 samples, and the time of continuous integration, 40 minutes against the 30 aimed at. Every row of the blocks' shortest benches was met at the six crossings of `sim/crossings.toml` (doc/records.rst, section 7). Design failures met on the way are described in `doc/failures/`, runs kept outside continuous integration in `doc/records.rst`, the plan reviews with the coverage of each finding in `doc/design_review.rst`, and the drawn blocks in `doc/layout.rst`.
+`signoff/pending` lists every unmet row with its figure and every part that is not built yet: the Python model and its rows, the sequencer's command benches and flow, and the planted faults of the model and the logic. The row thin_oxide_edges is missed at fast_hot, where VDD is the 1.98 V limit itself and 24 devices of tp_ref see up to 2.02 V for under 1 ns when PD is released; three design attempts are recorded in `doc/failures/bias_dac_logic_overshoot.rst`. Also listed are short phases at the lowest currents, which the pulse sweep found unbalanced by 0.03 to 0.24 pC (4.7% of a 1 us phase at code 2 of the low range, while every 100 us pulse stays within 0.05%), and the input inverters of the level shifters, which see up to 2.09 V for about 1 ns on sequencer edges and which no row judges. RST_N must be held low at power-up until VDD is within its range, because the sequencer has no power-on reset of its own. Every row of the blocks' shortest benches was met at the six crossings of `sim/crossings.toml` (doc/records.rst, section 7). Design failures met on the way are described in `doc/failures/`, runs kept outside continuous integration in `doc/records.rst`, the plan reviews with the coverage of each finding in `doc/design_review.rst`, and the drawn blocks in `doc/layout.rst`.
 
 ## 6 Repository
 
