@@ -673,13 +673,15 @@ last point of each transient is judged, and no row holds it.
 18 Continuous-integration time
 ==============================
 
-``bash .ci/run`` on a clean clone of commit 7ab813a, with an empty HOME,
-took 40.1 minutes of wall time and 258 CPU-minutes (user) on the 8-core
-machine, with other runs sharing it in its last 7 minutes. The spec check of
-``signoff/tame_pulse.toml`` took 2085 s of it, so the 30 minutes aimed at are
-missed. The following table gives the time of each bench's runs, taken from
-the run folders of the same run (from the writing of each deck to the end of
-its log, so it includes waiting for a core).
+``bash .ci/run`` on a clean clone of commit 7cf2ebd, with an empty HOME and
+nothing else running, took 33.3 minutes of wall time (1998 s) and 217
+CPU-minutes (user) on the 8-core machine. The spec check of
+``signoff/tame_pulse.toml`` took 1844 s of it. The run before the changes of
+this record (commit 7ab813a) took 40.1 minutes and 258 CPU-minutes, with
+other runs sharing the machine in its last 7 minutes. The following table
+gives the time of each bench's runs in the new run, taken from its run
+folders (from the command line of each run to the end of its post step, so
+it includes the time that a run shares a core).
 
 .. list-table::
    :header-rows: 1
@@ -687,49 +689,64 @@ its log, so it includes waiting for a core).
    * - Bench
      - Runs
      - Seconds a run
-   * - sleep
-     - 6
-     - 754
-   * - dnl
-     - 20
-     - 140
-   * - range
-     - 23
-     - 83
-   * - pulse
-     - 16
-     - 75
-   * - ref_start
-     - 3
-     - 340
+     - Before (7ab813a)
    * - drivers
      - 6
+     - 378
      - 138
-   * - wake
+   * - dnl
+     - 20
+     - 103
+     - 140
+   * - pulse
+     - 16
+     - 82
+     - 75
+   * - sleep
+     - 6
+     - 218
+     - 754
+   * - ref_start
      - 3
-     - 233
-   * - stop
+     - 389
+     - 340
+   * - loss
      - 3
-     - 178
+     - 333
+     - new
+   * - wake, stop
+     - 3 each
+     - 234, 221
+     - 233, 178
    * - compliance, output
      - 3 each
+     - 160, 122
      - 144, 140
    * - idle
      - 1
+     - 399
      - 403
+   * - range
+     - 23
+     - 7
+     - 83
 
-The sleep bench runs the synthesised sequencer as kit cells at transistor
-level through two 24.75 us transients at every corner, once at the corner's
-temperature for thin_oxide_stress and once at 85 C for power_down_current,
-and takes over a quarter of the time. A pulse run writes 2,061 time points in
-place of 14,308 since the sequencer clock became a digital event
-(``doc/failures/bench_cosim_time_reversal.rst``), and the compliance runs at
-VDDH 4.5 V serve both of their rows. The next steps are a shorter sleep
-transient and a DC form of the dnl bench.
-In its DC form (commit 584c8a6) a dnl run takes 62 s of CPU time against
-134 s for the transient form, both measured on the deck of sample 1 of
-``signoff sim signoff/tame_pulse.toml dnl --corner typical --samples 3`` run
-again alone by ngspice.
+The sleep bench now runs one 13 us transient, in which the supply charge of
+five clock cycles is integrated and VDD is then ramped down, and stress.py
+judges every point from just before the ramp to the end. Its meter nodes got
+a 1 Tohm resistor to ground, because with them floating every operating
+point failed through gmin and source stepping into a transient one. The range
+bench solves two operating points in place of a 30 us transient and gives
+the same figures to five digits (full scale 986.41 uA, ratio 9.9731 at
+typical, and the same fast_hot samples), and the dnl bench solves one per
+code (section 10). Two additions cost time: the drivers bench now sinks the
+phase current through the real reference, DAC, mirror and booster (in place
+of a kit resistor and switch), which more than doubles its runs, and the loss
+bench with its two rows is new. Together with the long runs that start late
+in the order of the configuration (drivers and loss come last), they keep the
+whole run above the 30 minutes aimed at. The next steps are to order the
+benches by their length, so that the longest start first, and to shorten the
+loss and drivers transients.
 
 19 Not run yet
 ==============

@@ -42,20 +42,20 @@ The following table gives every row of the sign-off configuration with its figur
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| charge_mismatch | pulse.charge_mismatch_pct | at most 0.5 % | 0.002471 | 0.001936 | 0.005514 | pass |
-| charge_mismatch_mismatch | pulse.charge_mismatch_pct | at most 0.5 % | 10 samples, 0.00173 to 0.002513 |  |  | pass |
-| charge_mismatch_stretch | pulse.charge_mismatch_pct | at most 0.2 % | 0.002471 | 0.001936 | 0.005514 | stretch, pass |
-| full_scale_typical | pulse.full_scale_ua | at least 900, at most 1100 uA | 986.4 |  |  | pass |
-| full_scale | pulse.full_scale_ua | at least 600, at most 1400 uA | 986.4 | 837 | 1214 | pass |
-| compliance | compliance.current_change_pct | at most 1 % | 0.001833 | 0.00236 | 0.003148 | pass |
-| boost_phase_margin | boost_loop.phase_margin_deg | at least 45 deg | 72.11 | 66.18 | 73.75 | pass |
-| dnl | dnl.dnl_lsb | at most 0.5 LSB | 20 samples, 0.0538 to 0.2579 |  |  | pass |
-| inl | dnl.inl_lsb | reported LSB | 20 samples, 0.0397 to 0.1462 |  |  | stretch, reported |
-| range_ratio_stretch | range.ratio | at least 9.8, at most 10.2 | 9.973 | 9.972 | 9.965 | stretch, pass |
-| wake | wake.wake_us | at most 10 us | 8.323 | 8.318 | 8.33 | pass |
-| reference_startup | ref_start.start_us | at most 10 us | 2.631 | 2.897 | 2.426 | pass |
-| idle_current | idle.supply_ua | at most 100 uA | 40.93 |  |  | pass |
-| power_down_current | sleep.supply_ua | at most 1 uA | 0.1578 | 0.1028 | 0.3043 | pass |
+| charge_mismatch | pulse.charge_mismatch_pct | at most 0.5 % | 0.001861 | 0.001835 | 0.005863 | pass |
+| charge_mismatch_mismatch | pulse.charge_mismatch_pct | at most 0.5 % | 10 samples, 0.001647 to 0.002705 |  |  | pass |
+| charge_mismatch_stretch | pulse.charge_mismatch_pct | at most 0.2 % | 0.001861 | 0.001835 | 0.005863 | stretch, pass |
+| full_scale_typical | pulse.full_scale_ua | at least 900, at most 1100 uA | 985.8 |  |  | pass |
+| full_scale | pulse.full_scale_ua | at least 600, at most 1400 uA | 985.8 | 835.4 | 1214 | pass |
+| compliance | compliance.current_change_pct | at most 1 % | 0.001837 | 0.002362 | 0.003109 | pass |
+| boost_phase_margin | boost_loop.phase_margin_deg | at least 45 deg | 72.16 | 65.96 | 74.05 | pass |
+| dnl | dnl.dnl_lsb | at most 0.5 LSB | 20 samples, 0.0394 to 0.2684 |  |  | pass |
+| inl | dnl.inl_lsb | reported LSB | 20 samples, 0.0243 to 0.1479 |  |  | stretch, reported |
+| range_ratio_stretch | range.ratio | at least 9.8, at most 10.2 | 9.973 | 9.965 | 9.966 | stretch, pass |
+| wake | wake.wake_us | at most 10 us | 8.322 | 8.318 | 8.33 | pass |
+| reference_startup | ref_start.start_us | at most 10 us | 2.632 | 2.893 | 2.428 | pass |
+| idle_current | idle.supply_ua | at most 100 uA | 41 |  |  | pass |
+| power_down_current | sleep.supply_ua | at most 1 uA | 0.173 | 0.1368 | 0.2906 | pass |
 | residual | train.residual_mv | at most 50 mV |  |  |  | open |
 | model_agreement | train.charge_error_pct | at most 1 % |  |  |  | open |
 | sequencer_bench | seq_bench.failures | at most 0 |  |  |  | open |
@@ -63,38 +63,40 @@ The following table gives every row of the sign-off configuration with its figur
 | sequencer_routing | seq_flow.router_violations | at most 0 |  |  |  | open |
 | sequencer_setup_slack | seq_flow.setup_slack_ns | at least 0 ns |  |  |  | open |
 | sequencer_hold_slack | seq_flow.hold_slack_ns | at least 0 ns |  |  |  | open |
-| charge_mismatch_low | pulse_low.charge_mismatch_pct | at most 0.5 % | 0.04737 | 0.06766 | 0.03599 | pass |
-| charge_mismatch_reset | reset.charge_mismatch_pct | at most 0.5 % | 0.04916 | 0.06161 | 0.03908 | pass |
-| rest_residual | rest.residual_mv | at most 50 mV | 4.419 | 3.759 | 5.631 | pass |
-| compliance_full_scale | compliance.full_scale_ua | at least 600, at most 1400 uA | 986.4 | 837 | 1214 | pass |
-| boost_loop_full_scale | boost_loop.output_high_ua | at least 600, at most 1400 uA | 986.4 | 837 | 1214 | pass |
-| boost_loop_low_current | boost_loop.output_low_ua | at least 0.95, at most 2.22 uA | 1.571 | 1.333 | 1.939 | pass |
-| swap_difference | pulse.swap_difference_pct | at most 0.05 % | 0.00217 | 0.001697 | 0.001672 | pass |
+| charge_mismatch_low | pulse_low.charge_mismatch_pct | at most 0.5 % | 0.04781 | 0.06071 | 0.03814 | pass |
+| charge_mismatch_reset | reset.charge_mismatch_pct | at most 0.5 % | 0.04922 | 0.06036 | 0.04021 | pass |
+| rest_residual | rest.residual_mv | at most 50 mV | 4.396 | 3.75 | 5.643 | pass |
+| compliance_full_scale | compliance.full_scale_ua | at least 600, at most 1400 uA | 985.8 | 835.4 | 1214 | pass |
+| boost_loop_full_scale | boost_loop.output_high_ua | at least 600, at most 1400 uA | 985.8 | 835.4 | 1214 | pass |
+| boost_loop_low_current | boost_loop.output_low_ua | at least 0.95, at most 2.22 uA | 1.57 | 1.331 | 1.939 | pass |
+| swap_difference | pulse.swap_difference_pct | at most 0.05 % | 0.001663 | 0.001729 | 0.001795 | pass |
 | stop_double_layer | stop.double_layer_mv | at most 50 mV | 0.06646 | 0.06813 | 0.07006 | pass |
 | stop_e1_peak | stop.e1_peak_v | at least -1, at most 0.3 V | 0.02702 | 0.02762 | 0.0283 | pass |
 | stop_e2_peak | stop.e2_peak_v | at least -1, at most 0.3 V | -1.974e-06 | -2.072e-06 | -2.222e-06 | pass |
 | stop_extra_phases | stop.extra_phases | at most 0 | 0 | 0 | 0 | pass |
 | stop_sleep_after_pulse | stop.sleep_after_pulse | at least 1 | 1 | 1 | 1 | pass |
 | thin_oxide_stress | sleep.device_max_v | at most 1.98 V | 1.8 | 1.62 | 1.98 | pass |
-| top_edge | drivers.top_edge_ns | at most 20 ns | 0.7986 | 0.8252 | 0.855 | pass |
-| top_edge_match | drivers.top_edge_mismatch_ns | at most 2 ns | 0.002577 | 0.02211 | 0.005399 | pass |
-| bottom_edge_fastest | drivers.bottom_edge_min_ns | at least 100 ns | 160.3 | 161.2 | 141.7 | pass |
-| bottom_edge_slowest | drivers.bottom_edge_max_ns | at most 300 ns | 180.4 | 226 | 206.6 | pass |
-| shifter_crossing | drivers.shift_delay_ns | at most 50 ns | 4.056 | 4.601 | 3.645 | pass |
-| bottom_gate_without_vdd | drivers.bottom_gate_off_v | at most 0.5 V | 0.1333 | 0.1471 | 0.0996 | pass |
-| charge_mismatch_cold_high | pulse.charge_mismatch_pct | at most 0.5 % | 0.002353 | 0.002465 | 0.003201 | pass |
-| charge_mismatch_cold_high_stretch | pulse.charge_mismatch_pct | at most 0.2 % | 0.002353 | 0.002465 | 0.003201 | stretch, pass |
-| output_resistance | output.output_resistance_mohm | at least 10 Mohm | 22.74 | 13.73 | 32.71 | pass |
-| channel_bottom_edge_fastest | pulse.bottom_edge_min_ns | at least 100 ns | 161.8 | 148 | 143.7 | pass |
-| channel_bottom_edge_slowest | pulse.bottom_edge_max_ns | at most 300 ns | 180.1 | 227.1 | 168.9 | pass |
-| top_gate_without_vdd | drivers.top_gate_without_vdd_v | at most 0.5 V | 3.114e-09 | 2.16e-09 | 6.377e-08 | pass |
-| bottom_gate_after_collapse | drivers.bottom_gate_after_collapse_v | at most 0.5 V | 3.588e-09 | 3.166e-09 | 2.635e-09 | pass |
-| full_scale_mismatch | range.full_scale_ua | at least 600, at most 1400 uA |  | 10 samples, 807.8 to 874.7 | 10 samples, 1183 to 1258 | pass |
-| reference_dip_recovery | ref_start.dip_recovery_us | at most 10 us | 0.793 | 0.8344 | 0.5378 | pass |
-| thin_oxide_edges | edges.device_max_v | at most 1.98 V | 1.962 | 1.799 | 2.21 | open |
+| top_edge | drivers.top_edge_ns | at most 20 ns | 0.7979 | 0.8255 | 0.8508 | pass |
+| top_edge_match | drivers.top_edge_mismatch_ns | at most 2 ns | 0.002972 | 0.02198 | 0.002795 | pass |
+| bottom_edge_fastest | drivers.bottom_edge_min_ns | at least 100 ns | 159.4 | 159.4 | 141.4 | pass |
+| bottom_edge_slowest | drivers.bottom_edge_max_ns | at most 300 ns | 179.3 | 224.7 | 202.4 | pass |
+| shifter_crossing | drivers.shift_delay_ns | at most 50 ns | 4.056 | 4.602 | 3.646 | pass |
+| bottom_gate_without_vdd | drivers.bottom_gate_off_v | at most 0.5 V | 0.133 | 0.1445 | 0.1531 | pass |
+| charge_mismatch_cold_high | pulse.charge_mismatch_pct | at most 0.5 % | 0.003139 | 0.002813 | 0.003017 | pass |
+| charge_mismatch_cold_high_stretch | pulse.charge_mismatch_pct | at most 0.2 % | 0.003139 | 0.002813 | 0.003017 | stretch, pass |
+| output_resistance | output.output_resistance_mohm | at least 10 Mohm | 22.76 | 13.75 | 24.16 | pass |
+| channel_bottom_edge_fastest | pulse.bottom_edge_min_ns | at least 100 ns | 161.2 | 160.5 | 141.2 | pass |
+| channel_bottom_edge_slowest | pulse.bottom_edge_max_ns | at most 300 ns | 182.7 | 226.1 | 205.1 | pass |
+| top_gate_without_vdd | drivers.top_gate_without_vdd_v | at most 0.5 V | 3.113e-09 | 2.16e-09 | 6.377e-08 | pass |
+| loss_margin | loss.loss_margin_v | at least 0.1 V | 0.2319 | 0.2113 | 0.247 | pass |
+| loss_release_headroom | loss.release_headroom_v | at least 0.1 V | 0.2736 | 0.2685 | 0.3047 | pass |
+| bottom_gate_after_collapse | drivers.bottom_gate_after_collapse_v | at most 0.5 V | 3.587e-09 | 3.162e-09 | 2.636e-09 | pass |
+| full_scale_mismatch | range.full_scale_ua | at least 600, at most 1400 uA |  | 10 samples, 763.7 to 856.6 | 10 samples, 1137 to 1237 | pass |
+| reference_dip_recovery | ref_start.dip_recovery_us | at most 10 us | 0.797 | 0.8326 | 0.5413 | pass |
+| thin_oxide_edges | edges.device_max_v | at most 1.98 V | 1.851 | 1.676 | 2.021 | open |
 <!-- /results -->
 
-Run: `.ci/run`, which calls `make test`, on a clean clone of commit 7ab813a with an empty HOME. Its verdicts were SIGNOFF OPEN for `signoff/tame_pulse.toml`, with every failure listed in `signoff/pending`, and SIGNOFF PASS for `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` (DRC in KLayout and Magic, LVS, and each block's own row). The drawn blocks take 2158 um2 (tp_mirror) and 5707 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`.
+Run: `.ci/run`, which calls `make test`, on a clean clone of commit 7cf2ebd with an empty HOME. Its verdicts were SIGNOFF OPEN for `signoff/tame_pulse.toml`, with every failure listed in `signoff/pending`, and SIGNOFF PASS for `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` (DRC in KLayout and Magic, LVS, and each block's own row). The drawn blocks take 2158 um2 (tp_mirror) and 5707 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`.
 
 ![One pulse at the typical corner](doc/pulse_typical.png)
 
