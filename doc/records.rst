@@ -741,7 +741,7 @@ the same figures to five digits (full scale 986.41 uA, ratio 9.9731 at
 typical, and the same fast_hot samples), and the dnl bench solves one per
 code (section 10). Two additions cost time: the drivers bench now sinks the
 phase current through the real reference, DAC, mirror and booster (in place
-of a kit resistor and switch), which more than doubles its runs, and the loss
+of a kit resistor and switch), which more than doubles the time of its runs, and the loss
 bench with its two rows is new. Together with the long runs that start late
 in the order of the configuration (drivers and loss come last), they keep the
 whole run above the 30 minutes aimed at. The next steps are to order the
