@@ -855,7 +855,8 @@ reset, so with RST_N high the shifters follow whatever state the flops hold
 when LOST falls. That can be a phase state with a bottom switch and EN on,
 which the sequencer runs out before it reaches SHORT. The bench cannot show
 this case, so RST_N must be held low until VDD has passed the LOST release
-(0.9 V), as in the ramp bench, or tp_seq needs a power-on reset.
+(0.9 V with the detector of this run, 1.2 to 1.35 V with the present one),
+as in the ramp bench, or tp_seq needs a power-on reset.
 
 21 VDD dip and collapse while awake
 ===================================

@@ -12,6 +12,8 @@ NMOS threshold. LOST clears the bottom-switch shifters and sets the top-switch
 and power-down shifters, so the channel ends with both bottom switches off,
 both top switches on and the VDDH domain powered down. The detector draws
 from VDDH while VDD is present, and the power-down current of the sleep bench
-at fast_hot rose from 0.119 to 0.259 uA with it.
+at fast_hot rose from 0.119 to 0.259 uA with it. That first detector asserted
+below the lowest VDD at which the shifters flip, and its successor is
+described in ``supply_collapse_shifter_stall.rst``.
 ``make scratch-vdd-loss`` runs the drivers bench on a copy with the reset
 inputs tied to VSS (patch ``tests/scratch/without_vdd_loss_reset.patch``).
