@@ -858,6 +858,10 @@ this case, so RST_N must be held low until VDD has passed the LOST release
 (0.9 V with the detector of this run, 1.2 to 1.35 V with the present one),
 as in the ramp bench, or tp_seq needs a power-on reset.
 
+The ramps of this section ran with the first loss detector (commit 554cc77)
+and have not been run again with the present one, which releases the
+shifters at 1.2 to 1.35 V (section 21).
+
 21 VDD dip and collapse while awake
 ===================================
 
