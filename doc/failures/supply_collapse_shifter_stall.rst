@@ -144,3 +144,10 @@ The release on the 100 us return ramp of the collapse bench lies about 0.1 V
 above that of the loss bench's 1 ms ramp, because RAW must charge through the
 starved stack. The stress figure of the collapse window was not computed for
 these runs.
+
+The rows loss_margin and loss_release_headroom hold these figures at every
+corner of sign-off. The detector of commit 554cc77 fails loss_margin
+(-0.26 V at typical). A copy with a thick NMOS diode in the source of the
+pull-down (``make scratch PATCH=tests/scratch/loss_release_high.patch
+BENCH=loss CORNER=slow_cold``) keeps LOST asserted at VDD 1.62 V, so LOST
+never crosses VDDH/2 and both rows fail as not measured.
