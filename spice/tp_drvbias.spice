@@ -23,7 +23,7 @@ xdecouple    GNH        VSS                         sky130_fd_pr__cap_mim_m3_1  
 * ------------------------------------------------------------------------------
 * A ratioed stage compares VDD against a starved pull-up from VDDH. Its
 * pull-down needs a thick threshold plus an overdrive, as the shifters' own
-* pull-downs do, so RAW crosses VDDH/2 at VDD 1.26 to 1.42 V, above the
+* pull-downs do, so LOST switches at VDD 1.17 to 1.35 V, above the
 * lowest VDD at which every shifter still flips. The pull-up's gates sit on
 * VSS, so its current follows VDDH as the shifters' PMOS do. Two inverters
 * turn RAW's slow transfer into one fast LOST edge, so the clearing and
