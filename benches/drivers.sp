@@ -184,7 +184,7 @@ rf_c     DL_C E2_C 1meg
 * ------------------------------------------------------------------------------
 * Every figure starts at a failing value, which a missing event leaves.
 
-.tran 5n 31u
+.tran 5n 31u 0 20n
 
 .control
 run

@@ -17,9 +17,11 @@ cg_lost  lost 0 10f
 vddh_sleep vddh_sleep 0 {vddh}
 xsleep     vdd vddh_sleep 0 0 gnh_sleep lost_sleep tp_drvbias
 
-* Both shifters flip every 2 us while VDD falls. Their forcing inputs are held
-* low, so each shows where its own pull-downs stop winning.
-vin    in_src 0 pulse(0 {vdd} 1u 2n 2n 2u 4u)
+* Both shifters flip every 2 us while VDD falls from 1.44 V to 0.36 V (300 to
+* 900 us), the span that holds the flip floor; a floor outside it reads as the
+* span's end nearer to the detector, which lowers the margin. Their forcing
+* inputs are held low, so each shows where its own pull-downs stop winning.
+vin    in_src 0 pulse(0 {vdd} 300u 2n 2n 2u 4u 150)
 xbin   in_src 0 0 vdd vdd in sky130_fd_sc_hd__buf_2
 xls_sp vdd vddh 0 in sp_h sp_hb 0 0 tp_lvlshift
 xls_sn vdd vddh 0 in sn_h sn_hb 0 0 tp_lvlshift
@@ -29,7 +31,7 @@ cw_gp  gp 0 60f
 cw_gn  gn 0 60f
 
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
-.tran 10n 2.2m 0 100n
+.tran 10n 2.2m 0 1u
 
 .control
 set filetype=ascii

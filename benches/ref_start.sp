@@ -78,7 +78,10 @@ cw_pdh        PDH        0  30f
 * ------------------------------------------------------------------------------
 
 .control
-tran 5n 100u
+tran 5n 100u 0 50n
+
+* Each settling figure is the first time point after the last one outside its
+* band, so the 50 ns largest step can only lengthen it.
 
 let iref  = i(vsense_dac)
 let iboost = i(vsense_boost)
@@ -90,7 +93,7 @@ meas tran iboost_ramp find iboost at=18u
 let start_us = 1e9
 if (iref_ramp > 1e-6) & (iboost_ramp > 0.2e-6)
   let bad = ((abs(iref / iref_ramp - 1) gt 0.01) or (abs(iboost / iboost_ramp - 1) gt 0.01)) and (time le 18u)
-  let start_us = vecmax(time * bad) * 1e6
+  let start_us = vecmin(time + (time le vecmax(time * bad))) * 1e6
 end
 
 * PD release at 40 us: both sinks within 0.1% of their value at 49.5 us
@@ -99,7 +102,7 @@ meas tran iboost_final find iboost at=49.5u
 let pd_start_us = 1e9
 if (iref_final > 1e-6) & (iboost_final > 0.2e-6)
   let bad = ((abs(iref / iref_final - 1) gt 0.001) or (abs(iboost / iboost_final - 1) gt 0.001)) and (time ge 40u) and (time le 49.5u)
-  let pd_start_us = (vecmax(time * bad) - 40u) * 1e6
+  let pd_start_us = (vecmin(time + (time le vecmax(time * bad))) - 40u) * 1e6
 end
 
 * DAC bias line within 0.2 mV, 0.1% of the unit current at gm/ID 7
@@ -107,7 +110,7 @@ meas tran bias_final find v(BIAS) at=49.5u
 let bias_start_us = 1e9
 if bias_final < 1.5
   let bad = (abs(v(BIAS) - bias_final) gt 0.2m) and (time ge 40u) and (time le 49.5u)
-  let bias_start_us = (vecmax(time * bad) - 40u) * 1e6
+  let bias_start_us = (vecmin(time + (time le vecmax(time * bad))) - 40u) * 1e6
 end
 
 * EN rise at 50 us: the DAC output within 0.1% of its value at 59.5 us
@@ -115,7 +118,7 @@ meas tran idac_final find idac at=59.5u
 let en_settle_ns = 1e9
 if idac_final > 10e-6
   let bad = (abs(idac / idac_final - 1) gt 0.001) and (time ge 50u) and (time le 59.5u)
-  let en_settle_ns = (vecmax(time * bad) - 50u) * 1e9
+  let en_settle_ns = (vecmin(time + (time le vecmax(time * bad))) - 50u) * 1e9
 end
 
 * VDD back at 76 us: sinks and DAC output within 1% of their values before the
@@ -127,7 +130,7 @@ meas tran idac_after   find idac   at=99.5u
 let dip_recovery_us = 1e9
 if (iref_final > 1e-6) & (iboost_final > 0.2e-6) & (idac_final > 10e-6) & (idac_dip < 0.5 * idac_final)
   let bad = ((abs(iref / iref_final - 1) gt 0.01) or (abs(iboost / iboost_final - 1) gt 0.01) or (abs(idac / idac_final - 1) gt 0.01)) and (time ge 76u)
-  let dip_recovery_us = (vecmax(time * bad) - 76u) * 1e6
+  let dip_recovery_us = (vecmin(time + (time le vecmax(time * bad))) - 76u) * 1e6
 end
 
 let iref_dac_ua   = iref_final * 1e6
