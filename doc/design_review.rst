@@ -324,11 +324,11 @@ extracted, and every run named here can be made again from the repository.
      - The sequencer clock, which reaches only the RTL, is a digital event in
        place of an analog clock through a kit buffer, and the pulse decks step
        at up to 200 ns (``doc/failures/bench_cosim_time_reversal.rst``).
-     - Not met. A clean-clone ``.ci/run`` took 33.3 minutes and 217
-       CPU-minutes after the sleep bench became one 13 us run and the range
-       and dnl benches operating points, and the drivers bench took the real
-       current path (``doc/records.rst``, section 18). It stands in
-       ``signoff/pending`` (ci_time).
+     - Met. A clean-clone ``.ci/run`` of commit 6e4e6dd took 24.0 minutes
+       and 169 CPU-minutes, after the sleep bench became one 13 us run, the
+       range and dnl benches operating points, the loss, ref_start and
+       drivers benches longer steps, and the own rows were ordered with the
+       longest benches first (``doc/records.rst``, section 18).
 
 3 Review of the output-stage change
 ===================================

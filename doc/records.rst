@@ -673,15 +673,15 @@ last point of each transient is judged, and no row holds it.
 18 Continuous-integration time
 ==============================
 
-``bash .ci/run`` on a clean clone of commit 7cf2ebd, with an empty HOME and
-nothing else running, took 33.3 minutes of wall time (1998 s) and 217
-CPU-minutes (user) on the 8-core machine. The spec check of
-``signoff/tame_pulse.toml`` took 1844 s of it. The run before the changes of
-this record (commit 7ab813a) took 40.1 minutes and 258 CPU-minutes, with
-other runs sharing the machine in its last 7 minutes. The following table
-gives the time of each bench's runs in the new run, taken from its run
-folders (from the command line of each run to the end of its post step, so
-it includes the time that a run shares a core).
+``bash .ci/run`` on a clean clone of commit 6e4e6dd, with an empty HOME and
+nothing else running, took 24.0 minutes of wall time (1440 s) and 169
+CPU-minutes (user) on the 8-core machine, against the 30 minutes aimed at.
+The spec check of ``signoff/tame_pulse.toml`` took 1296 s of it and its fault
+check 80 s, and the two analog configurations took under a minute together.
+The run before (commit 7cf2ebd) took 33.3 minutes and 217 CPU-minutes. The
+following table gives the time of each bench's runs in both, taken from the
+run folders (from the command line of each run to the end of its post step,
+so it includes the time that a run shares a core).
 
 .. list-table::
    :header-rows: 1
@@ -689,64 +689,84 @@ it includes the time that a run shares a core).
    * - Bench
      - Runs
      - Seconds a run
-     - Before (7ab813a)
-   * - drivers
-     - 6
-     - 378
-     - 138
+     - Before (7cf2ebd)
    * - dnl
      - 20
+     - 99
      - 103
-     - 140
-   * - pulse
-     - 16
-     - 82
-     - 75
    * - sleep
      - 6
+     - 211
      - 218
-     - 754
-   * - ref_start
-     - 3
-     - 389
-     - 340
-   * - loss
-     - 3
-     - 333
-     - new
+   * - drivers
+     - 6
+     - 206
+     - 378
+   * - pulse
+     - 16
+     - 75
+     - 82
    * - wake, stop
      - 3 each
+     - 247, 176
      - 234, 221
-     - 233, 178
    * - compliance, output
      - 3 each
+     - 146, 129
      - 160, 122
-     - 144, 140
    * - idle
      - 1
+     - 404
      - 399
-     - 403
-   * - range
-     - 23
-     - 7
-     - 83
+   * - ref_start
+     - 3
+     - 119
+     - 389
+   * - loss
+     - 3
+     - 111
+     - 333
+   * - rest, reset, pulse_low
+     - 3 each
+     - 102, 96, 80
+     - 110, 84, 76
+   * - edges
+     - 3
+     - 84
+     - 70
+   * - range, boost_loop
+     - 23, 3
+     - 10, 33
+     - 7, 36
 
-The sleep bench now runs one 13 us transient, in which the supply charge of
-five clock cycles is integrated and VDD is then ramped down, and stress.py
-judges every point from just before the ramp to the end. Its meter nodes got
-a 1 Tohm resistor to ground, because with them floating every operating
-point failed through gmin and source stepping into a transient one. The range
-bench solves two operating points in place of a 30 us transient and gives
-the same figures to five digits (full scale 986.41 uA, ratio 9.9731 at
-typical, and the same fast_hot samples), and the dnl bench solves one per
-code (section 10). Two additions cost time: the drivers bench now sinks the
-phase current through the real reference, DAC, mirror and booster (in place
-of a kit resistor and switch), which more than doubles the time of its runs, and the loss
-bench with its two rows is new. Together with the long runs that start late
-in the order of the configuration (drivers and loss come last), they keep the
-whole run above the 30 minutes aimed at. The next steps are to order the
-benches by their length, so that the longest start first, and to shorten the
-loss and drivers transients.
+Three benches were shortened. The loss bench flips its two shifters only
+while VDD falls from 1.44 to 0.36 V (300 to 900 us), the span that holds the
+flip floor, and runs at a 1 us largest step in place of 100 ns. A floor
+outside that span would read as the span's end nearer to the detector, which
+lowers the margin. Its figures moved by the 7 mV spacing of the flips, for
+example loss_margin at typical from 0.232 to 0.237 V
+(``signoff sim signoff/tame_pulse.toml loss --corner typical --samples 0``).
+The ref_start bench runs at a 50 ns largest step in place of 5 ns, and each
+settling figure is now the first time point after the last one outside its
+band, so a longer step can only lengthen it. At typical the start-up went
+from 2.632 to 2.662 us and the dip recovery from 0.797 to 0.799 us. The
+drivers bench runs at a 20 ns largest step in place of 5 ns, which moved its
+edges at typical by under 0.6 ns (bottom gates 159.9 and 180.0 ns against
+159.4 and 179.3 ns) and the shifter delay by under 1 ps. The scratch copy
+without the VDD loss reset still fails top_gate_without_vdd (5 V) and
+bottom_gate_after_collapse (3.93 V) on the new drivers bench
+(``make scratch-vdd-loss CORNER=typical``), and the copy with the high loss
+release still leaves both loss rows unmeasured (``make scratch
+PATCH=tests/scratch/loss_release_high.patch BENCH=loss CORNER=slow_cold``).
+
+signoff starts the runs in the order of the rows, and the rows of the
+specification come first. The project's own rows are now listed with the
+rows of the longest benches first, so the short runs fill the end, and the
+spec check ended 1296 s after it started with 10276 s of runs in it, within
+1% of an even share over 8 cores. A DC sweep over the 64 codes of the dnl
+bench, in place of one operating point a code, gave the same currents to
+3e-11 A but took 123 s a sample on a shared machine, because every point
+still needs gmin stepping, so the dnl bench is unchanged.
 
 19 Not run yet
 ==============

@@ -53,7 +53,7 @@ The following table gives every row of the sign-off configuration with its figur
 | inl | dnl.inl_lsb | reported LSB | 20 samples, 0.0243 to 0.1479 |  |  | stretch, reported |
 | range_ratio_stretch | range.ratio | at least 9.8, at most 10.2 | 9.973 | 9.965 | 9.966 | stretch, pass |
 | wake | wake.wake_us | at most 10 us | 8.322 | 8.318 | 8.33 | pass |
-| reference_startup | ref_start.start_us | at most 10 us | 2.632 | 2.893 | 2.428 | pass |
+| reference_startup | ref_start.start_us | at most 10 us | 2.662 | 2.895 | 2.424 | pass |
 | idle_current | idle.supply_ua | at most 100 uA | 41 |  |  | pass |
 | power_down_current | sleep.supply_ua | at most 1 uA | 0.173 | 0.1368 | 0.2906 | pass |
 | residual | train.residual_mv | at most 50 mV |  |  |  | open |
@@ -63,40 +63,40 @@ The following table gives every row of the sign-off configuration with its figur
 | sequencer_routing | seq_flow.router_violations | at most 0 |  |  |  | open |
 | sequencer_setup_slack | seq_flow.setup_slack_ns | at least 0 ns |  |  |  | open |
 | sequencer_hold_slack | seq_flow.hold_slack_ns | at least 0 ns |  |  |  | open |
-| charge_mismatch_low | pulse_low.charge_mismatch_pct | at most 0.5 % | 0.04781 | 0.06071 | 0.03814 | pass |
-| charge_mismatch_reset | reset.charge_mismatch_pct | at most 0.5 % | 0.04922 | 0.06036 | 0.04021 | pass |
-| rest_residual | rest.residual_mv | at most 50 mV | 4.396 | 3.75 | 5.643 | pass |
-| compliance_full_scale | compliance.full_scale_ua | at least 600, at most 1400 uA | 985.8 | 835.4 | 1214 | pass |
-| boost_loop_full_scale | boost_loop.output_high_ua | at least 600, at most 1400 uA | 985.8 | 835.4 | 1214 | pass |
-| boost_loop_low_current | boost_loop.output_low_ua | at least 0.95, at most 2.22 uA | 1.57 | 1.331 | 1.939 | pass |
-| swap_difference | pulse.swap_difference_pct | at most 0.05 % | 0.001663 | 0.001729 | 0.001795 | pass |
+| top_edge | drivers.top_edge_ns | at most 20 ns | 0.7974 | 0.8246 | 0.8516 | pass |
+| top_edge_match | drivers.top_edge_mismatch_ns | at most 2 ns | 0.004802 | 0.01699 | 0.003844 | pass |
+| bottom_edge_fastest | drivers.bottom_edge_min_ns | at least 100 ns | 159.9 | 159.2 | 142.2 | pass |
+| bottom_edge_slowest | drivers.bottom_edge_max_ns | at most 300 ns | 180 | 225 | 198.2 | pass |
+| shifter_crossing | drivers.shift_delay_ns | at most 50 ns | 4.057 | 4.6 | 3.647 | pass |
+| bottom_gate_without_vdd | drivers.bottom_gate_off_v | at most 0.5 V | 0.1324 | 0.144 | 0.152 | pass |
+| top_gate_without_vdd | drivers.top_gate_without_vdd_v | at most 0.5 V | 3.113e-09 | 2.16e-09 | 6.377e-08 | pass |
+| bottom_gate_after_collapse | drivers.bottom_gate_after_collapse_v | at most 0.5 V | 3.586e-09 | 3.162e-09 | 2.636e-09 | pass |
+| thin_oxide_stress | sleep.device_max_v | at most 1.98 V | 1.8 | 1.62 | 1.98 | pass |
 | stop_double_layer | stop.double_layer_mv | at most 50 mV | 0.06646 | 0.06813 | 0.07006 | pass |
 | stop_e1_peak | stop.e1_peak_v | at least -1, at most 0.3 V | 0.02702 | 0.02762 | 0.0283 | pass |
 | stop_e2_peak | stop.e2_peak_v | at least -1, at most 0.3 V | -1.974e-06 | -2.072e-06 | -2.222e-06 | pass |
 | stop_extra_phases | stop.extra_phases | at most 0 | 0 | 0 | 0 | pass |
 | stop_sleep_after_pulse | stop.sleep_after_pulse | at least 1 | 1 | 1 | 1 | pass |
-| thin_oxide_stress | sleep.device_max_v | at most 1.98 V | 1.8 | 1.62 | 1.98 | pass |
-| top_edge | drivers.top_edge_ns | at most 20 ns | 0.7979 | 0.8255 | 0.8508 | pass |
-| top_edge_match | drivers.top_edge_mismatch_ns | at most 2 ns | 0.002972 | 0.02198 | 0.002795 | pass |
-| bottom_edge_fastest | drivers.bottom_edge_min_ns | at least 100 ns | 159.4 | 159.4 | 141.4 | pass |
-| bottom_edge_slowest | drivers.bottom_edge_max_ns | at most 300 ns | 179.3 | 224.7 | 202.4 | pass |
-| shifter_crossing | drivers.shift_delay_ns | at most 50 ns | 4.056 | 4.602 | 3.646 | pass |
-| bottom_gate_without_vdd | drivers.bottom_gate_off_v | at most 0.5 V | 0.133 | 0.1445 | 0.1531 | pass |
+| output_resistance | output.output_resistance_mohm | at least 10 Mohm | 22.76 | 13.75 | 24.16 | pass |
 | charge_mismatch_cold_high | pulse.charge_mismatch_pct | at most 0.5 % | 0.003139 | 0.002813 | 0.003017 | pass |
 | charge_mismatch_cold_high_stretch | pulse.charge_mismatch_pct | at most 0.2 % | 0.003139 | 0.002813 | 0.003017 | stretch, pass |
-| output_resistance | output.output_resistance_mohm | at least 10 Mohm | 22.76 | 13.75 | 24.16 | pass |
 | channel_bottom_edge_fastest | pulse.bottom_edge_min_ns | at least 100 ns | 161.2 | 160.5 | 141.2 | pass |
 | channel_bottom_edge_slowest | pulse.bottom_edge_max_ns | at most 300 ns | 182.7 | 226.1 | 205.1 | pass |
-| top_gate_without_vdd | drivers.top_gate_without_vdd_v | at most 0.5 V | 3.113e-09 | 2.16e-09 | 6.377e-08 | pass |
-| loss_margin | loss.loss_margin_v | at least 0.1 V | 0.2319 | 0.2113 | 0.247 | pass |
+| swap_difference | pulse.swap_difference_pct | at most 0.05 % | 0.001663 | 0.001729 | 0.001795 | pass |
+| rest_residual | rest.residual_mv | at most 50 mV | 4.396 | 3.75 | 5.643 | pass |
+| charge_mismatch_low | pulse_low.charge_mismatch_pct | at most 0.5 % | 0.04781 | 0.06071 | 0.03814 | pass |
+| charge_mismatch_reset | reset.charge_mismatch_pct | at most 0.5 % | 0.04922 | 0.06036 | 0.04021 | pass |
+| compliance_full_scale | compliance.full_scale_ua | at least 600, at most 1400 uA | 985.8 | 835.4 | 1214 | pass |
+| boost_loop_full_scale | boost_loop.output_high_ua | at least 600, at most 1400 uA | 985.8 | 835.4 | 1214 | pass |
+| boost_loop_low_current | boost_loop.output_low_ua | at least 0.95, at most 2.22 uA | 1.57 | 1.331 | 1.939 | pass |
+| loss_margin | loss.loss_margin_v | at least 0.1 V | 0.2373 | 0.2096 | 0.245 | pass |
 | loss_release_headroom | loss.release_headroom_v | at least 0.1 V | 0.2736 | 0.2685 | 0.3047 | pass |
-| bottom_gate_after_collapse | drivers.bottom_gate_after_collapse_v | at most 0.5 V | 3.587e-09 | 3.162e-09 | 2.636e-09 | pass |
-| full_scale_mismatch | range.full_scale_ua | at least 600, at most 1400 uA |  | 10 samples, 763.7 to 856.6 | 10 samples, 1137 to 1237 | pass |
-| reference_dip_recovery | ref_start.dip_recovery_us | at most 10 us | 0.797 | 0.8326 | 0.5413 | pass |
+| reference_dip_recovery | ref_start.dip_recovery_us | at most 10 us | 0.7988 | 0.8381 | 0.553 | pass |
 | thin_oxide_edges | edges.device_max_v | at most 1.98 V | 1.851 | 1.676 | 2.021 | open |
+| full_scale_mismatch | range.full_scale_ua | at least 600, at most 1400 uA |  | 10 samples, 763.7 to 856.6 | 10 samples, 1137 to 1237 | pass |
 <!-- /results -->
 
-Run: `.ci/run`, which calls `make test`, on a clean clone of commit 7cf2ebd with an empty HOME. Its verdicts were SIGNOFF OPEN for `signoff/tame_pulse.toml`, with every failure listed in `signoff/pending`, and SIGNOFF PASS for `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` (DRC in KLayout and Magic, LVS, and each block's own row). The drawn blocks take 2158 um2 (tp_mirror) and 5707 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`.
+Run: `.ci/run`, which calls `make test`, on a clean clone of commit 6e4e6dd with an empty HOME. Its verdicts were SIGNOFF OPEN for `signoff/tame_pulse.toml`, with every failure listed in `signoff/pending`, and SIGNOFF PASS for `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` (DRC in KLayout and Magic, LVS, and each block's own row). The drawn blocks take 2158 um2 (tp_mirror) and 5707 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`.
 
 ![One pulse at the typical corner](doc/pulse_typical.png)
 
