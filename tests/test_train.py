@@ -1,0 +1,158 @@
+# ------------------------------------------------------------------------------
+# test_train.py  Known-answer tests of the pulse-train model and its bench
+# ------------------------------------------------------------------------------
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import stimulator   # noqa: E402
+import train_bench  # noqa: E402
+
+CASES = os.path.join(HERE, "cases", "train")
+NAMES = ["current_a", "load_a_v", "current_b", "load_b_v"]
+
+
+def ideal(edges=(0.0, 0.0), faradaic=math.inf, capacitance=100e-9):
+    channel = stimulator.Channel(full_scale_a=1e-3, edge_c=edges)
+    electrode = stimulator.Electrode(double_layer=capacitance, faradaic_ohm=faradaic)
+    return channel, electrode
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+def test_balanced_train_leaves_nothing():
+    channel, electrode = ideal()
+    after_pulse, after_rest = stimulator.run_train(stimulator.Train(), channel, electrode)
+    assert abs(after_pulse) < 1e-12
+    assert abs(after_rest) < 1e-12
+
+
+def test_phase_charge_is_current_times_width():
+    channel, electrode = ideal()
+    _, charges = stimulator.pulse(0.0, stimulator.Train(), channel, electrode)
+    assert charges == pytest.approx((100e-9, 100e-9), rel=1e-9)
+
+
+def test_known_mismatch_gives_closed_form():
+    mismatch = 1e-9
+    channel, electrode = ideal(edges=(0.0, mismatch))
+    train = stimulator.Train(pulses=1000)
+    rest = stimulator.rest_time(train)
+    assert rest == pytest.approx(795e-6)
+    retained = math.exp(-rest / (electrode.series_ohm * electrode.double_layer))
+    expected = stimulator.closed_form_residual(mismatch / 100e-9, retained, 1000)
+    after_pulse, _ = stimulator.run_train(train, channel, electrode)
+    assert after_pulse == pytest.approx(expected, rel=1e-9)
+    assert after_pulse == pytest.approx(10e-3, rel=1e-3)
+
+
+def test_mismatch_sign_follows_the_larger_phase():
+    first, electrode = ideal(edges=(1e-9, 0.0))
+    second, _ = ideal(edges=(0.0, 1e-9))
+    train = stimulator.Train(pulses=3)
+    assert stimulator.run_train(train, first, electrode)[0] < 0 < stimulator.run_train(train, second, electrode)[0]
+
+
+def test_double_layer_factor_of_two_is_caught():
+    train = stimulator.Train(pulses=10)
+    nominal = stimulator.run_train(train, *ideal(edges=(0.0, 1e-9)))[0]
+    doubled = stimulator.run_train(train, *ideal(edges=(0.0, 1e-9), capacitance=200e-9))[0]
+    retained = math.exp(-795e-6 / (1e3 * 200e-9))
+    assert nominal == pytest.approx(10e-3, rel=1e-3)
+    assert doubled == pytest.approx(stimulator.closed_form_residual(5e-3, retained, 10), rel=1e-6)
+
+
+def test_unshorted_train_builds_up():
+    channel, electrode = ideal(edges=(0.0, 1e-9), faradaic=1e6)
+    train = stimulator.Train(pulses=1000, shorting=False)
+    retained = math.exp(-stimulator.rest_time(train) / 0.1)
+    after_pulse, _ = stimulator.run_train(train, channel, electrode)
+    assert after_pulse > 50 * 10e-3 * 0.9
+    assert after_pulse < 10e-3 / (1 - retained) * 1.1
+
+
+def test_falling_current_with_load_voltage():
+    channel, electrode = ideal()
+    channel.output_ohm = 1e6
+    _, charges = stimulator.pulse(0.0, stimulator.Train(), channel, electrode)
+    # PHASE1 sees 1 to 2 V, PHASE2 0 to 1 V: about 1.5 V and 0.5 V over 1 Mohm
+    assert charges[0] == pytest.approx(100e-9 * (1 - 1.5e-3), rel=2e-4)
+    assert charges[1] == pytest.approx(100e-9 * (1 - 0.5e-3), rel=2e-4)
+
+
+def test_code_and_range_current():
+    channel = stimulator.Channel(full_scale_a=63e-6, range_ratio=10.0)
+    assert stimulator.code_current(channel, 1) == pytest.approx(1e-6)
+    assert stimulator.code_current(channel, 63, high_range=False) == pytest.approx(6.3e-6)
+    channel.bit_errors = (0.0, 0.0, 0.0, 0.0, 0.0, 0.01)
+    assert stimulator.code_current(channel, 32) == pytest.approx(32.32e-6)
+    assert stimulator.code_current(channel, 31) == pytest.approx(31e-6)
+    with pytest.raises(ValueError):
+        stimulator.code_current(channel, 64)
+
+
+def test_unit_spread():
+    units = np.zeros(63)
+    units[31:] = 0.02
+    assert stimulator.bit_errors_from_units(units)[5] == pytest.approx(0.02)
+    assert stimulator.bit_errors_from_units(units)[4] == pytest.approx(0.0)
+    assert stimulator.code_spread(4, 0.02) == pytest.approx(0.01)
+    with pytest.raises(ValueError):
+        stimulator.bit_errors_from_units(units[:62])
+
+
+def test_white_noise_charge():
+    frequency = np.linspace(0, 1e8, 2000001)
+    density = np.full_like(frequency, 1e-11)
+    one, both = stimulator.phase_charge_noise(frequency, density, 100e-6, 5e-6)
+    # one-sided white density S over a window T: variance S T / 2
+    assert one == pytest.approx(math.sqrt(1e-22 * 100e-6 / 2), rel=1e-2)
+    assert both == pytest.approx(math.sqrt(2) * one, rel=1e-2)
+    with pytest.raises(ValueError):
+        stimulator.phase_charge_noise([1.0, 2.0], [1e-11, math.nan], 1e-4, 0)
+
+
+# ------------------------------------------------------------------------------
+# Bench input
+# ------------------------------------------------------------------------------
+
+def test_printed_values():
+    values = train_bench.printed(os.path.join(CASES, "output_good.log"), NAMES)
+    assert values["current_b"] == pytest.approx(9.857752e-4)
+    channel = train_bench.fit_channel(values, 10.0)
+    assert channel.output_ohm == pytest.approx(1.970564 / 7.8e-9, rel=1e-4)
+
+
+def test_garbled_output_fails():
+    with pytest.raises(train_bench.BenchError):
+        train_bench.printed(os.path.join(CASES, "output_garbled.log"), NAMES)
+
+
+def test_cut_output_fails():
+    with pytest.raises(train_bench.BenchError):
+        train_bench.printed(os.path.join(CASES, "output_cut.log"), NAMES)
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(train_bench.BenchError):
+        train_bench.printed(str(tmp_path / "run.log"), NAMES)
+    with pytest.raises(train_bench.BenchError):
+        train_bench.pulse_charges(str(tmp_path), 1.8)
+
+
+def test_failed_run_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("broken\n.control\nquit 1\n.endc\n.end\n")
+    with pytest.raises(train_bench.BenchError):
+        train_bench.run_deck(str(tmp_path))
+
+
+def test_bench_without_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert train_bench.main() != 0
