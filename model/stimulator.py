@@ -74,6 +74,23 @@ def code_spread(code, unit_sigma):
     return unit_sigma / math.sqrt(code)
 
 
+def unit_spread_from_bits(bit_currents):
+    """Unit sigma and bit errors from the currents of codes 1, 2, 4 to 32 of one sample.
+
+    Bit b averages 2^b units, so its error has the variance sigma^2 / 2^b. The
+    unit is their mean, which takes one degree of freedom of the six."""
+    if len(bit_currents) != 6:
+        raise ValueError(f"{len(bit_currents)} bit currents, expected 6")
+    currents = np.asarray(bit_currents, dtype=float)
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise ValueError("a bit current is not a positive finite number")
+    weights = 2.0 ** np.arange(6)
+    unit = currents.sum() / weights.sum()
+    errors = currents / (weights * unit) - 1
+    sigma = math.sqrt(float(np.sum(weights * errors ** 2)) / 5)
+    return sigma, tuple(float(error) for error in errors)
+
+
 def bit_errors_from_units(unit_errors):
     """Bit errors from the relative errors of the 63 units, bit b taking 2^b of them."""
     if len(unit_errors) != 63:
@@ -173,7 +190,8 @@ def phase_charge_noise(frequency, density, phase_s, gap_s):
     """Sigma of one phase's charge and of the difference of the two phases.
 
     density is the one-sided current noise in A/sqrt(Hz) from .noise, so this
-    is an estimate: the transient runs carry no device noise."""
+    is an estimate: the transient runs carry no device noise, and the kit's
+    fully-on g5v0d10v5 switches of the DAC can read low in .noise."""
     frequency = np.asarray(frequency, dtype=float)
     power = np.asarray(density, dtype=float) ** 2
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(power)):

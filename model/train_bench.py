@@ -14,6 +14,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import numpy as np  # noqa: E402
+
 import measure      # noqa: E402
 import stimulator   # noqa: E402
 
@@ -78,6 +80,18 @@ def kit_cells(header, names):
     return text
 
 
+def mismatch_header(header, copy):
+    """The corner's header with device mismatch on, at the seed that signoff set."""
+    with open(header) as handle:
+        text = handle.read()
+    switched, count = re.subn(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", text)
+    if count != 1:
+        raise BenchError(f"{header}: {count} mismatch switches, expected one")
+    with open(copy, "w") as handle:
+        handle.write(switched)
+    return copy
+
+
 def replace_control(lines, control):
     start = next((i for i, line in enumerate(lines) if line.strip().lower() == ".control"), None)
     if start is None:
@@ -86,12 +100,14 @@ def replace_control(lines, control):
     return lines[:start] + control.strip().splitlines() + lines[stop + 1:]
 
 
-def write_deck(environment, name, bench, edit=None):
+def write_deck(environment, name, bench, edit=None, mismatch=False):
     """A run folder holding the bench with the corner's header and netlist in front."""
     folder = os.path.join(environment["SIGNOFF_DIR"], name)
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    if mismatch:
+        header = mismatch_header(header, os.path.join(folder, "header.spice"))
 
     lines = expand(os.path.join(ROOT, bench), netlist_cells(netlist))
     if edit:
@@ -168,6 +184,83 @@ print current_a load_a_v current_b load_b_v
 .endc
 """
 
+NOISE_CONTROL = """
+.control
+noise v(noise_out) vvddh dec 10 1 100meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+"""
+
+UNITS_CONTROL = """
+.control
+let high = @vvdd[dc]
+let currents = vector(6)
+let bit = 0
+let target = 1
+while bit < 6
+  let weight = 1
+  foreach source vd0_in vd1_in vd2_in vd3_in vd4_in vd5_in
+    let level = high * (weight eq target)
+    alter $source dc = $&level
+    let weight = 2 * weight
+  end
+  op
+  let currents[bit] = i(vsense_idac)
+  destroy $curplot
+  let bit = bit + 1
+  let target = 2 * target
+end
+let bit0_a = currents[0]
+let bit1_a = currents[1]
+let bit2_a = currents[2]
+let bit3_a = currents[3]
+let bit4_a = currents[4]
+let bit5_a = currents[5]
+print bit0_a bit1_a bit2_a bit3_a bit4_a bit5_a
+.endc
+"""
+
+BITS = [f"bit{bit}_a" for bit in range(6)]
+
+
+def noise_deck(lines):
+    """Range deck at code 63, high range, with its load current read through a
+    noiseless 1 V/A transresistance, so the output density is in A/sqrt(Hz)."""
+    edited, sources = [], 0
+    for line in lines:
+        if line.split()[:2] == ["vvddh", "VDDH"]:
+            line += " ac 1"
+            sources += 1
+        if line.strip().lower() == ".control":
+            edited.append("hnoise noise_out 0 vsense_out 1")
+        edited.append(line)
+    if sources != 1:
+        raise BenchError(f"range deck: {sources} VDDH sources, expected one")
+    return replace_control(edited, NOISE_CONTROL)
+
+
+def read_spectrum(path):
+    """Frequency and density columns of a wrdata file, rising and finite."""
+    if not os.path.exists(path):
+        raise BenchError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 or not all(re.fullmatch(NUMBER, field) for field in fields):
+                raise BenchError(f"{path}: row {line.strip()!r} is not two numbers")
+            rows.append((float(fields[0]), float(fields[1])))
+    if len(rows) < 10:
+        raise BenchError(f"{path}: {len(rows)} rows")
+    frequency, density = (np.array(column) for column in zip(*rows))
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BenchError(f"{path}: frequencies not rising or a density not finite")
+    return frequency, density
+
+
 def short_pulse(lines):
     edited = []
     for line in lines:
@@ -224,6 +317,9 @@ def main():
                                  lambda lines: replace_control(lines, OUTPUT_CONTROL)),
             "pulse_short": write_deck(environment, "pulse_short", "benches/pulse.sp", short_pulse),
             "range": write_deck(environment, "range", "benches/range.sp"),
+            "noise": write_deck(environment, "noise", "benches/range.sp", noise_deck),
+            "units": write_deck(environment, "units", "benches/dnl.sp",
+                                lambda lines: replace_control(lines, UNITS_CONTROL), mismatch=True),
         }
         with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
             list(pool.map(run_deck, folders.values()))
@@ -237,6 +333,11 @@ def main():
         short = pulse_charges(folders["pulse_short"], vdd)
         edges = edge_charges(channel, electrode, short, SHORT_WIDTH_US * 1e-6)
 
+        # DAC unit spread from one mismatch sample, noise from .noise
+        bits = printed(os.path.join(folders["units"], "run.log"), BITS)
+        unit_sigma, _ = stimulator.unit_spread_from_bits([bits[name] for name in BITS])
+        frequency, density = read_spectrum(os.path.join(folders["noise"], "noise.txt"))
+
         # model against the transistor pulse
         measured = pulse_charges(folders["pulse"], vdd)
         train = stimulator.Train()
@@ -249,6 +350,7 @@ def main():
         low_after, _ = stimulator.run_train(low, channel, electrode)
         unshorted = stimulator.Train(shorting=False)
         open_after, _ = stimulator.run_train(unshorted, channel, electrode)
+        noise_one, noise_both = stimulator.phase_charge_noise(frequency, density, train.phase_s, train.gap_s)
     except (BenchError, OSError, ValueError, StopIteration) as error:
         print(f"train_bench.py: {error}", file=sys.stderr)
         return 1
@@ -269,6 +371,12 @@ def main():
         "model_charge2_nc": modelled[1] * 1e9,
         "pulse_charge1_nc": measured[0] * 1e9,
         "pulse_charge2_nc": measured[1] * 1e9,
+        "dac_unit_sigma_pct": unit_sigma * 100,
+        "dac_code1_sigma_pct": stimulator.code_spread(1, unit_sigma) * 100,
+        "dac_code63_sigma_pct": stimulator.code_spread(63, unit_sigma) * 100,
+        "noise_charge_pc": noise_one * 1e12,
+        "noise_difference_pc": noise_both * 1e12,
+        "noise_difference_ppm": noise_both / measured[0] * 1e6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = 1e99")

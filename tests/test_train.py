@@ -156,3 +156,72 @@ def test_failed_run_fails(tmp_path):
 def test_bench_without_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert train_bench.main() != 0
+
+
+# ------------------------------------------------------------------------------
+# DAC unit spread and noise
+# ------------------------------------------------------------------------------
+
+def test_exact_bits_have_no_spread():
+    sigma, errors = stimulator.unit_spread_from_bits([1e-6 * 2 ** bit for bit in range(6)])
+    assert sigma == pytest.approx(0.0, abs=1e-12)
+    assert errors == pytest.approx((0.0,) * 6, abs=1e-12)
+
+
+def test_one_bit_off_gives_its_weighted_spread():
+    currents = [1e-6 * 2 ** bit for bit in range(6)]
+    currents[5] *= 1.01
+    sigma, errors = stimulator.unit_spread_from_bits(currents)
+    unit = sum(currents) / 63
+    expected = [current / (2 ** bit * unit) - 1 for bit, current in enumerate(currents)]
+    assert errors == pytest.approx(expected, rel=1e-9)
+    assert sigma == pytest.approx(math.sqrt(sum(2 ** bit * e * e for bit, e in enumerate(expected)) / 5), rel=1e-9)
+    # the same error on the LSB weighs 32 times less
+    currents = [1e-6 * 2 ** bit for bit in range(6)]
+    currents[0] *= 1.01
+    assert stimulator.unit_spread_from_bits(currents)[0] < sigma / 3
+
+
+def test_bad_bits_fail():
+    with pytest.raises(ValueError):
+        stimulator.unit_spread_from_bits([1e-6] * 5)
+    with pytest.raises(ValueError):
+        stimulator.unit_spread_from_bits([1e-6, 2e-6, 0.0, 8e-6, 16e-6, 32e-6])
+
+
+def test_spectrum_reads_and_integrates():
+    frequency, density = train_bench.read_spectrum(os.path.join(CASES, "noise_white.txt"))
+    assert len(frequency) == 81 and frequency[0] == pytest.approx(1.0) and frequency[-1] == pytest.approx(1e8)
+    assert density == pytest.approx(1e-9)
+
+
+def test_garbled_or_missing_spectrum_fails(tmp_path):
+    with pytest.raises(train_bench.BenchError):
+        train_bench.read_spectrum(os.path.join(CASES, "noise_garbled.txt"))
+    with pytest.raises(train_bench.BenchError):
+        train_bench.read_spectrum(str(tmp_path / "noise.txt"))
+    falling = tmp_path / "falling.txt"
+    falling.write_text("".join(f"{10 - i}e3 1e-9\n" for i in range(10)))
+    with pytest.raises(train_bench.BenchError):
+        train_bench.read_spectrum(str(falling))
+
+
+def test_mismatch_header(tmp_path):
+    copy = train_bench.mismatch_header(os.path.join(CASES, "header.spice"), str(tmp_path / "header.spice"))
+    text = open(copy).read()
+    assert ".param MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text
+    assert ".option seed=1" in text
+    bare = tmp_path / "bare.spice"
+    bare.write_text("* typical\n.option seed=1\n")
+    with pytest.raises(train_bench.BenchError):
+        train_bench.mismatch_header(str(bare), str(tmp_path / "copy.spice"))
+
+
+def test_noise_deck_needs_its_source():
+    lines = ["title", "vvddh  VDDH  0  {vddh}", "vsense_out LOAD M 0", ".control", "op", ".endc", ".end"]
+    edited = train_bench.noise_deck(lines)
+    assert "vvddh  VDDH  0  {vddh} ac 1" in edited
+    assert "hnoise noise_out 0 vsense_out 1" in edited
+    assert any(line.startswith("noise v(noise_out) vvddh") for line in edited)
+    with pytest.raises(train_bench.BenchError):
+        train_bench.noise_deck([line for line in lines if not line.startswith("vvddh")])

@@ -1,0 +1,4 @@
+* typical
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.option seed=1
