@@ -15,6 +15,7 @@ all: build
 include mk/seq.mk
 include mk/scratch.mk
 include mk/records.mk
+include mk/plots.mk
 
 # ------------------------------------------------------------------------------
 # Build

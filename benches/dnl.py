@@ -9,8 +9,9 @@ import sys
 CODES = 64
 
 
-def linearity(currents):
-    """Largest |DNL| and largest |INL| in LSB, end-point fit.
+def profile(currents):
+    """DNL of the steps into codes 1 to 63 and INL of codes 0 to 63, in LSB,
+    end-point fit.
 
     The LSB is the end-point step (I63 - I0) / 63, so a transfer that falls
     with code (a reversed file or a sign error) is rejected.
@@ -23,9 +24,15 @@ def linearity(currents):
     if lsb <= 0:
         raise ValueError("the full-scale current is not above the zero-code current")
 
-    dnl = max(abs((currents[code] - currents[code - 1]) / lsb - 1) for code in range(1, CODES))
-    inl = max(abs((currents[code] - currents[0]) / lsb - code) for code in range(CODES))
+    dnl = [(currents[code] - currents[code - 1]) / lsb - 1 for code in range(1, CODES)]
+    inl = [(currents[code] - currents[0]) / lsb - code for code in range(CODES)]
     return dnl, inl
+
+
+def linearity(currents):
+    """Largest |DNL| and largest |INL| in LSB."""
+    dnl, inl = profile(currents)
+    return max(abs(value) for value in dnl), max(abs(value) for value in inl)
 
 
 def read_currents(path):

@@ -51,6 +51,7 @@ let iout  = i(vsense)
 * current is seen only through the output resistance.
 let isub  = @m.xchannel.xbridge.xsn1.msky130_fd_pr__nfet_g5v0d10v5[isub]
 let points = length(iout)
+wrdata output.txt vload iout
 
 * secant resistance over every 0.4 V window, and over the whole range
 let rmin = 1e12
