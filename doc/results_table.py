@@ -83,20 +83,25 @@ def status_text(statuses):
     return ", ".join(sorted(set(statuses)))
 
 
+def corner_cells(found):
+    """The figure of one row at each corner, or the range of its samples."""
+    cells = []
+    for corner in CORNERS:
+        here = [float(value) for where, value, _ in found
+                if where == corner or (where.startswith(corner + " ") and "sample" not in where)]
+        cells.append(" / ".join(f"{value:.4g}" for value in here) or "")
+    for index, corner in enumerate(CORNERS):
+        samples = [float(value) for where, value, _ in found if where.startswith(corner + " sample")]
+        if samples:
+            cells[index] = f"{len(samples)} samples, {min(samples):.4g} to {max(samples):.4g}"
+    return cells
+
+
 def table(rows, values, statuses):
     lines = ["| Row | Figure | Limit | typical | slow_cold | fast_hot | Status |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
-        found = values.get(row["name"], [])
-        cells = []
-        for corner in CORNERS:
-            here = [float(value) for where, value, _ in found
-                    if where == corner or (where.startswith(corner + " ") and "sample" not in where)]
-            cells.append(" / ".join(f"{value:.4g}" for value in here) or "")
-        for index, corner in enumerate(CORNERS):
-            samples = [float(value) for where, value, _ in found if where.startswith(corner + " sample")]
-            if samples:
-                cells[index] = f"{len(samples)} samples, {min(samples):.4g} to {max(samples):.4g}"
+        cells = corner_cells(values.get(row["name"], []))
         status = status_text(statuses.get(row["name"], []))
         if row.get("stretch"):
             status = f"stretch, {status}"
