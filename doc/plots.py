@@ -7,6 +7,7 @@
     python3 doc/plots.py output RUN_FOLDER doc/output_current.png
     python3 doc/plots.py dnl    RUN_FOLDER doc/dnl_typical.png
     python3 doc/plots.py wake   RUN_FOLDER doc/wake_typical.png
+    python3 doc/plots.py train  RUN_FOLDER doc/train_typical.png
 """
 
 import math
@@ -17,8 +18,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import dnl  # noqa: E402
 import measure  # noqa: E402
+import stimulator  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SIZE = (6, 3.5)
@@ -83,6 +86,34 @@ def read_wake(folder):
     except measure.MeasureError as error:
         raise PlotError(str(error)) from None
     return run["time"], run["current"], run["pd_req"], read_figures(folder, ["wake_high_us", "wake_low_us"])
+
+
+TRAIN_FIGURES = ["full_scale_ua", "output_resistance_mohm", "range_ratio", "edge1_pc", "edge2_pc",
+                 "residual_mv", "residual_unshorted_mv"]
+
+
+def read_train(folder):
+    """The model's channel as the train bench fitted it, from its command.log."""
+    path = os.path.join(folder, "command.log")
+    if not os.path.exists(path):
+        raise PlotError(f"{path}: missing")
+    found = {}
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = FIGURE.match(line.strip())
+            if match and match.group(1) in TRAIN_FIGURES:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise PlotError(f"{path}: {line.strip()!r} is not a number") from None
+    missing = [name for name in TRAIN_FIGURES if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise PlotError(f"{path}: no {', '.join(missing)}")
+    channel = stimulator.Channel(full_scale_a=found["full_scale_ua"] * 1e-6,
+                                 output_ohm=found["output_resistance_mohm"] * 1e6,
+                                 range_ratio=found["range_ratio"],
+                                 edge_c=(found["edge1_pc"] * 1e-12, found["edge2_pc"] * 1e-12))
+    return channel, found
 
 
 # ------------------------------------------------------------------------------
@@ -152,7 +183,26 @@ def plot_wake(folder, path):
     save(figure, path)
 
 
-CURVES = {"output": plot_output, "dnl": plot_dnl, "wake": plot_wake}
+def plot_train(folder, path):
+    channel, figures = read_train(folder)
+    electrode = stimulator.Electrode()
+    shorted, _ = stimulator.train_voltages(stimulator.Train(), channel, electrode)
+    unshorted, _ = stimulator.train_voltages(stimulator.Train(shorting=False), channel, electrode)
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=SIZE)
+    number = np.arange(1, len(shorted) + 1)
+    axes.plot(number, unshorted * 1e3, color="tab:red", label="no short between pulses")
+    axes.plot(number, shorted * 1e3, color="tab:blue", label="shorted between pulses")
+    axes.set_xlabel("pulse")
+    axes.set_ylabel("double layer after the pulse (mV)")
+    axes.set_title(f"Model, 1000 pulses at 1 kHz, code 63 high range, "
+                   f"{figures['residual_mv']:.2f} mV shorted", fontsize=10)
+    axes.legend(fontsize=8)
+    axes.grid(True, alpha=0.3)
+    save(figure, path)
+
+
+CURVES = {"output": plot_output, "dnl": plot_dnl, "wake": plot_wake, "train": plot_train}
 
 
 def main(argv):

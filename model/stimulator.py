@@ -165,16 +165,23 @@ def rest_time(train):
     return max(train.period_s - length, train.short_cycles * train.clock_s)
 
 
-def run_train(train, channel, electrode):
-    """Double-layer voltage at the end of the last pulse and after its rest."""
+def train_voltages(train, channel, electrode):
+    """Double-layer voltage at the end of every pulse and after the last rest."""
     if train.pulses < 1:
         raise ValueError("a train needs at least one pulse")
     rest = rest_time(train)
-    v = 0.0
+    v, ends = 0.0, []
     for _ in range(train.pulses):
         after_pulse, _ = pulse(v, train, channel, electrode)
+        ends.append(after_pulse)
         v = short_rest(after_pulse, rest, electrode) if train.shorting else open_rest(after_pulse, rest, electrode)
-    return after_pulse, v
+    return np.array(ends), v
+
+
+def run_train(train, channel, electrode):
+    """Double-layer voltage at the end of the last pulse and after its rest."""
+    ends, v = train_voltages(train, channel, electrode)
+    return float(ends[-1]), v
 
 
 def closed_form_residual(step, retained, pulses):

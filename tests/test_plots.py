@@ -97,3 +97,26 @@ def test_reversed_sweep_fails(tmp_path):
     (folder / "output.txt").write_text("\n".join(" ".join(row) for row in swapped) + "\n")
     with pytest.raises(plots.PlotError):
         plots.read_output(str(folder))
+
+
+def test_train_reads_the_fitted_channel():
+    channel, figures = plots.read_train(os.path.join(CASES, "train"))
+    assert channel.full_scale_a == pytest.approx(985.8e-6)
+    assert channel.output_ohm == pytest.approx(252.6e6)
+    assert channel.edge_c == pytest.approx((-0.666e-12, 0.044e-12))
+    assert figures["residual_mv"] == pytest.approx(1.0454)
+
+
+def test_train_without_a_figure_fails(tmp_path):
+    folder = str(copy("train", tmp_path))
+    path = os.path.join(folder, "command.log")
+    lines = [line for line in open(path) if not line.startswith("edge2_pc")]
+    open(path, "w").writelines(lines)
+    with pytest.raises(plots.PlotError):
+        plots.read_train(folder)
+    open(path, "w").writelines(lines + ["edge2_pc = x1\n"])
+    with pytest.raises(plots.PlotError):
+        plots.read_train(folder)
+    os.remove(path)
+    with pytest.raises(plots.PlotError):
+        plots.read_train(folder)
