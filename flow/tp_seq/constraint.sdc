@@ -1,0 +1,17 @@
+# ------------------------------------------------------------------------------
+# constraint.sdc  1 MHz clock and I/O budget of tp_seq
+# ------------------------------------------------------------------------------
+
+set period     1000.0
+set io_delay   200.0
+
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty 0.25 [get_clocks clk]
+
+set_input_delay  $io_delay -clock clk [all_inputs -no_clocks]
+set_output_delay $io_delay -clock clk [all_outputs]
+set_load 0.02 [all_outputs]
+
+# Derate
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05

@@ -1,0 +1,172 @@
+# ------------------------------------------------------------------------------
+# test_seq_figures.py  Known-answer tests of the sequencer sign-off figures
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sim"))
+sys.path.insert(0, str(ROOT / "flow"))
+import seq_bench  # noqa: E402
+import seq_flow  # noqa: E402
+import seq_reset  # noqa: E402
+from seq_model import RTL, read_trace  # noqa: E402
+
+SHORT_ROW = "000000 0 1100000"
+
+
+def mutated(tmp_path, old, new):
+    text = RTL[0].read_text()
+    assert old in text
+    copy = tmp_path / "tp_seq.sv"
+    copy.write_text(text.replace(old, new, 1))
+    return [str(copy), str(RTL[1])]
+
+
+def figures(tmp_path, script, *arguments):
+    folder = tmp_path / "run"
+    folder.mkdir(exist_ok=True)
+    result = subprocess.run([sys.executable, str(script), *arguments], capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder)), cwd=ROOT)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name] = float(value)
+    return result.returncode, values
+
+
+# ------------------------------------------------------------------------------
+# Trace reading and comparison
+# ------------------------------------------------------------------------------
+
+def test_mismatches_count_each_differing_cycle():
+    expected = [SHORT_ROW] * 5
+    trace = list(expected)
+    trace[1] = "000001 0 1100000"
+    trace[4] = "000000 0 11000x0"
+    assert seq_bench.mismatches(trace, expected) == [1, 4]
+
+
+def test_mismatches_refuse_a_short_trace():
+    with pytest.raises(RuntimeError):
+        seq_bench.mismatches([SHORT_ROW] * 3, [SHORT_ROW] * 4)
+
+
+def test_read_trace_refuses_short_and_garbled_files(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text(f"{SHORT_ROW}\n{SHORT_ROW[:-1]}x\n")
+    assert len(read_trace(path, 2)) == 2
+    path.write_text(f"{SHORT_ROW}\n")
+    with pytest.raises(RuntimeError):
+        read_trace(path, 2)
+    path.write_text(f"{SHORT_ROW}\nVCD error\n")
+    with pytest.raises(RuntimeError):
+        read_trace(path, 2)
+    with pytest.raises(FileNotFoundError):
+        read_trace(tmp_path / "absent.txt", 2)
+
+
+def test_unknown_names_each_output_once():
+    trace = [SHORT_ROW, "00000x z 1100000", "00000x 0 110000z"]
+    assert seq_reset.unknown(trace) == ["d[0]", "rng", "busy"]
+    assert seq_reset.unknown([SHORT_ROW] * 3) == []
+
+
+# ------------------------------------------------------------------------------
+# Benches on altered RTL
+# ------------------------------------------------------------------------------
+
+def test_bench_counts_a_longer_wake(tmp_path):
+    code, values = figures(tmp_path, ROOT / "sim/seq_bench.py", "--rtl",
+                           *mutated(tmp_path, "WAKE_LAST = 8'd3", "WAKE_LAST = 8'd4"))
+    assert code == 0
+    assert values["failures"] > 100
+
+
+def test_bench_fails_without_a_figure_when_the_rtl_does_not_build(tmp_path):
+    code, values = figures(tmp_path, ROOT / "sim/seq_bench.py", "--rtl", *mutated(tmp_path, "endmodule", "endmodul"))
+    assert code != 0
+    assert not values
+
+
+def test_reset_counts_an_unreset_code_register(tmp_path):
+    rtl = mutated(tmp_path, "            d             <= 6'd0;\n", "")
+    code, values = figures(tmp_path, ROOT / "sim/seq_reset.py", "--rtl", *rtl)
+    assert code == 0
+    assert values["unknown_rtl"] == 6
+    assert values["unknown_outputs"] == 6
+
+
+def test_reset_fails_without_a_figure_when_the_rtl_does_not_build(tmp_path):
+    code, values = figures(tmp_path, ROOT / "sim/seq_reset.py", "--rtl", *mutated(tmp_path, "endmodule", "endmodul"))
+    assert code != 0
+    assert not values
+
+
+# ------------------------------------------------------------------------------
+# Flow reports
+# ------------------------------------------------------------------------------
+
+DRC_REPORT = """violation type: Short
+\tsrcs: net12 net40
+\tbbox = ( 20.1, 31.4 ) - ( 20.3, 31.6 ) on Layer met1
+violation type: Metal Spacing
+\tsrcs: net7 PIN/VPWR
+\tbbox = ( 50.0, 12.0 ) - ( 50.1, 12.2 ) on Layer met2
+"""
+
+
+def test_router_violations_count_entries():
+    assert seq_flow.router_violations(DRC_REPORT) == 2
+    assert seq_flow.router_violations("") == 0
+
+
+def test_router_violations_refuse_a_garbled_report():
+    with pytest.raises(ValueError):
+        seq_flow.router_violations("Segmentation fault\n")
+
+
+def test_route_log_gives_the_last_count():
+    log = "[INFO DRT-0199]   Number of violations = 58.\n...\n[INFO DRT-0199]   Number of violations = 3.\n"
+    assert seq_flow.route_log_violations(log) == 3
+    with pytest.raises(ValueError):
+        seq_flow.route_log_violations("[INFO DRT-0165] Start pin access.\n")
+
+
+def test_slacks_read_by_check_and_corner_in_any_order():
+    text = "noise\nslack hold fast 0.1812\nslack setup slow 791.25\nslack setup fast 795.5\nslack hold slow 0.42\n"
+    found = seq_flow.slacks(text)
+    assert found["setup", "slow"] == 791.25
+    assert found["hold", "fast"] == 0.1812
+    swapped = "slack setup slow -0.5\nslack hold slow 0.42\nslack hold fast -0.03\nslack setup fast 795.5\n"
+    found = seq_flow.slacks(swapped)
+    assert found["setup", "slow"] == -0.5
+    assert found["hold", "fast"] == -0.03
+
+
+@pytest.mark.parametrize("text", ["slack setup slow 791.2\nslack hold fast 0.18\nslack setup fast 795.5\n",
+                                  "slack setup slow 1e+30\nslack hold fast 0.18\nslack setup fast 795.5\n"
+                                  "slack hold slow 0.4\n",
+                                  "slack setup slow inf\nslack hold fast 0.18\nslack setup fast 795.5\n"
+                                  "slack hold slow 0.4\n"])
+def test_slacks_refuse_missing_or_untimed_lines(text):
+    with pytest.raises(ValueError):
+        seq_flow.slacks(text)
+
+
+def test_flow_fails_without_a_figure_when_make_fails(tmp_path):
+    empty = tmp_path / "no_flow"
+    empty.mkdir()
+    folder = tmp_path / "run"
+    folder.mkdir()
+    result = subprocess.run([sys.executable, str(ROOT / "flow/seq_flow.py"), "--work", str(tmp_path / "work")],
+                            capture_output=True, text=True, cwd=ROOT,
+                            env=dict(os.environ, FLOW_HOME=str(empty), SIGNOFF_DIR=str(folder)))
+    assert result.returncode != 0
+    assert " = " not in result.stdout
