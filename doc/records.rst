@@ -759,6 +759,14 @@ bottom_gate_after_collapse (3.93 V) on the new drivers bench
 release still leaves both loss rows unmeasured (``make scratch
 PATCH=tests/scratch/loss_release_high.patch BENCH=loss CORNER=slow_cold``).
 
+The run of commit 6231161, which adds the train bench, the three sequencer
+benches and the faults fault_circuit_model and fault_logic, took 24.9
+minutes of wall time (1493 s) and 168 CPU-minutes, also on a clean clone
+with an empty HOME and nothing else running. Its spec check took 1234 s and
+its fault check, which runs after it, 200 s, most of it the three output
+runs of fault_circuit_model. The train bench took 117 s a corner and the
+flow of seq_flow 274 s.
+
 signoff starts the runs in the order of the rows, and the rows of the
 specification come first. The project's own rows are now listed with the
 rows of the longest benches first, so the short runs fill the end, and the
@@ -768,10 +776,83 @@ bench, in place of one operating point a code, gave the same currents to
 3e-11 A but took 123 s a sample on a shared machine, because every point
 still needs gmin stepping, so the dnl bench is unchanged.
 
-19 Not run yet
-==============
+19 Model of long trains and the sequencer's sign-off
+===================================================
 
-The fifth pulse of a 1 kHz train has not been recorded at this commit.
+The train bench (``model/train_bench.py``) runs six decks at each corner
+through signoff's header and netlist, with the extracted mirror and booster.
+These are the range bench's operating points, two operating points of the
+output stage at 1 Ohm and 2 kOhm, a pulse with 20 us phases, the pulse
+bench as it stands, ``.noise`` of the range deck, and the DAC's bit
+currents at codes 1 to 32 with mismatch on at signoff's seed. The model is
+fitted to the first three and compared with the fourth. The following table
+gives its figures from the clean-clone run of commit 6231161 (section 18).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Residual after 1000 pulses at 1 kHz, shorted (row residual)
+     - 1.045 mV
+     - 0.885 mV
+     - 1.323 mV
+   * - Largest phase-charge error against the transistors (row model_agreement)
+     - 0.00065%
+     - 0.00095%
+     - 0.00093%
+   * - Residual without the short
+     - 104.9 mV
+     - 88.7 mV
+     - 132.1 mV
+   * - Residual of the low range, shorted
+     - 0.111 mV
+     - 0.090 mV
+     - 0.140 mV
+   * - Output resistance, 1 Ohm to 2 kOhm
+     - 252.6 Mohm
+     - 127.5 Mohm
+     - 29.2 Mohm
+   * - Edge and swap charge of PHASE1, PHASE2
+     - -0.666, 0.044 pC
+     - -0.129, 0.033 pC
+     - -0.814, 0.002 pC
+   * - Sigma of one DAC unit (one sample)
+     - 1.21%
+     - 1.35%
+     - 1.03%
+   * - Sigma of the charge difference of the phases from noise (estimate)
+     - 27.8 pC (282 ppm)
+     - 25.2 pC (302 ppm)
+     - 30.7 pC (253 ppm)
+
+With the short, the residual is the leftover of the last pulse itself, which
+the faradaic leak during its two phases leaves, because the 795 us short
+removes all but 4e-4 of the voltage before the next pulse. The noise figures
+are an estimate from ``.noise``, because the transient runs carry no device
+noise, and may read low, because the fully-on g5v0d10v5 switches of the DAC
+can give negative thermal noise in the kit's models. The ``.noise`` run must
+come first in its deck, because after an ``op`` in the same deck its own
+operating point did not converge.
+
+The planted fault fault_circuit_model draws the GNH diode 4 um wide in
+place of 20 um (``tests/faults/gnh_diode_narrow.patch``). signoff caught it
+by output_resistance at 8.34 Mohm at slow_cold, 0 C and VDDH 5.5 V, and the
+model's output resistance at slow_cold fell from 127.5 to 80.3 Mohm on the
+same copy (``make scratch PATCH=tests/faults/gnh_diode_narrow.patch
+BENCH=train CORNER=slow_cold``), with the residual moving from 0.885 to
+0.890 mV.
+
+The sequencer's rows ran once each in the same run. seq_bench compared
+18424 cycles of directed and seeded random stimulus with the reference
+model (``sim/seq_model.py``) and found no failure, and with FIRE taken
+during GAP (fault_logic, ``tests/faults/seq_fire_in_gap.patch``) it found
+10405. seq_reset found no unknown output after reset on the RTL and on the
+kit-cell netlist. The stock flow routed tp_seq with no violation and gave a
+setup slack of 796.25 ns at ss, 100 C, 1.60 V and a hold slack of 0.0993 ns
+at ff, -40 C, 1.95 V, with a 5% derate. It took 274 s on two cores.
 
 20 Supply ramp
 ==============

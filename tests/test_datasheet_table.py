@@ -88,3 +88,24 @@ def test_garbled_values_fail(tmp_path):
     values = results_table.values_by_row(str(path))
     with pytest.raises(ValueError):
         datasheet_table.table(ROWS[:1] + [{"name": "wake", "figure": "wake.wake_us", "max": 10}], values, {})
+
+
+def test_model_table_reads_each_corner():
+    text = datasheet_table.model_table(CASES)
+    lines = text.splitlines()
+    row = lines.index("   * - residual after 1000 pulses, code 63 of the low range, shorted")
+    assert lines[row + 1:row + 5] == ["     - mV", "     - 10", "     - 11", "     - 12"]
+    row = lines.index("   * - sigma of the two phases' charge difference, estimate")
+    assert lines[row + 2:row + 5] == ["     - 90", "     - 91", "     - 92"]
+
+
+def test_model_table_without_a_figure_fails(tmp_path):
+    folder = tmp_path / "build"
+    shutil.copytree(CASES, folder)
+    log = folder / "spec" / "train" / "fast_hot" / "command.log"
+    log.write_text("".join(line for line in open(log) if not line.startswith("edge2_pc")))
+    with pytest.raises(ValueError):
+        datasheet_table.model_table(str(folder))
+    log.unlink()
+    with pytest.raises(OSError):
+        datasheet_table.model_table(str(folder))
