@@ -361,7 +361,7 @@ first comment names the folder that it was written from.
      - 0
      -
      -
-     - RTL
+     - RTL and kit-cell netlist
      - pass
    * - sequencer_routing
      - seq_flow.router_violations

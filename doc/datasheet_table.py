@@ -38,7 +38,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 CONFIG = os.path.join("signoff", "tame_pulse.toml")
 
 # benches that are not transistor netlists
-SOURCES = {"train": "model", "seq_bench": "RTL", "seq_reset": "RTL", "seq_flow": "routed gates"}
+SOURCES = {"train": "model", "seq_bench": "RTL", "seq_reset": "RTL and kit-cell netlist", "seq_flow": "routed gates"}
 
 # A run labels its netlist schematic because most blocks are, although
 # tp_mirror and tp_boost always come from their extracted layouts.

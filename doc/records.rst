@@ -372,7 +372,7 @@ of the mismatch draws, so the samples of the runs before and after it are
 not the same draws.
 
 11 Output stack at the highest VDDH, cold
-========================================
+=========================================
 
 The output bench sweeps the load of the channel in PHASE1 at full scale from
 0 to 2.5 V, which moves the low-side electrode over the range that a pulse
@@ -433,7 +433,7 @@ row and meets the 0.5% row. Before the switches were widened, the same setting
 gave 0.135%.
 
 12 Compliance with the wider bottom switches
-===========================================
+============================================
 
 The compliance bench (``make bench BENCH=compliance CORNER=...``, which runs
 at VDDH 4.5 V) gave the following figures at a 3.0 V load. Both switches are
@@ -473,7 +473,7 @@ margins of the cascode and the mirror are Vds less Vdsat of the worst device.
      - 1.33 V
 
 13 Drivers and VDD loss
-======================
+=======================
 
 The drivers bench loads each driver with tp_bridge and its wire loads, with
 the electrode model between E1 and E2 and a kit resistor and switch drawing
@@ -560,7 +560,7 @@ The thin_oxide_stress row stays at 1.80, 1.62 and 1.98 V at the three
 corners on the same runs.
 
 15 Own rows without their fix
-============================
+=============================
 
 Each row below was run on a copy of the project with its fix taken out, by
 ``make scratch PATCH=tests/scratch/NAME.patch BENCH=BENCH CORNER=CORNER``.
@@ -777,7 +777,7 @@ bench, in place of one operating point a code, gave the same currents to
 still needs gmin stepping, so the dnl bench is unchanged.
 
 19 Model of long trains and the sequencer's sign-off
-===================================================
+====================================================
 
 The train bench (``model/train_bench.py``) runs six decks at each corner
 through signoff's header and netlist, with the extracted mirror and booster.

@@ -1,5 +1,5 @@
 Bottom-switch edge too fast at the typical corner
-==================================================
+=================================================
 
 The first slow tp_gatedrv output stage (NMOS 0.42/8, PMOS 0.42/2.5) gave
 93 ns rise and 100 ns fall into 0.56 pF at typical, at the lower limit of the

@@ -1,5 +1,5 @@
 Level shifter powered up with OUT high while VDD was absent
-============================================================
+===========================================================
 
 The first tp_lvlshift had a plain cross-coupled pair (OUT pull-up 0.42/4,
 OUTB pull-up 0.42/2) and a long keeper (0.42/8). With VDD held at 0 V and
