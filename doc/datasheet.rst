@@ -998,7 +998,3 @@ following table with its reason.
        codes 1 and 2, which is 4.7% of a 1 us phase at code 2 of the low
        range (``make sweep``, ``doc/records.rst``, section 16). Every
        100 us pulse of the sweep stays within 0.05%.
-   * - shifter_input_edges
-     - The input inverters of tp_lvlshift reach 2.086 V for about 1 ns at
-       the sequencer's output edges at the typical corner (``make ramp``,
-       ``doc/records.rst``, section 20). No row judges these devices.

@@ -943,7 +943,14 @@ the largest voltage is 2.086 V, across the input inverter PMOS (xmip) of
 the tp_lvlshift instances for about 1 ns at the sequencer's output edges. The
 kit-buffer edges lift their inputs above VDD, as they do for the DAC input
 inverters of the thin_oxide_edges row, and no row judges the shifters'
-inverters yet.
+inverters yet. The shifter input is now two g5v0d10v5 inverters
+(``doc/failures/shifter_input_kick.rst``), and the same command gives
+1.859 V in the channel, across the tp_ref clamp xcp at the PD release. On
+that run the ramp bench stopped at 10.155 ms, after the first phase of the
+pulse, with a time reversal in the Icarus shim, and it did so on commit
+6906978 as well, so its run fails in ``make ramp`` and its figures of the
+shifter change come from the raw file written up to the stop. ramp_high ran
+to its end.
 
 The first edges of the sequencer after a power-up with VDDH present differ
 between the bench and the silicon. In ramp_high the RTL starts with an

@@ -29,7 +29,7 @@ The blocks are listed in the following table. Each is a hand-written SPICE subci
 | tp_boost | folded-cascode boost amplifier with PMOS input pair, makes the input cascode bias, drawn | VDDH |
 | tp_bridge | SP1, SP2 (pfet_g5v0d10v5 80/0.5) and SN1, SN2 (nfet_g5v0d10v5 80/0.5); a saturated bottom switch is the upper cascode | VDDH |
 | tp_drvbias | bottom-gate level GNH one PMOS diode below VDDH, and the VDD loss detector (LOST), which asserts at VDD 1.17 to 1.32 V, above the lowest VDD at which the level shifters flip | VDD, VDDH |
-| tp_lvlshift | cross-coupled shifter from 1.8 V to VDDH, no static current, powers up with OUT low; CLR and SET force it while VDD is absent | VDD, VDDH |
+| tp_lvlshift | cross-coupled shifter from 1.8 V to VDDH on g5v0d10v5 devices alone, with a two-inverter input, no static current, powers up with OUT low; CLR and SET force it while VDD is absent | VDD, VDDH |
 | tp_gatedrv | VDDH inverter chain, fast matched edges (slow=0) or 100 to 300 ns edges from GNH (slow=1) | VDDH |
 | tp_seq | synchronous sequencer in SystemVerilog (`rtl/tp_seq.sv`), 1 MHz clock | VDD |
 
@@ -170,7 +170,7 @@ The plots need matplotlib (`python3 -m pip install matplotlib`).
 
 ## 5 Open items
 
-`signoff/pending` lists every unmet row with its figure. Every part of the specification is built, and the only row missed is thin_oxide_edges. It is missed at fast_hot, where VDD is the 1.98 V limit itself and 24 devices of tp_ref see up to 2.02 V for under 1 ns when PD is released. Three design attempts are recorded in `doc/failures/bias_dac_logic_overshoot.rst`. Also listed are short phases at the lowest currents, which the pulse sweep found unbalanced by 0.03 to 0.24 pC (4.7% of a 1 us phase at code 2 of the low range, while every 100 us pulse stays within 0.05%), and the input inverters of the level shifters, which see up to 2.09 V for about 1 ns on sequencer edges and which no row judges. RST_N must be held low at power-up until VDD is within its range, because the sequencer has no power-on reset of its own. Every row of the blocks' shortest benches was met at the six crossings of `sim/crossings.toml` (doc/records.rst, section 7). Design failures met on the way are described in `doc/failures/`, runs kept outside continuous integration in `doc/records.rst`, the plan reviews with the coverage of each finding in `doc/design_review.rst`, and the drawn blocks in `doc/layout.rst`.
+`signoff/pending` lists every unmet row with its figure. Every part of the specification is built, and the only row missed is thin_oxide_edges. It is missed at fast_hot, where VDD is the 1.98 V limit itself and 24 devices of tp_ref see up to 2.02 V for under 1 ns when PD is released. Three design attempts are recorded in `doc/failures/bias_dac_logic_overshoot.rst`. Also listed are short phases at the lowest currents, which the pulse sweep found unbalanced by 0.03 to 0.24 pC (4.7% of a 1 us phase at code 2 of the low range, while every 100 us pulse stays within 0.05%). The level shifters' input is on thick-oxide devices, because the 5 V output edges kicked their 1.8 V input inverters to 2.09 V (`doc/failures/shifter_input_kick.rst`). RST_N must be held low at power-up until VDD is within its range, because the sequencer has no power-on reset of its own. Every row of the blocks' shortest benches was met at the six crossings of `sim/crossings.toml` (doc/records.rst, section 7). Design failures met on the way are described in `doc/failures/`, runs kept outside continuous integration in `doc/records.rst`, the plan reviews with the coverage of each finding in `doc/design_review.rst`, and the drawn blocks in `doc/layout.rst`.
 
 ## 6 Repository
 
