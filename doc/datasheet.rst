@@ -205,16 +205,16 @@ first comment names the folder that it was written from.
      - pulse.charge_mismatch_pct
      -
      - at most 0.5 %
-     - 0.001861
-     - 0.001835
-     - 0.005863
+     - 0.001456
+     - 0.001306
+     - 0.004976
      - extracted mirror and booster
      - pass
    * - charge_mismatch_mismatch
      - pulse.charge_mismatch_pct
      - 10 samples
      - at most 0.5 %
-     - 10 samples, 0.001647 to 0.002705
+     - 10 samples, 0.001309 to 0.001999
      -
      -
      - extracted mirror and booster
@@ -223,16 +223,16 @@ first comment names the folder that it was written from.
      - pulse.charge_mismatch_pct
      -
      - at most 0.2 %
-     - 0.001861
-     - 0.001835
-     - 0.005863
+     - 0.001456
+     - 0.001306
+     - 0.004976
      - extracted mirror and booster
      - stretch, pass
    * - full_scale_typical
      - pulse.full_scale_ua
      - typical only
      - at least 900, at most 1100 uA
-     - 985.8
+     - 985.2
      -
      -
      - extracted mirror and booster
@@ -241,26 +241,26 @@ first comment names the folder that it was written from.
      - pulse.full_scale_ua
      -
      - at least 600, at most 1400 uA
-     - 985.8
-     - 835.4
-     - 1214
+     - 985.2
+     - 821.1
+     - 1238
      - extracted mirror and booster
      - pass
    * - compliance
      - compliance.current_change_pct
      - VDDH 4.5 V
      - at most 1 %
-     - 0.001837
-     - 0.002362
-     - 0.003109
+     - 0.001807
+     - 0.002368
+     - 0.00292
      - extracted mirror and booster
      - pass
    * - boost_phase_margin
      - boost_loop.phase_margin_deg
      -
      - at least 45 deg
-     - 72.16
-     - 65.96
+     - 72.18
+     - 65.76
      - 74.05
      - extracted mirror and booster
      - pass
@@ -268,7 +268,7 @@ first comment names the folder that it was written from.
      - dnl.dnl_lsb
      - 20 samples
      - at most 0.5 LSB
-     - 20 samples, 0.0394 to 0.2684
+     - 20 samples, 0.0376 to 0.2219
      -
      -
      - extracted mirror and booster
@@ -277,7 +277,7 @@ first comment names the folder that it was written from.
      - dnl.inl_lsb
      - 20 samples
      - reported LSB
-     - 20 samples, 0.0243 to 0.1479
+     - 20 samples, 0.0316 to 0.1356
      -
      -
      - extracted mirror and booster
@@ -286,9 +286,9 @@ first comment names the folder that it was written from.
      - range.ratio
      -
      - at least 9.8, at most 10.2
-     - 9.973
-     - 9.965
-     - 9.966
+     - 9.953
+     - 9.932
+     - 9.953
      - extracted mirror and booster
      - stretch, pass
    * - wake
@@ -297,23 +297,23 @@ first comment names the folder that it was written from.
      - at most 10 us
      - 8.322
      - 8.318
-     - 8.33
+     - 8.329
      - extracted mirror and booster
      - pass
    * - reference_startup
      - ref_start.start_us
      -
      - at most 10 us
-     - 2.662
-     - 2.895
-     - 2.424
+     - 3.012
+     - 3.592
+     - 2.687
      - extracted mirror and booster
      - pass
    * - idle_current
      - idle.supply_ua
      - typical only
      - at most 100 uA
-     - 41
+     - 40.74
      -
      -
      - extracted mirror and booster
@@ -322,27 +322,27 @@ first comment names the folder that it was written from.
      - sleep.supply_ua
      - 85 C
      - at most 1 uA
-     - 0.173
-     - 0.1368
-     - 0.2906
+     - 0.1674
+     - 0.1359
+     - 0.2475
      - extracted mirror and booster
      - pass
    * - residual
      - train.residual_mv
      -
      - at most 50 mV
-     - 1.045
-     - 0.8847
-     - 1.323
+     - 1.04
+     - 0.8689
+     - 1.34
      - model
      - pass
    * - model_agreement
      - train.charge_error_pct
      -
      - at most 1 %
-     - 0.0006512
-     - 0.0009515
-     - 0.0009314
+     - 0.000651
+     - 0.000699
+     - 0.000963
      - model
      - pass
    * - sequencer_bench
@@ -394,26 +394,26 @@ first comment names the folder that it was written from.
      - drivers.top_edge_ns
      -
      - at most 20 ns
-     - 0.7974
-     - 0.8246
-     - 0.8516
+     - 0.7971
+     - 0.8245
+     - 0.8556
      - extracted mirror and booster
      - pass
    * - top_edge_match
      - drivers.top_edge_mismatch_ns
      -
      - at most 2 ns
-     - 0.004802
-     - 0.01699
-     - 0.003844
+     - 0.005307
+     - 0.02143
+     - 0.00876
      - extracted mirror and booster
      - pass
    * - bottom_edge_fastest
      - drivers.bottom_edge_min_ns
      -
      - at least 100 ns
-     - 159.9
-     - 159.2
+     - 160.2
+     - 160.5
      - 142.2
      - extracted mirror and booster
      - pass
@@ -422,26 +422,26 @@ first comment names the folder that it was written from.
      -
      - at most 300 ns
      - 180
-     - 225
-     - 198.2
+     - 225.4
+     - 205.4
      - extracted mirror and booster
      - pass
    * - shifter_crossing
      - drivers.shift_delay_ns
      - VDD 1.62 V, VDDH 5.5 V, 0 C
      - at most 50 ns
-     - 4.057
-     - 4.6
-     - 3.647
+     - 4.734
+     - 5.454
+     - 4.198
      - extracted mirror and booster
      - pass
    * - bottom_gate_without_vdd
      - drivers.bottom_gate_off_v
      -
      - at most 0.5 V
-     - 0.1324
-     - 0.144
-     - 0.152
+     - 0.1326
+     - 0.1436
+     - 0.1529
      - extracted mirror and booster
      - pass
    * - top_gate_without_vdd
@@ -457,7 +457,7 @@ first comment names the folder that it was written from.
      - drivers.bottom_gate_after_collapse_v
      -
      - at most 0.5 V
-     - 3.586e-09
+     - 3.587e-09
      - 3.162e-09
      - 2.636e-09
      - extracted mirror and booster
@@ -466,9 +466,9 @@ first comment names the folder that it was written from.
      - sleep.device_max_v
      -
      - at most 1.98 V
-     - 1.8
-     - 1.62
-     - 1.98
+     - 0.3919
+     - 0.4768
+     - 0.2125
      - extracted mirror and booster
      - pass
    * - stop_double_layer
@@ -476,7 +476,7 @@ first comment names the folder that it was written from.
      -
      - at most 50 mV
      - 0.06646
-     - 0.06813
+     - 0.06812
      - 0.07006
      - extracted mirror and booster
      - pass
@@ -485,7 +485,7 @@ first comment names the folder that it was written from.
      -
      - at least -1, at most 0.3 V
      - 0.02702
-     - 0.02762
+     - 0.02761
      - 0.0283
      - extracted mirror and booster
      - pass
@@ -520,36 +520,36 @@ first comment names the folder that it was written from.
      - output.output_resistance_mohm
      - 0 C, VDDH 5.5 V
      - at least 10 Mohm
-     - 22.76
-     - 13.75
-     - 24.16
+     - 22.96
+     - 13.94
+     - 31.92
      - extracted mirror and booster
      - pass
    * - charge_mismatch_cold_high
      - pulse.charge_mismatch_pct
      - 0 C, VDDH 5.5 V
      - at most 0.5 %
-     - 0.003139
-     - 0.002813
-     - 0.003017
+     - 0.00265
+     - 0.002043
+     - 0.002839
      - extracted mirror and booster
      - pass
    * - charge_mismatch_cold_high_stretch
      - pulse.charge_mismatch_pct
      - 0 C, VDDH 5.5 V
      - at most 0.2 %
-     - 0.003139
-     - 0.002813
-     - 0.003017
+     - 0.00265
+     - 0.002043
+     - 0.002839
      - extracted mirror and booster
      - stretch, pass
    * - channel_bottom_edge_fastest
      - pulse.bottom_edge_min_ns
      -
      - at least 100 ns
-     - 161.2
-     - 160.5
-     - 141.2
+     - 160.4
+     - 154.4
+     - 143.8
      - extracted mirror and booster
      - pass
    * - channel_bottom_edge_slowest
@@ -557,71 +557,71 @@ first comment names the folder that it was written from.
      -
      - at most 300 ns
      - 182.7
-     - 226.1
-     - 205.1
+     - 226.5
+     - 197.3
      - extracted mirror and booster
      - pass
    * - swap_difference
      - pulse.swap_difference_pct
      -
      - at most 0.05 %
-     - 0.001663
-     - 0.001729
-     - 0.001795
+     - 0.001235
+     - 0.001038
+     - 0.001398
      - extracted mirror and booster
      - pass
    * - rest_residual
      - rest.residual_mv
      -
      - at most 50 mV
-     - 4.396
-     - 3.75
-     - 5.643
+     - 4.39
+     - 3.663
+     - 5.701
      - extracted mirror and booster
      - pass
    * - charge_mismatch_low
      - pulse_low.charge_mismatch_pct
      -
      - at most 0.5 %
-     - 0.04781
-     - 0.06071
-     - 0.03814
+     - 0.04756
+     - 0.06077
+     - 0.04117
      - extracted mirror and booster
      - pass
    * - charge_mismatch_reset
      - reset.charge_mismatch_pct
      -
      - at most 0.5 %
-     - 0.04922
-     - 0.06036
-     - 0.04021
+     - 0.04894
+     - 0.05526
+     - 0.04057
      - extracted mirror and booster
      - pass
    * - compliance_full_scale
      - compliance.full_scale_ua
      - VDDH 4.5 V
      - at least 600, at most 1400 uA
-     - 985.8
-     - 835.4
-     - 1214
+     - 985.2
+     - 821.1
+     - 1238
      - extracted mirror and booster
      - pass
    * - boost_loop_full_scale
      - boost_loop.output_high_ua
      -
      - at least 600, at most 1400 uA
-     - 985.8
-     - 835.4
-     - 1214
+     - 985.2
+     - 821.1
+     - 1238
      - extracted mirror and booster
      - pass
    * - boost_loop_low_current
      - boost_loop.output_low_ua
      -
      - at least 0.95, at most 2.22 uA
-     - 1.57
-     - 1.331
-     - 1.939
+     - 1.572
+     - 1.313
+     - 1.98
      - extracted mirror and booster
      - pass
    * - loss_margin
@@ -629,7 +629,7 @@ first comment names the folder that it was written from.
      -
      - at least 0.1 V
      - 0.2373
-     - 0.2096
+     - 0.2129
      - 0.245
      - extracted mirror and booster
      - pass
@@ -646,27 +646,27 @@ first comment names the folder that it was written from.
      - ref_start.dip_recovery_us
      -
      - at most 10 us
-     - 0.7988
-     - 0.8381
-     - 0.553
+     - 0.7055
+     - 0.7163
+     - 0.7023
      - extracted mirror and booster
      - pass
    * - thin_oxide_edges
      - edges.device_max_v
      -
      - at most 1.98 V
-     - 1.851
-     - 1.676
-     - 2.021
+     - 1.317
+     - 1.331
+     - 1.452
      - extracted mirror and booster
-     - open
+     - pass
    * - full_scale_mismatch
      - range.full_scale_ua
      - 10 samples, slow_cold, fast_hot only
      - at least 600, at most 1400 uA
      -
-     - 10 samples, 763.7 to 856.6
-     - 10 samples, 1137 to 1237
+     - 10 samples, 761.3 to 846.5
+     - 10 samples, 1169 to 1271
      - extracted mirror and booster
      - pass
 
@@ -742,49 +742,49 @@ model's further figures are given in the following table.
      - fast_hot
    * - residual after 1000 pulses, code 63 of the low range, shorted
      - mV
-     - 0.1112
-     - 0.09023
-     - 0.1401
+     - 0.1062
+     - 0.08821
+     - 0.137
    * - residual after 1000 pulses, code 63 of the high range, not shorted
      - mV
-     - 104.9
-     - 88.74
-     - 132.1
+     - 104.4
+     - 87.15
+     - 133.8
    * - output resistance between 1 Ohm and 2 kOhm of load, code 63 high range
      - Mohm
-     - 252.6
-     - 127.5
-     - 29.24
+     - 255.8
+     - 127.2
+     - 33.01
    * - edge and swap charge of PHASE1
      - pC
-     - -0.666
-     - -0.1287
-     - -0.8138
+     - -0.9468
+     - -0.1709
+     - -0.867
    * - edge and swap charge of PHASE2
      - pC
-     - 0.04353
-     - 0.03322
-     - 0.002371
+     - -0.7456
+     - -0.08958
+     - -0.6028
    * - sigma of one DAC unit, from one mismatch sample
      - %
-     - 1.21
-     - 1.347
-     - 1.027
+     - 1.628
+     - 1.824
+     - 1.363
    * - sigma of the code 63 current from the unit spread
      - %
-     - 0.1525
-     - 0.1697
-     - 0.1294
+     - 0.2051
+     - 0.2298
+     - 0.1717
    * - sigma of one phase's charge from current noise, estimate
      - pC
-     - 36.1
-     - 32.71
-     - 39.8
+     - 29.02
+     - 25.73
+     - 32.9
    * - sigma of the two phases' charge difference, estimate
      - pC
-     - 27.83
-     - 25.23
-     - 30.72
+     - 21.83
+     - 19.37
+     - 24.79
 
 .. /model
 
@@ -949,7 +949,7 @@ section 4.
 
 tp_mirror and tp_boost are drawn by ``layout/draw.py`` on g5v0d10v5
 devices, and are described in ``doc/layout.rst``. Both pass DRC in KLayout
-and Magic and LVS in the continuous-integration run of commit 6231161
+and Magic and LVS in the continuous-integration run of commit bb4f9d9
 (``.ci/run``). Their outlines, printed by ``make layout``, are given in the
 following table. The other blocks are not drawn yet.
 
@@ -978,20 +978,14 @@ The pictures are drawn by ``make layout-png``.
 8 Open items
 ============
 
-Every open item is listed in ``signoff/pending``, and each is given in the
-following table with its reason.
+Every row of section 4 is met. The one open item is listed in
+``signoff/pending`` and given in the following table with its reason.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Reason
-   * - thin_oxide_edges
-     - At fast_hot, where VDD is the 1.98 V limit itself, 24 devices of
-       tp_ref see up to 2.021 V for under 1 ns when PD is released. Three
-       attempts are recorded in ``doc/failures/bias_dac_logic_overshoot.rst``,
-       and the next needs a tp_ref start-up that drives every rail node
-       inward.
    * - short_low_pulses
      - Short phases at the lowest currents are not balanced within 0.5%.
        The two phases differ by 0.06 to 0.15 pC of edge and swap charge at

@@ -326,6 +326,12 @@ slow_cold. Every tp_dac device stays within 1.56 V, and the 24 tp_ref devices
 at the PD release remain past the limit at fast_hot, so the row stays
 unmet.
 
+With every tp_ref device on g5v0d10v5 devices (the fourth attempt, now the
+design) the same commands give 1.460 V at fast_hot, 1.317 V at typical and
+1.331 V at slow_cold, where the worst device is a DAC diode unit, and the
+row is met. The reference's own figures with it are given in
+``doc/failures/bias_dac_logic_overshoot.rst``.
+
 10 DNL over 300 samples
 =======================
 
@@ -767,6 +773,11 @@ its fault check, which runs after it, 200 s, most of it the three output
 runs of fault_circuit_model. The train bench took 117 s a corner and the
 flow of seq_flow 274 s.
 
+The run of commit bb4f9d9, with tp_ref and the level-shifter inputs on
+thick-oxide devices, took 23.5 minutes (1409 s) and 159 CPU-minutes, with
+its spec check in 1182 s and its fault check in 162 s. All three
+configurations ended SIGNOFF PASS.
+
 signoff starts the runs in the order of the rows, and the rows of the
 specification come first. The project's own rows are now listed with the
 rows of the longest benches first, so the short runs fill the end, and the
@@ -836,6 +847,12 @@ noise, and may read low, because the fully-on g5v0d10v5 switches of the DAC
 can give negative thermal noise in the kit's models. The ``.noise`` run must
 come first in its deck, because after an ``op`` in the same deck its own
 operating point did not converge.
+
+The run of commit bb4f9d9, with the thick-oxide reference, gave residuals of
+1.040, 0.869 and 1.340 mV, model agreement within 0.00065, 0.00070 and
+0.00096%, output resistances of 255.8, 127.2 and 33.0 Mohm and a noise
+estimate of the phase difference of 21.8, 19.4 and 24.8 pC at typical,
+slow_cold and fast_hot. The datasheet's model table is written from that run.
 
 The planted fault fault_circuit_model draws the GNH diode 4 um wide in
 place of 20 um (``tests/faults/gnh_diode_narrow.patch``). signoff caught it

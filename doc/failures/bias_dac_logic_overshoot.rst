@@ -65,7 +65,7 @@ above VDD as the core starts, PGATE 1.6 mV above VDD as xcp lets go, and
 DEGEN 8 mV below VSS at PD assertion, and the current at code 63 moves from
 121.4 to 123.9 uA.
 
-Not mended yet. A clamp or switch that turns off always injects charge
+After attempt 3 the row was still missed. A clamp or switch that turns off always injects charge
 outward, and at fast_hot a node resting at a rail has no margin. Every node of
 tp_ref that rests at a rail must therefore either touch thick-oxide
 devices alone or be driven inward while its clamp lets go, for example by a

@@ -23,7 +23,7 @@ The blocks are listed in the following table. Each is a hand-written SPICE subci
 
 | Cell | Function | Supply |
 |---|---|---|
-| tp_ref | delta-VGS/R reference on res_generic_nd, 2.8 uA core, level start-up that needs no PD edge | VDD |
+| tp_ref | delta-VGS/R reference on res_generic_nd, 2.8 uA core, level start-up that needs no PD edge, every device g5v0d10v5 so that the PD edges cannot push a thin gate past the rails | VDD |
 | tp_dac | 6-bit binary PMOS DAC, unit 1.587 uA or 0.1587 uA, RANGE switches a tenfold bias branch; its logic and switches are g5v0d10v5 devices, so code edges cannot push a thin gate past the rails | VDD |
 | tp_mirror | NMOS mirror of gain 10, 2 input and 20 output units in common centroid, wide-swing input cascode, drawn | VDD, VSS |
 | tp_boost | folded-cascode boost amplifier with PMOS input pair, makes the input cascode bias, drawn | VDDH |
@@ -44,61 +44,61 @@ The following table gives every row of the sign-off configuration with its figur
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| charge_mismatch | pulse.charge_mismatch_pct | at most 0.5 % | 0.001861 | 0.001835 | 0.005863 | pass |
-| charge_mismatch_mismatch | pulse.charge_mismatch_pct | at most 0.5 % | 10 samples, 0.001647 to 0.002705 |  |  | pass |
-| charge_mismatch_stretch | pulse.charge_mismatch_pct | at most 0.2 % | 0.001861 | 0.001835 | 0.005863 | stretch, pass |
-| full_scale_typical | pulse.full_scale_ua | at least 900, at most 1100 uA | 985.8 |  |  | pass |
-| full_scale | pulse.full_scale_ua | at least 600, at most 1400 uA | 985.8 | 835.4 | 1214 | pass |
-| compliance | compliance.current_change_pct | at most 1 % | 0.001837 | 0.002362 | 0.003109 | pass |
-| boost_phase_margin | boost_loop.phase_margin_deg | at least 45 deg | 72.16 | 65.96 | 74.05 | pass |
-| dnl | dnl.dnl_lsb | at most 0.5 LSB | 20 samples, 0.0394 to 0.2684 |  |  | pass |
-| inl | dnl.inl_lsb | reported LSB | 20 samples, 0.0243 to 0.1479 |  |  | stretch, reported |
-| range_ratio_stretch | range.ratio | at least 9.8, at most 10.2 | 9.973 | 9.965 | 9.966 | stretch, pass |
-| wake | wake.wake_us | at most 10 us | 8.322 | 8.318 | 8.33 | pass |
-| reference_startup | ref_start.start_us | at most 10 us | 2.662 | 2.895 | 2.424 | pass |
-| idle_current | idle.supply_ua | at most 100 uA | 41 |  |  | pass |
-| power_down_current | sleep.supply_ua | at most 1 uA | 0.173 | 0.1368 | 0.2906 | pass |
-| residual | train.residual_mv | at most 50 mV | 1.045 | 0.8847 | 1.323 | pass |
-| model_agreement | train.charge_error_pct | at most 1 % | 0.0006512 | 0.0009515 | 0.0009314 | pass |
+| charge_mismatch | pulse.charge_mismatch_pct | at most 0.5 % | 0.001456 | 0.001306 | 0.004976 | pass |
+| charge_mismatch_mismatch | pulse.charge_mismatch_pct | at most 0.5 % | 10 samples, 0.001309 to 0.001999 |  |  | pass |
+| charge_mismatch_stretch | pulse.charge_mismatch_pct | at most 0.2 % | 0.001456 | 0.001306 | 0.004976 | stretch, pass |
+| full_scale_typical | pulse.full_scale_ua | at least 900, at most 1100 uA | 985.2 |  |  | pass |
+| full_scale | pulse.full_scale_ua | at least 600, at most 1400 uA | 985.2 | 821.1 | 1238 | pass |
+| compliance | compliance.current_change_pct | at most 1 % | 0.001807 | 0.002368 | 0.00292 | pass |
+| boost_phase_margin | boost_loop.phase_margin_deg | at least 45 deg | 72.18 | 65.76 | 74.05 | pass |
+| dnl | dnl.dnl_lsb | at most 0.5 LSB | 20 samples, 0.0376 to 0.2219 |  |  | pass |
+| inl | dnl.inl_lsb | reported LSB | 20 samples, 0.0316 to 0.1356 |  |  | stretch, reported |
+| range_ratio_stretch | range.ratio | at least 9.8, at most 10.2 | 9.953 | 9.932 | 9.953 | stretch, pass |
+| wake | wake.wake_us | at most 10 us | 8.322 | 8.318 | 8.329 | pass |
+| reference_startup | ref_start.start_us | at most 10 us | 3.012 | 3.592 | 2.687 | pass |
+| idle_current | idle.supply_ua | at most 100 uA | 40.74 |  |  | pass |
+| power_down_current | sleep.supply_ua | at most 1 uA | 0.1674 | 0.1359 | 0.2475 | pass |
+| residual | train.residual_mv | at most 50 mV | 1.04 | 0.8689 | 1.34 | pass |
+| model_agreement | train.charge_error_pct | at most 1 % | 0.000651 | 0.000699 | 0.000963 | pass |
 | sequencer_bench | seq_bench.failures | at most 0 | 0 |  |  | pass |
 | sequencer_reset | seq_reset.unknown_outputs | at most 0 | 0 |  |  | pass |
 | sequencer_routing | seq_flow.router_violations | at most 0 | 0 |  |  | pass |
 | sequencer_setup_slack | seq_flow.setup_slack_ns | at least 0 ns | 796.3 |  |  | pass |
 | sequencer_hold_slack | seq_flow.hold_slack_ns | at least 0 ns | 0.0993 |  |  | pass |
-| top_edge | drivers.top_edge_ns | at most 20 ns | 0.7974 | 0.8246 | 0.8516 | pass |
-| top_edge_match | drivers.top_edge_mismatch_ns | at most 2 ns | 0.004802 | 0.01699 | 0.003844 | pass |
-| bottom_edge_fastest | drivers.bottom_edge_min_ns | at least 100 ns | 159.9 | 159.2 | 142.2 | pass |
-| bottom_edge_slowest | drivers.bottom_edge_max_ns | at most 300 ns | 180 | 225 | 198.2 | pass |
-| shifter_crossing | drivers.shift_delay_ns | at most 50 ns | 4.057 | 4.6 | 3.647 | pass |
-| bottom_gate_without_vdd | drivers.bottom_gate_off_v | at most 0.5 V | 0.1324 | 0.144 | 0.152 | pass |
+| top_edge | drivers.top_edge_ns | at most 20 ns | 0.7971 | 0.8245 | 0.8556 | pass |
+| top_edge_match | drivers.top_edge_mismatch_ns | at most 2 ns | 0.005307 | 0.02143 | 0.00876 | pass |
+| bottom_edge_fastest | drivers.bottom_edge_min_ns | at least 100 ns | 160.2 | 160.5 | 142.2 | pass |
+| bottom_edge_slowest | drivers.bottom_edge_max_ns | at most 300 ns | 180 | 225.4 | 205.4 | pass |
+| shifter_crossing | drivers.shift_delay_ns | at most 50 ns | 4.734 | 5.454 | 4.198 | pass |
+| bottom_gate_without_vdd | drivers.bottom_gate_off_v | at most 0.5 V | 0.1326 | 0.1436 | 0.1529 | pass |
 | top_gate_without_vdd | drivers.top_gate_without_vdd_v | at most 0.5 V | 3.113e-09 | 2.16e-09 | 6.377e-08 | pass |
-| bottom_gate_after_collapse | drivers.bottom_gate_after_collapse_v | at most 0.5 V | 3.586e-09 | 3.162e-09 | 2.636e-09 | pass |
-| thin_oxide_stress | sleep.device_max_v | at most 1.98 V | 1.8 | 1.62 | 1.98 | pass |
-| stop_double_layer | stop.double_layer_mv | at most 50 mV | 0.06646 | 0.06813 | 0.07006 | pass |
-| stop_e1_peak | stop.e1_peak_v | at least -1, at most 0.3 V | 0.02702 | 0.02762 | 0.0283 | pass |
+| bottom_gate_after_collapse | drivers.bottom_gate_after_collapse_v | at most 0.5 V | 3.587e-09 | 3.162e-09 | 2.636e-09 | pass |
+| thin_oxide_stress | sleep.device_max_v | at most 1.98 V | 0.3919 | 0.4768 | 0.2125 | pass |
+| stop_double_layer | stop.double_layer_mv | at most 50 mV | 0.06646 | 0.06812 | 0.07006 | pass |
+| stop_e1_peak | stop.e1_peak_v | at least -1, at most 0.3 V | 0.02702 | 0.02761 | 0.0283 | pass |
 | stop_e2_peak | stop.e2_peak_v | at least -1, at most 0.3 V | -1.974e-06 | -2.072e-06 | -2.222e-06 | pass |
 | stop_extra_phases | stop.extra_phases | at most 0 | 0 | 0 | 0 | pass |
 | stop_sleep_after_pulse | stop.sleep_after_pulse | at least 1 | 1 | 1 | 1 | pass |
-| output_resistance | output.output_resistance_mohm | at least 10 Mohm | 22.76 | 13.75 | 24.16 | pass |
-| charge_mismatch_cold_high | pulse.charge_mismatch_pct | at most 0.5 % | 0.003139 | 0.002813 | 0.003017 | pass |
-| charge_mismatch_cold_high_stretch | pulse.charge_mismatch_pct | at most 0.2 % | 0.003139 | 0.002813 | 0.003017 | stretch, pass |
-| channel_bottom_edge_fastest | pulse.bottom_edge_min_ns | at least 100 ns | 161.2 | 160.5 | 141.2 | pass |
-| channel_bottom_edge_slowest | pulse.bottom_edge_max_ns | at most 300 ns | 182.7 | 226.1 | 205.1 | pass |
-| swap_difference | pulse.swap_difference_pct | at most 0.05 % | 0.001663 | 0.001729 | 0.001795 | pass |
-| rest_residual | rest.residual_mv | at most 50 mV | 4.396 | 3.75 | 5.643 | pass |
-| charge_mismatch_low | pulse_low.charge_mismatch_pct | at most 0.5 % | 0.04781 | 0.06071 | 0.03814 | pass |
-| charge_mismatch_reset | reset.charge_mismatch_pct | at most 0.5 % | 0.04922 | 0.06036 | 0.04021 | pass |
-| compliance_full_scale | compliance.full_scale_ua | at least 600, at most 1400 uA | 985.8 | 835.4 | 1214 | pass |
-| boost_loop_full_scale | boost_loop.output_high_ua | at least 600, at most 1400 uA | 985.8 | 835.4 | 1214 | pass |
-| boost_loop_low_current | boost_loop.output_low_ua | at least 0.95, at most 2.22 uA | 1.57 | 1.331 | 1.939 | pass |
-| loss_margin | loss.loss_margin_v | at least 0.1 V | 0.2373 | 0.2096 | 0.245 | pass |
+| output_resistance | output.output_resistance_mohm | at least 10 Mohm | 22.96 | 13.94 | 31.92 | pass |
+| charge_mismatch_cold_high | pulse.charge_mismatch_pct | at most 0.5 % | 0.00265 | 0.002043 | 0.002839 | pass |
+| charge_mismatch_cold_high_stretch | pulse.charge_mismatch_pct | at most 0.2 % | 0.00265 | 0.002043 | 0.002839 | stretch, pass |
+| channel_bottom_edge_fastest | pulse.bottom_edge_min_ns | at least 100 ns | 160.4 | 154.4 | 143.8 | pass |
+| channel_bottom_edge_slowest | pulse.bottom_edge_max_ns | at most 300 ns | 182.7 | 226.5 | 197.3 | pass |
+| swap_difference | pulse.swap_difference_pct | at most 0.05 % | 0.001235 | 0.001038 | 0.001398 | pass |
+| rest_residual | rest.residual_mv | at most 50 mV | 4.39 | 3.663 | 5.701 | pass |
+| charge_mismatch_low | pulse_low.charge_mismatch_pct | at most 0.5 % | 0.04756 | 0.06077 | 0.04117 | pass |
+| charge_mismatch_reset | reset.charge_mismatch_pct | at most 0.5 % | 0.04894 | 0.05526 | 0.04057 | pass |
+| compliance_full_scale | compliance.full_scale_ua | at least 600, at most 1400 uA | 985.2 | 821.1 | 1238 | pass |
+| boost_loop_full_scale | boost_loop.output_high_ua | at least 600, at most 1400 uA | 985.2 | 821.1 | 1238 | pass |
+| boost_loop_low_current | boost_loop.output_low_ua | at least 0.95, at most 2.22 uA | 1.572 | 1.313 | 1.98 | pass |
+| loss_margin | loss.loss_margin_v | at least 0.1 V | 0.2373 | 0.2129 | 0.245 | pass |
 | loss_release_headroom | loss.release_headroom_v | at least 0.1 V | 0.2736 | 0.2685 | 0.3047 | pass |
-| reference_dip_recovery | ref_start.dip_recovery_us | at most 10 us | 0.7988 | 0.8381 | 0.553 | pass |
-| thin_oxide_edges | edges.device_max_v | at most 1.98 V | 1.851 | 1.676 | 2.021 | open |
-| full_scale_mismatch | range.full_scale_ua | at least 600, at most 1400 uA |  | 10 samples, 763.7 to 856.6 | 10 samples, 1137 to 1237 | pass |
+| reference_dip_recovery | ref_start.dip_recovery_us | at most 10 us | 0.7055 | 0.7163 | 0.7023 | pass |
+| thin_oxide_edges | edges.device_max_v | at most 1.98 V | 1.317 | 1.331 | 1.452 | pass |
+| full_scale_mismatch | range.full_scale_ua | at least 600, at most 1400 uA |  | 10 samples, 761.3 to 846.5 | 10 samples, 1169 to 1271 | pass |
 <!-- /results -->
 
-Run: `.ci/run`, which calls `make test`, on a clean clone of commit 6231161 with an empty HOME. Its verdicts were SIGNOFF OPEN for `signoff/tame_pulse.toml`, where thin_oxide_edges alone failed and is listed in `signoff/pending` and the three planted faults of the channel (fault_circuit, fault_circuit_model and fault_logic) were each caught, and SIGNOFF PASS for `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` (DRC in KLayout and Magic, LVS, each block's own row, and for tp_mirror the planted layout fault). The drawn blocks take 2158 um2 (tp_mirror) and 5707 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`.
+Run: `.ci/run`, which calls `make test`, on a clean clone of commit bb4f9d9 with an empty HOME, in 23.5 minutes. All three configurations ended SIGNOFF PASS: `signoff/tame_pulse.toml` with every row met and its three planted faults (fault_circuit, fault_circuit_model and fault_logic) each caught, and `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` with DRC in KLayout and Magic, LVS, each block's own row, and for tp_mirror the planted layout fault. The drawn blocks take 2158 um2 (tp_mirror) and 5707 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`.
 
 ![One pulse at the typical corner](doc/pulse_typical.png)
 
@@ -170,7 +170,7 @@ The plots need matplotlib (`python3 -m pip install matplotlib`).
 
 ## 5 Open items
 
-`signoff/pending` lists every unmet row with its figure. Every part of the specification is built, and the only row missed is thin_oxide_edges. It is missed at fast_hot, where VDD is the 1.98 V limit itself and 24 devices of tp_ref see up to 2.02 V for under 1 ns when PD is released. Three design attempts are recorded in `doc/failures/bias_dac_logic_overshoot.rst`. Also listed are short phases at the lowest currents, which the pulse sweep found unbalanced by 0.03 to 0.24 pC (4.7% of a 1 us phase at code 2 of the low range, while every 100 us pulse stays within 0.05%). The level shifters' input is on thick-oxide devices, because the 5 V output edges kicked their 1.8 V input inverters to 2.09 V (`doc/failures/shifter_input_kick.rst`). RST_N must be held low at power-up until VDD is within its range, because the sequencer has no power-on reset of its own. Every row of the blocks' shortest benches was met at the six crossings of `sim/crossings.toml` (doc/records.rst, section 7). Design failures met on the way are described in `doc/failures/`, runs kept outside continuous integration in `doc/records.rst`, the plan reviews with the coverage of each finding in `doc/design_review.rst`, and the drawn blocks in `doc/layout.rst`.
+`signoff/pending` lists every unmet row with its figure and every part not built yet. Every part of the specification is built and every row is met. The list holds one item found outside the rows, short phases at the lowest currents, which the pulse sweep found unbalanced by 0.03 to 0.24 pC (4.7% of a 1 us phase at code 2 of the low range, while every 100 us pulse stays within 0.05%). The reference and the level shifters' inputs are on thick-oxide devices, because at fast_hot VDD is the 1.98 V limit itself and the PD release and the 5 V output edges pushed their 1.8 V devices past it (`doc/failures/bias_dac_logic_overshoot.rst`, `doc/failures/shifter_input_kick.rst`). RST_N must be held low at power-up until VDD is within its range, because the sequencer has no power-on reset of its own. Every row of the blocks' shortest benches was met at the six crossings of `sim/crossings.toml` (doc/records.rst, section 7). Design failures met on the way are described in `doc/failures/`, runs kept outside continuous integration in `doc/records.rst`, the plan reviews with the coverage of each finding in `doc/design_review.rst`, and the drawn blocks in `doc/layout.rst`.
 
 ## 6 Repository
 
