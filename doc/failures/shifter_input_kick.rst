@@ -34,17 +34,17 @@ buffers that drive the shifters. tp_mirror and tp_boost come from their
 extracted layouts and every other block from its schematic. "Before" is the
 design of commit 6906978.
 
-=========================  ==================  ==================
-Figure                     before              after
-=========================  ==================  ==================
-ramp, channel              2.087 V (xmip)      1.859 V (tp_ref xcp)
-ramp, shifter buffers      1.851 V             1.903 V
-ramp_high, channel         2.086 V (xmip)      1.859 V (tp_ref xcp)
-ramp_high, shifter buffers 1.851 V             1.892 V
-=========================  ==================  ==================
+==========================  ==================  ====================
+Figure                      before              after
+==========================  ==================  ====================
+ramp, channel               2.087 V (xmip)      1.859 V (tp_ref xcp)
+ramp, shifter buffers       1.851 V             1.903 V
+ramp_high, channel          2.086 V (xmip)      1.859 V (tp_ref xcp)
+ramp_high, shifter buffers  1.851 V             1.892 V
+==========================  ==================  ====================
 
 The channel's largest voltage is now tp_ref's PGATE clamp xcp at the PD
-release, the case already open in the thin_oxide_edges row. Without tp_ref
+release, the case already open in the thin_oxide_edges row. tp_ref has since been moved onto g5v0d10v5 devices alone (attempt 4 of ``doc/failures/bias_dac_logic_overshoot.rst``), and the supply benches were not run again with it. Without tp_ref
 (``--within`` naming every other channel instance) the ramp run gives 1.438 V,
 on the DAC units. The buffers overshoot their own edges by up to 0.1 V, more
 than before, because the thick first gate loads them less than the 1.8 V
