@@ -680,6 +680,16 @@ wake and train benches at the typical corner with ``signoff sim`` and draws
 them with ``doc/plots.py``. tp_mirror and tp_boost are extracted layouts in
 every transistor run.
 
+.. image:: pulse_typical.png
+
+One pulse of code 63 of the high range with 100 us phases into the
+electrode model comes from the pulse bench at the typical corner of the
+clean-clone run of commit bb4f9d9 (``python3 doc/plot_pulse.py
+build/signoff/tame_pulse/spec/pulse/typical doc/pulse_typical.png`` after
+``make test``). EN rises one cycle before each phase while the top switches
+still short the current past the load, the two phases carry equal charge,
+and the electrode is shorted after the pulse.
+
 .. image:: output_current.png
 
 The output current at code 63 of the high range is shown against the load
