@@ -10,12 +10,11 @@ the train bench's run folders, between ".. model" and ".. /model".
     python3 doc/datasheet_table.py build/signoff/tame_pulse doc/datasheet.rst
 """
 
-import math
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import plots  # noqa: E402
 import results_table  # noqa: E402
 
 START, END = ".. electrical", ".. /electrical"
@@ -34,7 +33,6 @@ MODEL_FIGURES = [
     ("noise_charge_pc",        "pC",  "sigma of one phase's charge from current noise, estimate"),
     ("noise_difference_pc",    "pC",  "sigma of the two phases' charge difference, estimate"),
 ]
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 CONFIG = os.path.join("signoff", "tame_pulse.toml")
 
 # benches that are not transistor netlists
@@ -90,20 +88,13 @@ def table(rows, values, statuses):
 
 def train_figures(folder):
     """Figures that the train bench printed in one corner's run folder."""
-    path = os.path.join(folder, "command.log")
-    found = {}
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            match = FIGURE.match(line.strip())
-            if match:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise ValueError(f"{path}: {line.strip()!r} is not a number") from None
-    missing = [name for name, _, _ in MODEL_FIGURES if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
-    return found
+    names = [name for name, _, _ in MODEL_FIGURES]
+    if not os.path.exists(os.path.join(folder, "command.log")):
+        raise OSError(f"{folder}/command.log: missing")
+    try:
+        return plots.read_figures(folder, names, ("command.log",))
+    except plots.PlotError as error:
+        raise ValueError(str(error)) from None
 
 
 def model_table(source):

@@ -36,14 +36,15 @@ class PlotError(Exception):
 # Readers
 # ------------------------------------------------------------------------------
 
-def read_figures(folder, names):
-    """Figures printed as "name = number" by the deck (run.log) or by its
-    post script (post.log)."""
-    logs = [os.path.join(folder, "run.log"), os.path.join(folder, "post.log")]
-    if not os.path.exists(logs[0]):
-        raise PlotError(f"{logs[0]}: missing")
+def read_figures(folder, names, logs=("run.log", "post.log")):
+    """Figures printed as "name = number" into the logs of a run folder: by
+    the deck (run.log) and its post script (post.log), or by a command bench
+    (command.log). The first log must exist."""
+    paths = [os.path.join(folder, log) for log in logs]
+    if not os.path.exists(paths[0]):
+        raise PlotError(f"{paths[0]}: missing")
     found = {}
-    for path in filter(os.path.exists, logs):
+    for path in filter(os.path.exists, paths):
         with open(path, errors="replace") as handle:
             for line in handle:
                 match = FIGURE.match(line.strip())
@@ -54,7 +55,7 @@ def read_figures(folder, names):
                         raise PlotError(f"{path}: {line.strip()!r} is not a number") from None
     missing = [name for name in names if name not in found or not math.isfinite(found[name])]
     if missing:
-        raise PlotError(f"{folder}: no {', '.join(missing)} in run.log or post.log")
+        raise PlotError(f"{folder}: no {', '.join(missing)} in {' or '.join(logs)}")
     return found
 
 
@@ -94,21 +95,7 @@ TRAIN_FIGURES = ["full_scale_ua", "output_resistance_mohm", "range_ratio", "edge
 
 def read_train(folder):
     """The model's channel as the train bench fitted it, from its command.log."""
-    path = os.path.join(folder, "command.log")
-    if not os.path.exists(path):
-        raise PlotError(f"{path}: missing")
-    found = {}
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            match = FIGURE.match(line.strip())
-            if match and match.group(1) in TRAIN_FIGURES:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise PlotError(f"{path}: {line.strip()!r} is not a number") from None
-    missing = [name for name in TRAIN_FIGURES if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise PlotError(f"{path}: no {', '.join(missing)}")
+    found = read_figures(folder, TRAIN_FIGURES, ("command.log",))
     channel = stimulator.Channel(full_scale_a=found["full_scale_ua"] * 1e-6,
                                  output_ohm=found["output_resistance_mohm"] * 1e6,
                                  range_ratio=found["range_ratio"],
