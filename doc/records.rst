@@ -776,7 +776,10 @@ flow of seq_flow 274 s.
 The run of commit bb4f9d9, with tp_ref and the level-shifter inputs on
 thick-oxide devices, took 23.5 minutes (1409 s) and 159 CPU-minutes, with
 its spec check in 1182 s and its fault check in 162 s. All three
-configurations ended SIGNOFF PASS.
+configurations ended SIGNOFF PASS. The run of commit 065f545, which changes
+only documents and curves after it, took 23.1 minutes (1383 s) and 156
+CPU-minutes, again with SIGNOFF PASS on all three, and gave the same tables
+to the last printed digit.
 
 signoff starts the runs in the order of the rows, and the rows of the
 specification come first. The project's own rows are now listed with the
