@@ -119,8 +119,22 @@ def write_deck(environment, name, bench, edit=None, mismatch=False):
         handle.write("\n".join([lines[0], f".include {header}", f".include {netlist}",
                                 ".include kit_cells.spice"] + body) + "\n")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
+        handle.write(spice_init(environment))
     return folder
+
+
+def spice_init(environment):
+    """signoff's own ngspice settings with one thread a run. A .spiceinit in the
+    run folder hides the one in SPICE_USERINIT_DIR, so its lines are copied."""
+    lines = []
+    folder = environment.get("SPICE_USERINIT_DIR")
+    if folder:
+        path = os.path.join(folder, ".spiceinit")
+        if not os.path.exists(path):
+            raise BenchError(f"{path}: missing")
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    return "\n".join(lines + ["set num_threads=1"]) + "\n"
 
 
 def run_deck(folder):

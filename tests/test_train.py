@@ -225,3 +225,12 @@ def test_noise_deck_needs_its_source():
     assert any(line.startswith("noise v(noise_out) vvddh") for line in edited)
     with pytest.raises(train_bench.BenchError):
         train_bench.noise_deck([line for line in lines if not line.startswith("vvddh")])
+
+
+def test_spice_init_keeps_the_sign_off_settings(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\n")
+    text = train_bench.spice_init({"SPICE_USERINIT_DIR": str(tmp_path)})
+    assert text.splitlines() == ["set ngbehavior=hsa", "set numdgt=10", "set num_threads=1"]
+    assert train_bench.spice_init({}) == "set num_threads=1\n"
+    with pytest.raises(train_bench.BenchError):
+        train_bench.spice_init({"SPICE_USERINIT_DIR": str(tmp_path / "none")})
