@@ -331,18 +331,18 @@ first comment names the folder that it was written from.
      - train.residual_mv
      -
      - at most 50 mV
-     - 1.04
-     - 0.8689
-     - 1.34
+     - 1.044
+     - 0.8667
+     - 1.339
      - model
      - pass
    * - model_agreement
      - train.charge_error_pct
      -
      - at most 1 %
-     - 0.000651
-     - 0.000699
-     - 0.000963
+     - 0.0006443
+     - 0.0007
+     - 0.000956
      - model
      - pass
    * - sequencer_bench
@@ -684,7 +684,7 @@ every transistor run.
 
 One pulse of code 63 of the high range with 100 us phases into the
 electrode model comes from the pulse bench at the typical corner of the
-clean-clone run of commit bb4f9d9 (``python3 doc/plot_pulse.py
+clean-clone run of commit d15c2f7 (``python3 doc/plot_pulse.py
 build/signoff/tame_pulse/spec/pulse/typical doc/pulse_typical.png`` after
 ``make test``). EN rises one cycle before each phase while the top switches
 still short the current past the load, the two phases carry equal charge,
@@ -752,49 +752,49 @@ model's further figures are given in the following table.
      - fast_hot
    * - residual after 1000 pulses, code 63 of the low range, shorted
      - mV
-     - 0.1062
-     - 0.08821
-     - 0.137
+     - 0.1105
+     - 0.08608
+     - 0.1364
    * - residual after 1000 pulses, code 63 of the high range, not shorted
      - mV
-     - 104.4
-     - 87.15
-     - 133.8
+     - 104.8
+     - 86.93
+     - 133.7
    * - output resistance between 1 Ohm and 2 kOhm of load, code 63 high range
      - Mohm
-     - 255.8
-     - 127.2
-     - 33.01
+     - 253.3
+     - 128
+     - 33.24
    * - edge and swap charge of PHASE1
      - pC
-     - -0.9468
-     - -0.1709
-     - -0.867
+     - -0.934
+     - -0.1518
+     - -0.9025
    * - edge and swap charge of PHASE2
      - pC
-     - -0.7456
-     - -0.08958
-     - -0.6028
+     - -0.3127
+     - -0.2825
+     - -0.6849
    * - sigma of one DAC unit, from one mismatch sample
      - %
-     - 1.628
-     - 1.824
-     - 1.363
+     - 1.422
+     - 1.593
+     - 1.19
    * - sigma of the code 63 current from the unit spread
      - %
-     - 0.2051
-     - 0.2298
-     - 0.1717
+     - 0.1792
+     - 0.2007
+     - 0.15
    * - sigma of one phase's charge from current noise, estimate
      - pC
      - 29.02
-     - 25.73
-     - 32.9
+     - 25.78
+     - 32.83
    * - sigma of the two phases' charge difference, estimate
      - pC
      - 21.83
-     - 19.37
-     - 24.79
+     - 19.4
+     - 24.74
 
 .. /model
 
@@ -959,7 +959,7 @@ section 4.
 
 tp_mirror and tp_boost are drawn by ``layout/draw.py`` on g5v0d10v5
 devices, and are described in ``doc/layout.rst``. Both pass DRC in KLayout
-and Magic and LVS in the continuous-integration run of commit bb4f9d9
+and Magic and LVS in the continuous-integration run of commit d15c2f7
 (``.ci/run``). Their outlines, printed by ``make layout``, are given in the
 following table. The other blocks are not drawn yet.
 

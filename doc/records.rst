@@ -779,7 +779,9 @@ its spec check in 1182 s and its fault check in 162 s. All three
 configurations ended SIGNOFF PASS. The run of commit 065f545, which changes
 only documents and curves after it, took 23.1 minutes (1383 s) and 156
 CPU-minutes, again with SIGNOFF PASS on all three, and gave the same tables
-to the last printed digit.
+to the last printed digit. The run of commit d15c2f7, in which the train
+bench's decks run with signoff's own ngspice settings, took 20.4 minutes
+(1225 s) and 138 CPU-minutes, with SIGNOFF PASS on all three.
 
 signoff starts the runs in the order of the rows, and the rows of the
 specification come first. The project's own rows are now listed with the
@@ -856,6 +858,17 @@ The run of commit bb4f9d9, with the thick-oxide reference, gave residuals of
 0.00096%, output resistances of 255.8, 127.2 and 33.0 Mohm and a noise
 estimate of the phase difference of 21.8, 19.4 and 24.8 pC at typical,
 slow_cold and fast_hot. The datasheet's model table is written from that run.
+
+Up to commit d15c2f7 the train bench wrote a .spiceinit into each of its run
+folders, which hid the one that signoff provides, so its decks ran without
+signoff's ngspice settings (among them ngbehavior=hsa) and its full scale at
+typical was 985.8 uA against the pulse bench's 985.2 uA. With the settings
+copied into each run folder, the run of commit d15c2f7 gave residuals of
+1.044, 0.867 and 1.339 mV, model agreement within 0.00064, 0.00070 and
+0.00096%, output resistances of 253.3, 128.0 and 33.2 Mohm and edge and swap
+charges at typical of -0.934 and -0.313 pC. The datasheet's model table and
+train curve are written from that run, and the figures above are from the
+earlier settings.
 
 The planted fault fault_circuit_model draws the GNH diode 4 um wide in
 place of 20 um (``tests/faults/gnh_diode_narrow.patch``). signoff caught it

@@ -58,8 +58,8 @@ The following table gives every row of the sign-off configuration with its figur
 | reference_startup | ref_start.start_us | at most 10 us | 3.012 | 3.592 | 2.687 | pass |
 | idle_current | idle.supply_ua | at most 100 uA | 40.74 |  |  | pass |
 | power_down_current | sleep.supply_ua | at most 1 uA | 0.1674 | 0.1359 | 0.2475 | pass |
-| residual | train.residual_mv | at most 50 mV | 1.04 | 0.8689 | 1.34 | pass |
-| model_agreement | train.charge_error_pct | at most 1 % | 0.000651 | 0.000699 | 0.000963 | pass |
+| residual | train.residual_mv | at most 50 mV | 1.044 | 0.8667 | 1.339 | pass |
+| model_agreement | train.charge_error_pct | at most 1 % | 0.0006443 | 0.0007 | 0.000956 | pass |
 | sequencer_bench | seq_bench.failures | at most 0 | 0 |  |  | pass |
 | sequencer_reset | seq_reset.unknown_outputs | at most 0 | 0 |  |  | pass |
 | sequencer_routing | seq_flow.router_violations | at most 0 | 0 |  |  | pass |
@@ -98,7 +98,7 @@ The following table gives every row of the sign-off configuration with its figur
 | full_scale_mismatch | range.full_scale_ua | at least 600, at most 1400 uA |  | 10 samples, 761.3 to 846.5 | 10 samples, 1169 to 1271 | pass |
 <!-- /results -->
 
-Run: `.ci/run`, which calls `make test`, on a clean clone of commit bb4f9d9 with an empty HOME, in 23.5 minutes. All three configurations ended SIGNOFF PASS: `signoff/tame_pulse.toml` with every row met and its three planted faults (fault_circuit, fault_circuit_model and fault_logic) each caught, and `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` with DRC in KLayout and Magic, LVS, each block's own row, and for tp_mirror the planted layout fault. The drawn blocks take 2158 um2 (tp_mirror) and 5707 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`.
+Run: `.ci/run`, which calls `make test`, on a clean clone of commit d15c2f7 with an empty HOME, in 20.4 minutes. All three configurations ended SIGNOFF PASS: `signoff/tame_pulse.toml` with every row met and its three planted faults (fault_circuit, fault_circuit_model and fault_logic) each caught, and `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` with DRC in KLayout and Magic, LVS, each block's own row, and for tp_mirror the planted layout fault. The drawn blocks take 2158 um2 (tp_mirror) and 5707 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`.
 
 ![One pulse at the typical corner](doc/pulse_typical.png)
 
