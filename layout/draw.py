@@ -471,7 +471,6 @@ def tp_mirror():
     # parking devices and the enable inverter
     park = [
         Segment(0.5, 0.5, ["ENB", "VSS"], ["EN"]),
-        Segment(2.0, 0.5, ["IDAC", "VSS"], ["ENB"]),
         Segment(1.0, 0.5, ["VSS", "X"], ["ENB"]),
     ]
     layout.row(Row("n", park, gap=1.0))

@@ -60,7 +60,6 @@ xcout4       M          VG         X          VSS   sky130_fd_pr__nfet_g5v0d10v5
 * Parking while EN is low
 * ------------------------------------------------------------------------------
 
-xpark_gate   IDAC       ENB        VSS        VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xpark_x      X          ENB        VSS        VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 .ends tp_mirror
