@@ -156,6 +156,58 @@ def pulse_figures(run, vdd, swap_us=1.0):
 
 
 # ------------------------------------------------------------------------------
+# Small codes against the full scale of the same run
+# ------------------------------------------------------------------------------
+
+def dac_code(run, vdd, at):
+    """The code on the DAC lines D0 to D5 at one time."""
+    bits = [float(np.interp(at, run["time"], run[f"d{bit}"])) > vdd / 2 for bit in range(6)]
+    return sum(1 << bit for bit, high in enumerate(bits) if high)
+
+
+def split_pulses(run, vdd):
+    """The run cut between its two pulses, each part holding one whole pulse."""
+    level = vdd / 2
+    first = high_windows(run["time"], run["sn1"], level)
+    second = high_windows(run["time"], run["sn2"], level)
+    if len(first) != 2 or len(second) != 2:
+        raise MeasureError(f"sn1 and sn2: {len(first)} and {len(second)} windows, expected two pulses")
+    if not first[0][1] <= second[0][0] < second[0][1] <= first[1][0]:
+        raise MeasureError("the two pulses overlap")
+    cut = np.searchsorted(run["time"], 0.5 * (second[0][1] + first[1][0]))
+    return [{name: column[:cut + 1] for name, column in run.items()},
+            {name: column[cut:] for name, column in run.items()}]
+
+
+def low_code_figures(run, vdd):
+    """Charge of each phase of the second pulse against its code times the LSB
+    that the first pulse, at full scale, gives in the same run."""
+    parts = split_pulses(run, vdd)
+    pulses = [pulse_figures(part, vdd) for part in parts]
+    codes = []
+    for part in parts:
+        window = only_window(high_windows(part["time"], part["en"], vdd / 2)[:1], "en")
+        codes.append(dac_code(part, vdd, 0.5 * (window[0] + window[1])))
+    if codes[0] != 63 or not 0 < codes[1] < 63:
+        raise MeasureError(f"codes {codes[0]} and {codes[1]}, expected 63 and a smaller one")
+
+    lsb = pulses[0]["full_scale_ua"] * 1e-6 / 63
+    second = pulses[1]
+    errors = []
+    for charge, length in ((second["charge1_nc"], second["phase1_us"]), (second["charge2_nc"], second["phase2_us"])):
+        expected = codes[1] * lsb * length * 1e-6
+        errors.append((charge * 1e-9 / expected - 1) * 100)
+    return {
+        "full_scale_ua": pulses[0]["full_scale_ua"],
+        "code": codes[1],
+        "charge1_pc": second["charge1_nc"] * 1e3,
+        "charge2_pc": second["charge2_nc"] * 1e3,
+        "charge_error_pct": max(abs(error) for error in errors),
+        "charge_mismatch_pct": second["charge_mismatch_pct"],
+    }
+
+
+# ------------------------------------------------------------------------------
 # Bottom-switch gate edges
 # ------------------------------------------------------------------------------
 
@@ -207,16 +259,21 @@ def bottom_gate_edges(run, vdd):
 
 def settle_time(time, current, release, enabled_stop, tolerance):
     """Time from release until the current enters and stays in its final band."""
-    final = mean(time, current, enabled_stop - 2e-6, enabled_stop - 0.5e-6)
+    # The band ends 0.5 us before EN falls, because the mirror starts to turn
+    # off before EN crosses half of VDD.
+    stop = enabled_stop - 0.5e-6
+    final = mean(time, current, enabled_stop - 2e-6, stop)
     if final == 0:
         raise MeasureError("no load current")
-    span = (time > release) & (time < enabled_stop)
+    span = (time > release) & (time < stop)
     outside = np.nonzero(span & (np.abs(current - final) > tolerance * abs(final)))[0]
     if len(outside) == 0:
         raise MeasureError("load current never left its final value")
     last = outside[-1]
-    if time[last + 1] >= enabled_stop:
-        raise MeasureError("load current never settled")
+
+    # An unsettled wake is a failing figure, not a missing one.
+    if time[last + 1] >= stop:
+        return math.inf
     band = final + np.sign(current[last] - final) * tolerance * abs(final)
     t0, t1 = time[last], time[last + 1]
     v0, v1 = current[last], current[last + 1]
@@ -314,17 +371,20 @@ WAKE_COLUMNS = ["current", "pd_req", "sn1", "en"]
 STOP_COLUMNS = ["current", "sn1", "sn2", "pd", "double_layer", "e1_above", "e2_above"]
 REST_COLUMNS = ["sn1", "sn2", "double_layer"]
 GATE_COLUMNS = ["sn1", "sn2", "gn1", "gn2"]
+LOW_CODE_COLUMNS = PULSE_COLUMNS + [f"d{bit}" for bit in range(6)]
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("pulse", "wake", "stop", "rest", "gates"):
-        print("usage: measure.py pulse|wake|stop|rest|gates", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("pulse", "low_codes", "wake", "wake_low", "stop", "rest", "gates"):
+        print("usage: measure.py pulse|low_codes|wake|wake_low|stop|rest|gates", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
         if argv[1] == "pulse":
             figures = pulse_figures(read_wrdata(os.path.join(folder, "pulse.txt"), PULSE_COLUMNS), vdd)
+        elif argv[1] == "low_codes":
+            figures = low_code_figures(read_wrdata(os.path.join(folder, "low_codes.txt"), LOW_CODE_COLUMNS), vdd)
         elif argv[1] == "stop":
             figures = stop_figures(read_wrdata(os.path.join(folder, "stop.txt"), STOP_COLUMNS), vdd)
         elif argv[1] == "rest":
@@ -333,9 +393,12 @@ def main(argv):
             figures = bottom_gate_edges(read_wrdata(os.path.join(folder, "gates.txt"), GATE_COLUMNS), vdd)
         else:
             times = wake_times(read_wrdata(os.path.join(folder, "wake.txt"), WAKE_COLUMNS), vdd)
-            if len(times) != 2:
-                raise MeasureError(f"{len(times)} wakes, expected one on each range")
-            figures = {"wake_us": max(times), "wake_high_us": times[0], "wake_low_us": times[1]}
+            expected = 2 if argv[1] == "wake" else 1
+            if len(times) != expected:
+                raise MeasureError(f"{len(times)} wakes, expected {expected}")
+            figures = {"wake_us": max(times)}
+            if argv[1] == "wake":
+                figures.update(wake_high_us=times[0], wake_low_us=times[1])
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

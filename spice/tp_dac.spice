@@ -214,6 +214,27 @@ xdl62   LOW62    IREF_DAC  VDD      VDD      sky130_fd_pr__pfet_01v8       w=2.4
 xsl62   LOW62    LOW       IREF_DAC VSS      sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
+* IDAC park
+* ------------------------------------------------------------------------------
+
+* While EN is low and the channel is awake, one unit of the present range
+* holds the mirror gate at its level for code 1, so the smallest codes start
+* from a charged gate and both phases start from the same state. More units
+* park it higher, and code 1 then settles from above more slowly than it
+* charges from one unit. In power-down IDAC goes to VSS.
+
+* PARK_N = not (EN_N and PD_N)
+xpa1n   PARK_N   EN_N     PARK_M   VSS      sky130_fd_pr__nfet_g5v0d10v5  w=0.84  l=0.5   ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xpa2n   PARK_M   PD_N     VSS      VSS      sky130_fd_pr__nfet_g5v0d10v5  w=0.84  l=0.5   ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xpa1p   PARK_N   EN_N     VDD      VDD      sky130_fd_pr__pfet_g5v0d10v5  w=1.26  l=0.5   ad=0.3654  as=0.3654  pd=3.1    ps=3.1
+xpa2p   PARK_N   PD_N     VDD      VDD      sky130_fd_pr__pfet_g5v0d10v5  w=1.26  l=0.5   ad=0.3654  as=0.3654  pd=3.1    ps=3.1
+
+xkp     UP       PD_N     VDD      VDD      sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xup     UP       IREF_DAC VDD      VDD      sky130_fd_pr__pfet_01v8       w=2.4   l=3.6   ad=0.696   as=0.696   pd=5.38   ps=5.38     $ one DAC unit
+xwp     IDAC     PARK_N   UP       VDD      sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5   ad=1.16    as=1.16    pd=8.58   ps=8.58
+xpdi    IDAC     PD       VSS      VSS      sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5   ad=0.29    as=0.29    pd=2.58   ps=2.58
+
+* ------------------------------------------------------------------------------
 * Current units
 * ------------------------------------------------------------------------------
 

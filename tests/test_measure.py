@@ -408,3 +408,108 @@ def test_command_line_gates_garbled_file_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "gates.txt").write_text("0 0 0 0 0 0 0 nan\n" * 5)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "gates"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Wake at the smallest code
+# ------------------------------------------------------------------------------
+
+def test_unsettled_wake_is_a_failing_figure(tmp_path, monkeypatch, capsys):
+    run = synthetic_wake([0.5])
+    late = (run["time"] > 113.2 * US)
+    run["current"] = np.where(late, 1.05 * run["current"], run["current"])
+    assert measure.wake_times(run, VDD) == [np.inf]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    thin = {name: values[::10] for name, values in run.items()}
+    write_wrdata(tmp_path / "wake.txt", thin, measure.WAKE_COLUMNS)
+    assert measure.main(["measure.py", "wake_low"]) == 0
+    assert capsys.readouterr().out.strip() == "wake_us = 1e99"
+
+
+def test_wake_low_wants_one_wake(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    one = {name: values[::10] for name, values in synthetic_wake([0.5]).items()}
+    write_wrdata(tmp_path / "wake.txt", one, measure.WAKE_COLUMNS)
+    assert measure.main(["measure.py", "wake_low"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["wake_us"]) == pytest.approx(9.0 + 0.5 * np.log(100), abs=0.02)
+    assert measure.main(["measure.py", "wake"]) == 1
+    two = {name: values[::10] for name, values in synthetic_wake([0.5, 1.0]).items()}
+    write_wrdata(tmp_path / "wake.txt", two, measure.WAKE_COLUMNS)
+    assert measure.main(["measure.py", "wake_low"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Small codes against the full scale of the same run
+# ------------------------------------------------------------------------------
+
+def synthetic_pair(code, scale=(1.0, 1.0), full_scale=100e-6, full_code=63):
+    """Two pulses of 10 us phases: full_code from 0 us, then code from 60 us.
+    Each pulse has SN1 over 0-13 us, EN 1-12, SP2 swap at 2; SN2 20-33 us,
+    EN 21-32, SP1 swap at 22; scale multiplies the second pulse's phases."""
+    time = np.linspace(0, 120 * US, 240001)
+    current = np.zeros_like(time)
+    sn1, sn2, en, sp1, sp2 = [], [], [], [(0, 2 * US)], []
+    bits = {bit: [] for bit in range(6)}
+    for start, pulse_code, factors in ((0.0, full_code, (1.0, 1.0)), (60.0, code, scale)):
+        level = full_scale * pulse_code / 63
+        t = lambda offset: (start + offset) * US
+        current[(time > t(2)) & (time < t(12))] = -level * factors[0]
+        current[(time > t(22)) & (time < t(32))] = level * factors[1]
+        sn1.append((t(0), t(13)))
+        sn2.append((t(20), t(33)))
+        en += [(t(1), t(12)), (t(21), t(32))]
+        sp2.append((t(2), t(22)))
+        sp1.append((t(22), t(62) if start == 0 else 120 * US))
+        for bit in range(6):
+            if pulse_code >> bit & 1:
+                bits[bit].append((t(-0.5), t(40)))
+    run = {
+        "time": time,
+        "current": current,
+        "sn1": logic(time, sn1),
+        "sn2": logic(time, sn2),
+        "en": logic(time, en),
+        "sp1": logic(time, sp1),
+        "sp2": logic(time, sp2),
+    }
+    for bit in range(6):
+        run[f"d{bit}"] = logic(time, bits[bit])
+    return run
+
+
+def test_low_code_known_answer():
+    figures = measure.low_code_figures(synthetic_pair(6), VDD)
+    assert figures["code"] == 6
+    assert figures["full_scale_ua"] == pytest.approx(100, rel=1e-4)
+    assert figures["charge1_pc"] == pytest.approx(6 * 100 / 63 * 10, rel=1e-3)
+    assert figures["charge_error_pct"] < 0.1
+
+
+def test_low_code_error_in_either_phase():
+    first = measure.low_code_figures(synthetic_pair(1, scale=(1.03, 1.0)), VDD)
+    second = measure.low_code_figures(synthetic_pair(1, scale=(1.0, 0.97)), VDD)
+    assert first["charge_error_pct"] == pytest.approx(3.0, abs=0.1)
+    assert second["charge_error_pct"] == pytest.approx(3.0, abs=0.1)
+    double = measure.low_code_figures(synthetic_pair(1, scale=(2.0, 2.0)), VDD)
+    assert double["charge_error_pct"] == pytest.approx(100, rel=1e-2)
+
+
+def test_low_code_needs_full_scale_first():
+    with pytest.raises(measure.MeasureError):
+        measure.low_code_figures(synthetic_pair(6, full_code=31), VDD)
+    run = synthetic_pair(6)
+    run["sn2"] = logic(run["time"], [(20 * US, 33 * US)])
+    with pytest.raises(measure.MeasureError):
+        measure.low_code_figures(run, VDD)
+
+
+def test_missing_or_garbled_low_code_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "low_codes"]) == 1
+    row = " ".join(["0 1"] * len(measure.LOW_CODE_COLUMNS))
+    (tmp_path / "low_codes.txt").write_text(f"{row}\n{row[:-1]}x\n{row}\n")
+    assert measure.main(["measure.py", "low_codes"]) == 1
+    assert capsys.readouterr().out == ""

@@ -20,13 +20,16 @@ xbrst   rst_src   0 0 vdd vdd rst_n  sky130_fd_sc_hd__buf_2
 xbpdreq pdreq_src 0 0 vdd vdd pd_req sky130_fd_sc_hd__buf_2
 xbfire  fire_src  0 0 vdd vdd fire   sky130_fd_sc_hd__buf_2
 
-* static settings
-vcode0 code0 0 {vdd * (floor(code_bits / 1)  % 2)}
-vcode1 code1 0 {vdd * (floor(code_bits / 2)  % 2)}
-vcode2 code2 0 {vdd * (floor(code_bits / 4)  % 2)}
-vcode3 code3 0 {vdd * (floor(code_bits / 8)  % 2)}
-vcode4 code4 0 {vdd * (floor(code_bits / 16) % 2)}
-vcode5 code5 0 {vdd * (floor(code_bits / 32) % 2)}
+* settings
+* CODE follows code_bits, and code_next from code_next_at on. A deck that
+* steps the code sets both after including this file.
+.param code_next={code_bits} code_next_at=1
+vcode0 code0 0 pwl(0 {vdd * (floor(code_bits / 1) % 2)} {code_next_at} {vdd * (floor(code_bits / 1) % 2)} {code_next_at + 2n} {vdd * (floor(code_next / 1) % 2)})
+vcode1 code1 0 pwl(0 {vdd * (floor(code_bits / 2) % 2)} {code_next_at} {vdd * (floor(code_bits / 2) % 2)} {code_next_at + 2n} {vdd * (floor(code_next / 2) % 2)})
+vcode2 code2 0 pwl(0 {vdd * (floor(code_bits / 4) % 2)} {code_next_at} {vdd * (floor(code_bits / 4) % 2)} {code_next_at + 2n} {vdd * (floor(code_next / 4) % 2)})
+vcode3 code3 0 pwl(0 {vdd * (floor(code_bits / 8) % 2)} {code_next_at} {vdd * (floor(code_bits / 8) % 2)} {code_next_at + 2n} {vdd * (floor(code_next / 8) % 2)})
+vcode4 code4 0 pwl(0 {vdd * (floor(code_bits / 16) % 2)} {code_next_at} {vdd * (floor(code_bits / 16) % 2)} {code_next_at + 2n} {vdd * (floor(code_next / 16) % 2)})
+vcode5 code5 0 pwl(0 {vdd * (floor(code_bits / 32) % 2)} {code_next_at} {vdd * (floor(code_bits / 32) % 2)} {code_next_at + 2n} {vdd * (floor(code_next / 32) % 2)})
 vwidth0 width0 0 {vdd * (floor(width / 1)   % 2)}
 vwidth1 width1 0 {vdd * (floor(width / 2)   % 2)}
 vwidth2 width2 0 {vdd * (floor(width / 4)   % 2)}
