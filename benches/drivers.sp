@@ -188,6 +188,7 @@ rf_c     DL_C E2_C 1meg
 
 .control
 run
+wrdata top_off.txt v(vddh_off) v(gp_off) v(gp2_off)
 let vh     = vecmax(v(vddh))
 let vd     = vecmax(v(vdd))
 let low    = 0.1*vh

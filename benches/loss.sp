@@ -62,6 +62,7 @@ let sn_floor = (sn_out_vdd + sn_outb_vdd + abs(sn_out_vdd - sn_outb_vdd))/2
 let flip_floor_v = (sp_floor + sn_floor + abs(sp_floor - sn_floor))/2
 let loss_margin_v = lost_rise_vdd - flip_floor_v
 let release_headroom_v = 1.62 - lost_fall_vdd
-print lost_rise_vdd lost_fall_vdd flip_floor_v loss_margin_v release_headroom_v detector_current_na
+let hysteresis_v = lost_fall_vdd - lost_rise_vdd
+print lost_rise_vdd lost_fall_vdd flip_floor_v loss_margin_v release_headroom_v hysteresis_v detector_current_na
 .endc
 .end

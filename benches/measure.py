@@ -208,6 +208,30 @@ def low_code_figures(run, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Top switches while VDD is absent
+# ------------------------------------------------------------------------------
+
+def top_off_time(run):
+    """Longest time that either top-switch gate stays above half of VDDH, that
+    is, either top switch is driven off and the electrode floats."""
+    time = run["time"]
+    gate = np.maximum(run["gp1"], run["gp2"])
+    off = gate > 0.5 * run["vddh"]
+    if np.max(run["vddh"]) < 1.0:
+        raise MeasureError("VDDH never comes up")
+    longest, start = 0.0, None
+    for index, state in enumerate(off):
+        if state and start is None:
+            start = time[index]
+        elif not state and start is not None:
+            longest = max(longest, time[index] - start)
+            start = None
+    if start is not None:
+        longest = max(longest, time[-1] - start)
+    return longest * 1e6
+
+
+# ------------------------------------------------------------------------------
 # Bottom-switch gate edges
 # ------------------------------------------------------------------------------
 
@@ -372,11 +396,12 @@ STOP_COLUMNS = ["current", "sn1", "sn2", "pd", "double_layer", "e1_above", "e2_a
 REST_COLUMNS = ["sn1", "sn2", "double_layer"]
 GATE_COLUMNS = ["sn1", "sn2", "gn1", "gn2"]
 LOW_CODE_COLUMNS = PULSE_COLUMNS + [f"d{bit}" for bit in range(6)]
+TOP_OFF_COLUMNS = ["vddh", "gp1", "gp2"]
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("pulse", "low_codes", "wake", "wake_low", "stop", "rest", "gates"):
-        print("usage: measure.py pulse|low_codes|wake|wake_low|stop|rest|gates", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("pulse", "low_codes", "wake", "wake_low", "stop", "rest", "gates", "top_off"):
+        print("usage: measure.py pulse|low_codes|wake|wake_low|stop|rest|gates|top_off", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -385,6 +410,8 @@ def main(argv):
             figures = pulse_figures(read_wrdata(os.path.join(folder, "pulse.txt"), PULSE_COLUMNS), vdd)
         elif argv[1] == "low_codes":
             figures = low_code_figures(read_wrdata(os.path.join(folder, "low_codes.txt"), LOW_CODE_COLUMNS), vdd)
+        elif argv[1] == "top_off":
+            figures = {"top_off_us": top_off_time(read_wrdata(os.path.join(folder, "top_off.txt"), TOP_OFF_COLUMNS))}
         elif argv[1] == "stop":
             figures = stop_figures(read_wrdata(os.path.join(folder, "stop.txt"), STOP_COLUMNS), vdd)
         elif argv[1] == "rest":

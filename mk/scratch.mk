@@ -12,7 +12,8 @@ SCRATCH_DIR   = $(SCRATCH_ROOT)/$(notdir $(basename $(PATCH))).$(subst $(space),
 space        := $(subst ,, )
 
 .PHONY: scratch scratch-gate-level-output scratch-gate-level-pulse scratch-gnh-width \
-        scratch-driver-load scratch-driver-load-pulse scratch-vdd-loss
+        scratch-driver-load scratch-driver-load-pulse scratch-vdd-loss \
+        scratch-idac-park scratch-loss-hold
 
 scratch:
 	@test -n "$(PATCH)" -a -n "$(BENCH)" || { echo "scratch: set PATCH and BENCH" >&2; exit 2; }
@@ -45,3 +46,13 @@ scratch-driver-load-pulse:
 # output bench against the GNH diode width: make scratch-gnh-width CORNER=slow_cold WIDTH=10
 scratch-gnh-width:
 	$(MAKE) scratch PATCH=tests/scratch/gnh_width_parameter.patch BENCH=output AT="--at temp=0 --at vddh=5.5 --at gnh_w=$(WIDTH)"
+
+# lowest codes with IDAC pulled to VSS while EN is low
+scratch-idac-park:
+	$(MAKE) scratch PATCH=tests/scratch/idac_park_at_vss.patch BENCH=wake_low
+	$(MAKE) scratch PATCH=tests/scratch/idac_park_at_vss.patch BENCH=low_codes AT="--at code_next=1"
+
+# VDD loss detector without its hold
+scratch-loss-hold:
+	$(MAKE) scratch PATCH=tests/scratch/loss_detector_no_hold.patch BENCH=drivers
+	$(MAKE) scratch PATCH=tests/scratch/loss_detector_no_hold.patch BENCH=loss

@@ -23,8 +23,9 @@ xdecouple    GNH        VSS                         sky130_fd_pr__cap_mim_m3_1  
 * ------------------------------------------------------------------------------
 * A ratioed stage compares VDD against a starved pull-up from VDDH. Its
 * pull-down needs a thick threshold plus an overdrive, as the shifters' own
-* pull-downs do, so LOST switches at VDD 1.17 to 1.35 V, above the
-* lowest VDD at which every shifter still flips. The pull-up's gates sit on
+* pull-downs do, so LOST asserts at VDD 1.27 to 1.30 V, above the
+* lowest VDD at which every shifter still flips, and releases at 1.42 to
+* 1.44 V. The pull-up's gates sit on
 * VSS, so its current follows VDDH as the shifters' PMOS do. Two inverters
 * turn RAW's slow transfer into one fast LOST edge, so the clearing and
 * setting devices of the shifters act together.
@@ -63,6 +64,14 @@ xlost_up29  UP29       VSS        UP28       VDDH  sky130_fd_pr__pfet_g5v0d10v5 
 xlost_up30  UP30       VSS        UP29       VDDH  sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.122  as=0.122  pd=1.42   ps=1.42
 xlost_up31  UP31       VSS        UP30       VDDH  sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.122  as=0.122  pd=1.42   ps=1.42
 xlost_up32  RAW        VSS        UP31       VDDH  sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+* hold
+* The capacitor carries RAW up with VDDH, because the starved pull-up cannot
+* follow a 0.5 V/us VDDH ramp while VDD is absent. Once LOST is asserted, the
+* feedback device shorts the last eight pull-up devices, so VDD must rise
+* about 0.13 V above the assert level to release LOST.
+xlost_fb     RAW        LOST_B     UP24       VDDH  sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xlost_cap    VDDH       RAW                         sky130_fd_pr__cap_mim_m3_1   w=7     l=7
 
 * edge
 xlost_in     LOST_B     RAW        VSS        VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=1    ad=0.122  as=0.122  pd=1.42   ps=1.42   $ input rests at a rail, so no static current

@@ -513,3 +513,48 @@ def test_missing_or_garbled_low_code_file_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "low_codes.txt").write_text(f"{row}\n{row[:-1]}x\n{row}\n")
     assert measure.main(["measure.py", "low_codes"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------------------------
+# Top switches while VDD is absent
+# ------------------------------------------------------------------------------
+
+def synthetic_ramp(off_windows):
+    """VDDH ramps to 5 V in 10 us; each top gate sits at VSS except in its windows."""
+    time = np.linspace(0, 20 * US, 20001)
+    vddh = np.clip(time / (10 * US), 0, 1) * 5.0
+    gates = {}
+    for name, windows in off_windows.items():
+        high = logic(time, windows) / VDD
+        gates[name] = high * vddh
+    return {"time": time, "vddh": vddh, "gp1": gates["gp1"], "gp2": gates["gp2"]}
+
+
+def test_top_off_known_answer():
+    run = synthetic_ramp({"gp1": [(8 * US, 12 * US)], "gp2": [(3 * US, 3.5 * US)]})
+    assert measure.top_off_time(run) == pytest.approx(4.0, abs=0.02)
+    assert measure.top_off_time(synthetic_ramp({"gp1": [], "gp2": []})) == 0.0
+
+
+def test_top_off_longest_in_both_orders():
+    first = synthetic_ramp({"gp1": [(3 * US, 5 * US)], "gp2": [(8 * US, 9 * US)]})
+    second = synthetic_ramp({"gp1": [(8 * US, 9 * US)], "gp2": [(3 * US, 5 * US)]})
+    assert measure.top_off_time(first) == pytest.approx(2.0, abs=0.02)
+    assert measure.top_off_time(second) == pytest.approx(2.0, abs=0.02)
+
+
+def test_top_off_to_the_end_counts():
+    run = synthetic_ramp({"gp1": [(15 * US, 25 * US)], "gp2": []})
+    assert measure.top_off_time(run) == pytest.approx(5.0, abs=0.02)
+
+
+def test_top_off_without_vddh_or_file_fails(tmp_path, monkeypatch, capsys):
+    run = synthetic_ramp({"gp1": [], "gp2": []})
+    run["vddh"] = 0 * run["vddh"]
+    with pytest.raises(measure.MeasureError):
+        measure.top_off_time(run)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "top_off"]) == 1
+    (tmp_path / "top_off.txt").write_text("0 1 0 1 0 x\n" * 4)
+    assert measure.main(["measure.py", "top_off"]) == 1
+    assert capsys.readouterr().out == ""
