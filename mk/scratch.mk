@@ -49,10 +49,10 @@ scratch-gnh-width:
 
 # lowest codes with IDAC pulled to VSS while EN is low
 scratch-idac-park:
-	$(MAKE) scratch PATCH=tests/scratch/idac_park_at_vss.patch BENCH=wake_low
+	-$(MAKE) scratch PATCH=tests/scratch/idac_park_at_vss.patch BENCH=wake_low
 	$(MAKE) scratch PATCH=tests/scratch/idac_park_at_vss.patch BENCH=low_codes AT="--at code_next=1"
 
 # VDD loss detector without its hold
 scratch-loss-hold:
-	$(MAKE) scratch PATCH=tests/scratch/loss_detector_no_hold.patch BENCH=drivers
+	-$(MAKE) scratch PATCH=tests/scratch/loss_detector_no_hold.patch BENCH=drivers
 	$(MAKE) scratch PATCH=tests/scratch/loss_detector_no_hold.patch BENCH=loss
