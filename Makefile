@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 JOBS    ?= 2
 
-.PHONY: all build layout layout-png level-check pulse bench sweep step-check unit signoff test sizing clean
+.PHONY: all setup build layout layout-png level-check pulse bench sweep step-check unit signoff test sizing clean
 
 all: build
 
@@ -18,10 +18,28 @@ include mk/records.mk
 include mk/plots.mk
 
 # ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+# Installed once for each change of the lists, so every target that runs
+# Python works on a fresh machine.
+
+PIP := $(PYTHON) -m pip install -q --disable-pip-version-check
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	$(PIP) -r requirements.txt
+	mkdir -p build && touch $@
+
+build/setup-plots.stamp: requirements-plots.txt build/setup.stamp
+	$(PIP) -r requirements-plots.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
 
-build: seq seq-cells layout
+build: setup seq seq-cells layout
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -74,7 +92,7 @@ step-check: build
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

@@ -12,7 +12,7 @@ TRAIN_RUN  := $(SIM_ROOT)/tame_pulse.sim.train/spec/train/typical
 
 .PHONY: plots plot-runs
 
-plots: plot-runs
+plots: plot-runs build/setup-plots.stamp
 	$(PYTHON) doc/plots.py output $(OUTPUT_RUN) doc/output_current.png
 	$(PYTHON) doc/plots.py dnl $(DNL_RUN) doc/dnl_typical.png
 	$(PYTHON) doc/plots.py wake $(WAKE_RUN) doc/wake_typical.png
