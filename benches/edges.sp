@@ -71,7 +71,7 @@ cw_pdh        PDH        0  30f
 .save v(xdac.pd_n) v(xdac.en_n) v(xdac.enable) v(xdac.enable_m) v(xdac.low) v(xdac.low_m)
 .save v(xdac.sel_n0) v(xdac.sel_n1) v(xdac.sel_n2) v(xdac.sel_n3) v(xdac.sel_n4) v(xdac.sel_n5)
 .save v(xdac.sel_m0) v(xdac.sel_m1) v(xdac.sel_m2) v(xdac.sel_m3) v(xdac.sel_m4) v(xdac.sel_m5)
-.save v(xdac.u0) v(xdac.u1) v(xdac.u2) v(xdac.u3) v(xdac.u4) v(xdac.u5)
+.save v(xdac.u0) v(xdac.u1) v(xdac.u2) v(xdac.u3) v(xdac.u4) v(xdac.u5) v(xdac.up)
 .save v(xdac.base0) v(xdac.base1) v(xdac.base2) v(xdac.base3) v(xdac.base4) v(xdac.base5) v(xdac.base6)
 .save v(xdac.low0) v(xdac.low1) v(xdac.low2) v(xdac.low3) v(xdac.low4) v(xdac.low5) v(xdac.low6)
 .save v(xdac.low7) v(xdac.low8) v(xdac.low9) v(xdac.low10) v(xdac.low11) v(xdac.low12) v(xdac.low13)

@@ -208,6 +208,37 @@ def low_code_figures(run, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Output stack voltages
+# ------------------------------------------------------------------------------
+
+def stack_figures(run, vdd, settle_s=1e-6):
+    """Peaks of the bridge nodes above VDDH over the run, and the largest
+    drain-source voltage of each device of the output stack while it carries
+    the phase current (EN high, less settle_s at each end)."""
+    level = vdd / 2
+    time = run["time"]
+    vddh = run["vddh"]
+    unit = cascode = switch = -math.inf
+    for side, electrode in (("sn1", "e1"), ("sn2", "e2")):
+        windows = [w for w in high_windows(time, run["en"], level)
+                   if float(np.interp(0.5 * (w[0] + w[1]), time, run[side])) > level]
+        if not windows:
+            raise MeasureError(f"no enabled window with {side} on")
+        for start, stop in windows:
+            inside = (time >= start + settle_s) & (time <= stop - settle_s)
+            unit = max(unit, float(np.max(run["x"][inside])))
+            cascode = max(cascode, float(np.max((run["m"] - run["x"])[inside])))
+            switch = max(switch, float(np.max((run[electrode] - run["m"])[inside])))
+    return {
+        "e1_peak_v": float(np.max(run["e1"] - vddh)),
+        "e2_peak_v": float(np.max(run["e2"] - vddh)),
+        "unit_vds_v": unit,
+        "cascode_vds_v": cascode,
+        "switch_vds_v": switch,
+    }
+
+
+# ------------------------------------------------------------------------------
 # Top switches while VDD is absent
 # ------------------------------------------------------------------------------
 
@@ -397,11 +428,12 @@ REST_COLUMNS = ["sn1", "sn2", "double_layer"]
 GATE_COLUMNS = ["sn1", "sn2", "gn1", "gn2"]
 LOW_CODE_COLUMNS = PULSE_COLUMNS + [f"d{bit}" for bit in range(6)]
 TOP_OFF_COLUMNS = ["vddh", "gp1", "gp2"]
+STACK_COLUMNS = ["e1", "e2", "vddh", "m", "x", "sn1", "sn2", "en"]
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("pulse", "low_codes", "wake", "wake_low", "stop", "rest", "gates", "top_off"):
-        print("usage: measure.py pulse|low_codes|wake|wake_low|stop|rest|gates|top_off", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("pulse", "low_codes", "stack", "wake", "wake_low", "stop", "rest", "gates", "top_off"):
+        print("usage: measure.py pulse|low_codes|stack|wake|wake_low|stop|rest|gates|top_off", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -410,6 +442,8 @@ def main(argv):
             figures = pulse_figures(read_wrdata(os.path.join(folder, "pulse.txt"), PULSE_COLUMNS), vdd)
         elif argv[1] == "low_codes":
             figures = low_code_figures(read_wrdata(os.path.join(folder, "low_codes.txt"), LOW_CODE_COLUMNS), vdd)
+        elif argv[1] == "stack":
+            figures = stack_figures(read_wrdata(os.path.join(folder, "stack.txt"), STACK_COLUMNS), vdd)
         elif argv[1] == "top_off":
             figures = {"top_off_us": top_off_time(read_wrdata(os.path.join(folder, "top_off.txt"), TOP_OFF_COLUMNS))}
         elif argv[1] == "stop":

@@ -15,7 +15,16 @@ SUPPLY_JOBS       ?= 2
 
 LOSS              := sim/loss.toml
 
-.PHONY: crossings dnl300 ramp dip loss unfixed-full_scale unfixed-dip unfixed-dip_start unfixed-dip_event unfixed-edges
+.PHONY: electrode crossings dnl300 ramp dip loss unfixed-full_scale unfixed-dip unfixed-dip_start unfixed-dip_event unfixed-edges
+
+# ------------------------------------------------------------------------------
+# Electrode with a smaller double layer
+# ------------------------------------------------------------------------------
+
+# pulse into 80 nF, which prints the bridge-node peaks above VDDH and the stack
+# voltages: make electrode CORNER=fast_hot
+electrode: build
+	$(SIGNOFF) sim $(CONFIG) pulse --corner $(CORNER) --samples 0 --at layer_capacitance=80n --out build/electrode
 
 # ------------------------------------------------------------------------------
 # Crossings

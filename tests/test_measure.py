@@ -558,3 +558,53 @@ def test_top_off_without_vddh_or_file_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "top_off.txt").write_text("0 1 0 1 0 x\n" * 4)
     assert measure.main(["measure.py", "top_off"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------------------------
+# Output stack voltages
+# ------------------------------------------------------------------------------
+
+def synthetic_stack(e2_peak=-0.1, cascode=(2.0, 2.5)):
+    """PHASE1 (SN1, EN over 10-110 us) then PHASE2 (SN2, EN over 120-220 us);
+    X at 0.3 V, M at 0.3 V plus the cascode's drain-source voltage of the phase."""
+    time = np.linspace(0, 240 * US, 24001)
+    first = (time > 10 * US) & (time < 110 * US)
+    second = (time > 120 * US) & (time < 220 * US)
+    x = np.where(first | second, 0.3, 0.0)
+    m = x + np.where(first, cascode[0], 0.0) + np.where(second, cascode[1], 0.0)
+    e1 = np.where(first, 4.0, 5.0)
+    e2 = np.where(second, 3.5, 5.0 + e2_peak * (time > 200 * US))
+    return {
+        "time": time, "e1": e1, "e2": e2, "vddh": np.full_like(time, 5.0), "m": m, "x": x,
+        "sn1": logic(time, [(5 * US, 112 * US)]),
+        "sn2": logic(time, [(115 * US, 222 * US)]),
+        "en": logic(time, [(10 * US, 110 * US), (120 * US, 220 * US)]),
+    }
+
+
+def test_stack_known_answer():
+    figures = measure.stack_figures(synthetic_stack(), VDD)
+    assert figures["unit_vds_v"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["cascode_vds_v"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["switch_vds_v"] == pytest.approx(4.0 - 2.3, abs=1e-6)
+    assert figures["e1_peak_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["e2_peak_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_stack_worst_phase_in_both_orders():
+    early = measure.stack_figures(synthetic_stack(cascode=(2.9, 2.0)), VDD)
+    late = measure.stack_figures(synthetic_stack(cascode=(2.0, 2.9)), VDD)
+    assert early["cascode_vds_v"] == pytest.approx(2.9, abs=1e-6)
+    assert late["cascode_vds_v"] == pytest.approx(2.9, abs=1e-6)
+    above = measure.stack_figures(synthetic_stack(e2_peak=0.2), VDD)
+    assert above["e2_peak_v"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_stack_without_a_phase_fails(tmp_path, monkeypatch, capsys):
+    run = synthetic_stack()
+    run["sn2"] = np.zeros_like(run["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.stack_figures(run, VDD)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "stack"]) == 1
+    assert capsys.readouterr().out == ""
