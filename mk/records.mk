@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 CROSSINGS         := sim/crossings.toml
-CROSSING_CORNERS  := ss_cold_low,ff_hot_low,ss_rlow_hot,ff_rhigh_cold,vdd_low_vddh_high,vdd_high_vddh_low
+CROSSING_CORNERS  ?= ss_cold_low,ff_hot_low,ss_rlow_hot,ss_rlow_cold,ff_rhigh_cold,vdd_low_vddh_high,vdd_high_vddh_low
 CROSSING_BENCHES  ?= range ref_start compliance boost_loop drivers wake
 CROSSING_JOBS     ?= 3
 
@@ -24,7 +24,7 @@ LOSS              := sim/loss.toml
 # pulse into 80 nF, which prints the bridge-node peaks above VDDH and the stack
 # voltages: make electrode CORNER=fast_hot
 electrode: build
-	$(SIGNOFF) sim $(CONFIG) pulse --corner $(CORNER) --samples 0 --at layer_capacitance=80n --out build/electrode
+	-$(SIGNOFF) sim $(CONFIG) pulse --corner $(CORNER) --samples 0 --at layer_capacitance=80n --out build/electrode
 
 # ------------------------------------------------------------------------------
 # Crossings
