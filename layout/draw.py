@@ -12,6 +12,7 @@ import gdstk
 
 LAYER = {
     "nwell":   (64, 20),
+    "nwelllbl": (64, 5),
     "diff":    (65, 20),
     "tap":     (65, 44),
     "poly":    (66, 20),
@@ -52,7 +53,14 @@ TAP_GAP   = 0.60    # diffusion or lane zone to the tap row
 WELL_ENC  = 0.50
 NWELL_GAP = 1.50
 STRAP_W   = 0.50
-STRAP_STEP = 1.00
+STRAP_GAP = 0.50
+HEAVY_H   = 1.60    # lanes of the stimulation current, four via1 rows
+HEAVY_W   = 1.00    # straps of the stimulation current, two via2 columns
+RING_GAP  = 1.00    # rows to a guard ring
+RING_W    = 0.41
+
+# GDS property on the gate poly of every matched finger, read by matching.py
+MATCH_ATTR = 61
 
 
 def snap(value):
@@ -63,11 +71,14 @@ class Canvas:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
 
-    def rect(self, layer, x0, y0, x1, y1):
+    def rect(self, layer, x0, y0, x1, y1, match=None):
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         number, datatype = LAYER[layer]
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+        shape = gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype)
+        if match:
+            shape.set_gds_property(MATCH_ATTR, match)
+        self.cell.add(shape)
 
     def cuts(self, layer, x0, y0, x1, y1, size, space):
         """Fill a box with as many cuts as fit, centred."""
@@ -105,9 +116,10 @@ class Segment:
     of each finger, so len(nets) == len(gates) + 1.
     """
 
-    def __init__(self, w, l, nets, gates):
+    def __init__(self, w, l, nets, gates, match=None):
         assert len(nets) == len(gates) + 1
         self.w, self.l, self.nets, self.gates = w, l, nets, gates
+        self.match = match
 
     @property
     def length(self):
@@ -173,21 +185,69 @@ class ResistorRow:
 # ------------------------------------------------------------------------------
 
 class Layout:
-    def __init__(self, name, ground):
+    def __init__(self, name, ground, heavy=()):
         self.canvas = Canvas(name)
         self.ground = ground
+        self.heavy = set(heavy)
         self.lanes = []       # (net, y0, y1, x0, x1) in met2
         self.wells = []       # (net, x0, y0, x1, y1) before enclosure
         self.extent = [0.0, 0.0, 0.0, 0.0]
+        self.ringed = None    # rows drawn since ring_start
         self.y = 0.0
 
     def grow(self, x0, y0, x1, y1):
         self.extent = [min(self.extent[0], x0), min(self.extent[1], y0),
                        max(self.extent[2], x1), max(self.extent[3], y1)]
+        if self.ringed is not None:
+            box = self.ringed
+            self.ringed = [min(box[0], x0), min(box[1], y0), max(box[2], x1), max(box[3], y1)]
 
     def lane(self, net, y, x0, x1, height=LANE_H):
         self.lanes.append([net, snap(y), snap(y + height), snap(x0), snap(x1)])
         return self.lanes[-1]
+
+    def lane_height(self, net):
+        return HEAVY_H if net in self.heavy else LANE_H
+
+    def over_height(self, net):
+        return HEAVY_H if net in self.heavy else 1.0
+
+    # --------------------------------------------------------------------------
+    # Guard ring
+    # --------------------------------------------------------------------------
+
+    def ring_start(self):
+        self.ring_base = self.y
+        self.y += RING_W + RING_GAP
+        self.ringed = [float("inf"), float("inf"), float("-inf"), float("-inf")]
+
+    def ring_end(self, net, well=None):
+        canvas = self.canvas
+        box, self.ringed = self.ringed, None
+        x0, x1 = box[0] - RING_GAP - RING_W, box[2] + RING_GAP + RING_W
+        y0, y1 = self.ring_base, max(box[3], self.y) + RING_GAP + RING_W
+        implant = "nsdm" if well else "psdm"
+        sides = [(x0, y0, x1, y0 + RING_W), (x0, y1 - RING_W, x1, y1),
+                 (x0, y0, x0 + RING_W, y1), (x1 - RING_W, y0, x1, y1)]
+        for index, (a0, b0, a1, b1) in enumerate(sides):
+            canvas.rect("tap", a0, b0, a1, b1)
+            canvas.rect(implant, a0 - 0.125, b0 - 0.125, a1 + 0.125, b1 + 0.125)
+            canvas.rect("li", a0 + 0.04, b0 + 0.04, a1 - 0.04, b1 - 0.04)
+            canvas.rect("met1", a0 + 0.035, b0 + 0.035, a1 - 0.035, b1 - 0.035)
+            if index < 2:
+                canvas.cuts("licon", a0 + 0.12, b0 + 0.12, a1 - 0.12, b1 - 0.12, CUT, 0.34)
+                canvas.cuts("mcon", a0 + 0.2, b0 + 0.12, a1 - 0.2, b1 - 0.12, CUT, 0.36)
+            else:
+                canvas.cuts("licon", a0 + 0.12, b0 + RING_W + 0.2, a1 - 0.12, b1 - RING_W - 0.2, CUT, 0.34)
+                canvas.cuts("mcon", a0 + 0.12, b0 + RING_W + 0.2, a1 - 0.12, b1 - RING_W - 0.2, CUT, 0.36)
+
+        # ring joins its net through a lane along the bottom side
+        self.lane(net, y0 - 0.045, x0 + 0.1, x1 - 0.1)
+        canvas.via1(x0 + 0.1, y0 + 0.035, x1 - 0.1, y0 + RING_W - 0.035)
+        if well:
+            self.wells.append([well, x0, y0, x1, y1])
+        self.grow(x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        self.y = y1
 
     # --------------------------------------------------------------------------
     # Tap row
@@ -226,10 +286,12 @@ class Layout:
         # lanes for sources and drains, below the diffusion
         below = row.sd_nets()
         lane_y = {}
-        for index, net in enumerate(below):
-            lane_y[net] = self.y + index * LANE_STEP
+        y = self.y
+        for net in below:
+            lane_y[net] = y
+            y += self.lane_height(net) + LANE_STEP - LANE_H
         if below:
-            self.y += (len(below) - 1) * LANE_STEP + LANE_H + ZONE_GAP
+            self.y = y - (LANE_STEP - LANE_H) + ZONE_GAP
         y0 = self.y
         tallest = max(s.w for s in row.segments)
 
@@ -251,11 +313,12 @@ class Layout:
                 low = lane_y[net] if net in lane_y else li_low - 0.06
                 canvas.rect("met1", centre - STRIP_W / 2, low, centre + STRIP_W / 2, li_high + 0.03)
                 if net in lane_y:
-                    canvas.via1(centre - STRIP_W / 2, lane_y[net], centre + STRIP_W / 2, lane_y[net] + LANE_H)
+                    height = self.lane_height(net)
+                    canvas.via1(centre - STRIP_W / 2, lane_y[net], centre + STRIP_W / 2, lane_y[net] + height)
                 if net in row.over:
-                    share = row.over[net]
-                    middle = y0 + share * w
-                    canvas.via1(centre - STRIP_W / 2, middle - 0.5, centre + STRIP_W / 2, middle + 0.5)
+                    half = self.over_height(net) / 2
+                    middle = y0 + row.over[net] * w
+                    canvas.via1(centre - STRIP_W / 2, middle - half, centre + STRIP_W / 2, middle + half)
 
             # gate fingers, and one bar for each run of fingers on one net
             start = 0
@@ -266,7 +329,7 @@ class Layout:
                 right = x + SD + (k - 1) * (SD + l) + l
                 for finger in range(start, k):
                     gx = x + SD + finger * (SD + l)
-                    canvas.rect("poly", gx, y0 - ENDCAP, gx + l, y0 + w + BAR_GAP)
+                    canvas.rect("poly", gx, y0 - ENDCAP, gx + l, y0 + w + BAR_GAP, match=segment.match)
                 bar_y = y0 + w + BAR_GAP
                 canvas.rect("poly", left, bar_y, right, bar_y + BAR_H)
                 canvas.rect("npc", left - 0.1, bar_y - 0.1, right + 0.1, bar_y + BAR_H + 0.1)
@@ -293,11 +356,12 @@ class Layout:
         # lanes over the diffusion
         for net, share in row.over.items():
             xs = [c for n, c in strips if n == net]
+            half = self.over_height(net) / 2
             middle = y0 + share * tallest
-            self.lane(net, middle - 0.5, min(xs) - STRIP_W / 2, max(xs) + STRIP_W / 2, 1.0)
+            self.lane(net, middle - half, min(xs) - STRIP_W / 2, max(xs) + STRIP_W / 2, 2 * half)
         for net, y in lane_y.items():
             xs = [c for n, c in strips if n == net]
-            self.lane(net, y, min(xs) - STRIP_W / 2, max(xs) + STRIP_W / 2)
+            self.lane(net, y, min(xs) - STRIP_W / 2, max(xs) + STRIP_W / 2, self.lane_height(net))
 
         # lanes for the gates, above the bars, each bar with a stub
         self.y = y0 + tallest + BAR_GAP + BAR_H + ZONE_GAP
@@ -387,48 +451,59 @@ class Layout:
     # Wells, straps on the left, labels
     # --------------------------------------------------------------------------
 
-    def finish(self, ports, names=()):
+    def finish(self, ports, names=(), both_ends=()):
         canvas = self.canvas
 
-        # one nwell per supply, around its rows
+        # one nwell per supply, around its rows, labelled with its net
         by_net = {}
         for net, x0, y0, x1, y1 in self.wells:
             box = by_net.setdefault(net, [x0, y0, x1, y1])
             by_net[net] = [min(box[0], x0), min(box[1], y0), max(box[2], x1), max(box[3], y1)]
         for net, (x0, y0, x1, y1) in by_net.items():
             canvas.rect("nwell", x0 - WELL_ENC, y0 - WELL_ENC, x1 + WELL_ENC, y1 + WELL_ENC)
+            canvas.label("nwelllbl", net, x0, y0)
             self.grow(x0 - WELL_ENC, y0 - WELL_ENC, x1 + WELL_ENC, y1 + WELL_ENC)
 
         # met3 straps over the cell, one for every port and every net with
-        # lanes in more than one row
+        # lanes in more than one row, a second one at the right for both_ends
         count = {}
         for net, *_ in self.lanes:
             count[net] = count.get(net, 0) + 1
         strapped = [net for net in ports if net in count]
         strapped += [net for net in count if net not in strapped and count[net] > 1]
-        strap_x = {}
-        for index, net in enumerate(strapped):
-            strap_x[net] = snap(self.extent[0] + 0.5 + index * STRAP_STEP)
-        bottom = self.extent[1]
+        width = {net: HEAVY_W if net in self.heavy else STRAP_W for net in strapped}
+        straps = []     # (net, x, is_port_strap)
+        x = self.extent[0] + 0.5
         for net in strapped:
-            x = strap_x[net]
+            straps.append((net, snap(x), True))
+            x += width[net] + STRAP_GAP
+        x = self.extent[2] - 0.5
+        for net in both_ends:
+            x -= width[net]
+            straps.append((net, snap(x), False))
+            x -= STRAP_GAP
+        bottom = self.extent[1]
+        for net, x, first in straps:
             ys = [(y0, y1) for n, y0, y1, *_ in self.lanes if n == net]
-            low = bottom if net in ports else min(y0 for y0, _ in ys)
+            low = bottom if first and net in ports else min(y0 for y0, _ in ys)
             high = max(y1 for _, y1 in ys)
-            canvas.rect("met3", x, low, x + STRAP_W, high)
+            canvas.rect("met3", x, low, x + width[net], high)
             for y0, y1 in ys:
-                canvas.via2(x, y0, x + STRAP_W, y1)
+                canvas.via2(x, y0, x + width[net], y1)
+            if not first:
+                continue
             if net in ports:
-                canvas.rect("met3pin", x, low, x + STRAP_W, low + 1.0)
-                canvas.label("met3pin", net, x + STRAP_W / 2, low + 0.5)
+                canvas.rect("met3pin", x, low, x + width[net], low + 1.0)
+                canvas.label("met3pin", net, x + width[net] / 2, low + 0.5)
             elif net in names:
-                canvas.label("met3lbl", net, x + STRAP_W / 2, (low + high) / 2)
+                canvas.label("met3lbl", net, x + width[net] / 2, (low + high) / 2)
 
-        # lanes reach their strap
+        # lanes reach their straps
         for net, y0, y1, x0, x1 in self.lanes:
-            if net in strap_x:
-                x0 = min(x0, strap_x[net])
-                x1 = max(x1, strap_x[net] + STRAP_W)
+            for strap_net, x, _ in straps:
+                if strap_net == net:
+                    x0 = min(x0, x)
+                    x1 = max(x1, x + width[net])
             canvas.rect("met2", x0, y0, x1, y1)
 
         # thick-oxide marker over the whole cell
@@ -442,33 +517,38 @@ class Layout:
 # ------------------------------------------------------------------------------
 
 def mirror_units(input_at):
-    """Units of one matched row, a dummy at each end, two fingers a unit."""
-    nets, gates = ["VSS"], []
+    """One matched row of 11 units, each an island of two fingers around its
+    drain, with a dummy island at each end."""
     units = ["dummy"] + ["out"] * 11 + ["dummy"]
     units[1 + input_at] = "in"
+    islands = []
     for unit in units:
         drain = {"dummy": "VSS", "out": "X", "in": "XREF"}[unit]
         gate = "VSS" if unit == "dummy" else "IDAC"
-        nets += [drain, "VSS"]
-        gates += [gate, gate]
-    return Segment(12, 0.6, nets, gates)
+        match = None if unit == "dummy" else "mirror_units"
+        islands.append(Segment(12, 0.6, ["VSS", drain, "VSS"], [gate, gate], match))
+    return islands
 
 
 def tp_mirror():
-    layout = Layout("tp_mirror", "VSS")
+    layout = Layout("tp_mirror", "VSS", heavy=["M", "X", "VSS"])
 
-    # matched units, inputs on the diagonal about the centre
+    # matched units in a P+ ring with the cascodes, inputs on the diagonal
+    # about the centre
+    layout.ring_start()
     for input_at in (4, 6):
-        layout.row(Row("n", [mirror_units(input_at)], over={"VSS": 0.2, "X": 0.5, "XREF": 0.8}))
+        layout.row(Row("n", mirror_units(input_at), over={"VSS": 0.2, "X": 0.5, "XREF": 0.8}, gap=0.4))
         layout.y += 0.4
 
-    # cascodes beside the units, output and input groups
-    out = Segment(12.5, 0.5, ["M", "X"] * 4 + ["M"], ["VG"] * 8)
-    inp = Segment(12.5, 0.5, ["IDAC", "XREF"] * 2 + ["IDAC"], ["VCI"] * 4)
-    layout.row(Row("n", [out, inp], over={"M": 0.2, "X": 0.45, "IDAC": 0.65, "XREF": 0.85}, gap=1.5))
-    layout.y += 0.4
+    # cascodes, each an island, inputs in the middle of the outputs
+    out = [Segment(12.5, 0.5, ["X", "M", "X"], ["VG"] * 2, "mirror_cascodes") for _ in range(4)]
+    inp = [Segment(12.5, 0.5, ["XREF", "IDAC", "XREF"], ["VCI"] * 2, "mirror_cascodes") for _ in range(2)]
+    cascodes = out[:2] + inp + out[2:]
+    layout.row(Row("n", cascodes, over={"M": 0.2, "X": 0.45, "IDAC": 0.68, "XREF": 0.88}, gap=0.6))
+    layout.ring_end("VSS")
+    layout.y += 0.8
 
-    # parking devices and the enable inverter
+    # parking of X and the enable inverter
     park = [
         Segment(0.5, 0.5, ["ENB", "VSS"], ["EN"]),
         Segment(1.0, 0.5, ["VSS", "X"], ["ENB"]),
@@ -477,7 +557,8 @@ def tp_mirror():
     layout.y += NWELL_GAP
     layout.row(Row("p", [Segment(1.0, 0.5, ["ENB", "VDD"], ["EN"])], well="VDD"))
 
-    return layout.finish(["VDD", "VSS", "EN", "IDAC", "VCI", "X", "XREF", "VG", "M"], names=["ENB"])
+    return layout.finish(["VDD", "VSS", "EN", "IDAC", "VCI", "X", "XREF", "VG", "M"], names=["ENB"],
+                         both_ends=["VSS"])
 
 
 # ------------------------------------------------------------------------------
@@ -495,11 +576,12 @@ def tp_boost():
     layout.resistor_row(ResistorRow([Resistor(10, "XREF", "GREF"), Resistor(10, "X", "GX")], gap=3.0))
     layout.y += 1.0
 
-    # folding sinks as a matched pair (ABBA), then the NMOS cascodes
-    sinks = Segment(2.0, 4.0, ["F1", "VSS", "F2", "VSS", "F1"], ["O1"] * 4)
-    casc1 = Segment(4.0, 1.0, ["O1", "F1"], ["NBC"])
-    casc2 = Segment(4.0, 1.0, ["F2", "VG"], ["NBC"])
-    layout.row(Row("n", [sinks, casc1, casc2], gap=1.5))
+    # folding sinks as mirror-image islands AB and BA, then the NMOS cascodes
+    sinks = [Segment(2.0, 4.0, ["F1", "VSS", "F2"], ["O1"] * 2, "folding_sinks"),
+             Segment(2.0, 4.0, ["F2", "VSS", "F1"], ["O1"] * 2, "folding_sinks")]
+    casc1 = Segment(4.0, 1.0, ["O1", "F1"], ["NBC"], "nmos_cascodes")
+    casc2 = Segment(4.0, 1.0, ["F2", "VG"], ["NBC"], "nmos_cascodes")
+    layout.row(Row("n", sinks + [casc1, casc2], gap=1.5))
     layout.y += 0.4
 
     # bias, enable and power-down inverters, parking switches
@@ -513,30 +595,37 @@ def tp_boost():
     layout.row(Row("n", small, gap=1.5))
     layout.y += NWELL_GAP
 
-    # top current sources as a matched pair (ABBA), tail, diode and bias sources
-    tops = Segment(2.0, 4.0, ["P1", "VDDH", "P2", "VDDH", "P1"], [IB] * 4)
-    tail = Segment(2.0, 4.0, ["TAIL", "VDDH", "TAIL"], [IB] * 2)
+    # every PMOS on VDDH inside one N+ ring
+    layout.ring_start()
+
+    # top current sources as mirror-image islands AB and BA, tail, diode and
+    # bias sources
+    tops = [Segment(2.0, 4.0, ["P1", "VDDH", "P2"], [IB] * 2, "top_sources"),
+            Segment(2.0, 4.0, ["P2", "VDDH", "P1"], [IB] * 2, "top_sources")]
+    tail = Segment(2.0, 4.0, ["TAIL", "VDDH", "TAIL"], [IB] * 2, "tails")
     diode = Segment(2.0, 4.0, [IB, "VDDH", "VCI"], [IB] * 2)
     nbc = Segment(2.0, 8.0, ["VDDH", "NBC"], [IB])
-    layout.row(Row("p", [tops, tail, diode, nbc], gap=1.5, well="VDDH"))
+    layout.row(Row("p", tops + [tail, diode, nbc], gap=1.5, well="VDDH"))
     layout.y += 0.4
 
     # input pair, cross-coupled over two rows, each device in two halves
-    layout.row(Row("p", [Segment(0.5, 8.0, ["F1", "TAIL", "F2"], ["GREF", "GX"])], well="VDDH"))
+    pair = "input_pair"
+    layout.row(Row("p", [Segment(0.5, 8.0, ["F1", "TAIL", "F2"], ["GREF", "GX"], pair)], well="VDDH"))
     layout.y += 0.4
-    layout.row(Row("p", [Segment(0.5, 8.0, ["F2", "TAIL", "F1"], ["GX", "GREF"])], well="VDDH"))
+    layout.row(Row("p", [Segment(0.5, 8.0, ["F2", "TAIL", "F1"], ["GX", "GREF"], pair)], well="VDDH"))
     layout.y += 0.4
 
     # PMOS cascodes, cascode bias diode, power-down parking
-    pcasc1 = Segment(4.0, 1.0, ["O1", "P1"], ["PBC"])
-    pcasc2 = Segment(4.0, 1.0, ["P2", "VG"], ["PBC"])
+    pcasc1 = Segment(4.0, 1.0, ["O1", "P1"], ["PBC"], "pmos_cascodes")
+    pcasc2 = Segment(4.0, 1.0, ["P2", "VG"], ["PBC"], "pmos_cascodes")
     pbc = Segment(0.5, 16.0, ["PBC", "VDDH"], ["PBC"])
     park = Segment(1.0, 0.5, [IB, "VDDH", "PBC"], ["PDHB", "PDHB"])
     pdinv = Segment(1.0, 0.5, ["PDHB", "VDDH"], ["PDH"])
     layout.row(Row("p", [pcasc1, pcasc2, pbc, park, pdinv], gap=1.5, well="VDDH"))
+    layout.ring_end("VDDH", well="VDDH")
 
-    # enable inverter in a well of its own on VDD
-    layout.y += 3.0
+    # enable inverter in a well of its own on VDD, 2 um from the VDDH well
+    layout.y += 3.5
     layout.row(Row("p", [Segment(1.0, 0.5, ["ENB", "VDD"], ["EN"])], well="VDD"))
 
     ports = ["VDD", "VDDH", "VSS", "PD", "PDH", "EN", IB, "X", "XREF", "VG", "VCI"]
