@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 JOBS    ?= 2
 
-.PHONY: all build layout layout-png level-check pulse bench sweep step-check unit signoff test sizing clean
+.PHONY: all build layout layout-png matching mirror-rc level-check pulse bench sweep step-check unit signoff test sizing clean
 
 all: build
 
@@ -38,6 +38,19 @@ $(LAYOUTS) &: layout/draw.py
 layout-png: $(LAYOUTS)
 	klayout -zz -r layout/png.py -rd gds=build/layout/tp_mirror.gds -rd png=doc/tp_mirror_layout.png
 	klayout -zz -r layout/png.py -rd gds=build/layout/tp_boost.gds -rd png=doc/tp_boost_layout.png
+
+# diffusion ends and well distance of every matched finger
+matching: $(LAYOUTS)
+	$(PYTHON) layout/matching.py $(LAYOUTS)
+
+# mirror gain once from an rc extraction, which sign-off leaves out
+MIRROR_RC := build/mirror_rc/tp_mirror_rc.toml
+
+mirror-rc: $(LAYOUTS)
+	mkdir -p $(dir $(MIRROR_RC))
+	sed -E 's/^(parasitics *= *)"c"/\1"rc"/' signoff/tp_mirror.toml > $(MIRROR_RC)
+	grep -q '^parasitics *= *"rc"' $(MIRROR_RC)
+	$(SIGNOFF) run $(MIRROR_RC) --only pex,spec -v
 
 # folded level resistor of tp_boost against one 190 um strip, at three resistor sections
 level-check:
@@ -83,7 +96,7 @@ signoff: build
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: build unit signoff
+test: build unit matching signoff
 
 clean:
 	rm -rf build

@@ -129,12 +129,14 @@ class Segment:
 class Row:
     """Segments side by side over one tap row, lanes below and above.
 
-    over: lanes drawn over the diffusion, as {net: fraction of the width}.
+    over: lanes drawn over the diffusion, as {net: fraction of the width},
+    and wide: heights of some of them in um.
     """
 
-    def __init__(self, kind, segments, over=None, gap=1.0, well=None):
+    def __init__(self, kind, segments, over=None, gap=1.0, well=None, wide=None):
         self.kind, self.segments = kind, segments
         self.over = over or {}
+        self.wide = wide or {}
         self.gap, self.well = gap, well
 
     def sd_nets(self):
@@ -209,7 +211,9 @@ class Layout:
     def lane_height(self, net):
         return HEAVY_H if net in self.heavy else LANE_H
 
-    def over_height(self, net):
+    def over_height(self, net, row):
+        if net in row.wide:
+            return row.wide[net]
         return HEAVY_H if net in self.heavy else 1.0
 
     # --------------------------------------------------------------------------
@@ -316,7 +320,7 @@ class Layout:
                     height = self.lane_height(net)
                     canvas.via1(centre - STRIP_W / 2, lane_y[net], centre + STRIP_W / 2, lane_y[net] + height)
                 if net in row.over:
-                    half = self.over_height(net) / 2
+                    half = self.over_height(net, row) / 2
                     middle = y0 + row.over[net] * w
                     canvas.via1(centre - STRIP_W / 2, middle - half, centre + STRIP_W / 2, middle + half)
 
@@ -356,7 +360,7 @@ class Layout:
         # lanes over the diffusion
         for net, share in row.over.items():
             xs = [c for n, c in strips if n == net]
-            half = self.over_height(net) / 2
+            half = self.over_height(net, row) / 2
             middle = y0 + share * tallest
             self.lane(net, middle - half, min(xs) - STRIP_W / 2, max(xs) + STRIP_W / 2, 2 * half)
         for net, y in lane_y.items():
@@ -537,7 +541,8 @@ def tp_mirror():
     # about the centre
     layout.ring_start()
     for input_at in (4, 6):
-        layout.row(Row("n", mirror_units(input_at), over={"VSS": 0.2, "X": 0.5, "XREF": 0.8}, gap=0.4))
+        layout.row(Row("n", mirror_units(input_at), over={"VSS": 0.2, "X": 0.5, "XREF": 0.8}, gap=0.4,
+                       wide={"VSS": 3.2}))
         layout.y += 0.4
 
     # cascodes, each an island, inputs in the middle of the outputs
