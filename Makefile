@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 JOBS    ?= 2
 
-.PHONY: all build layout layout-png matching mirror-rc level-check pulse bench sweep step-check unit signoff test sizing clean
+.PHONY: all build layout layout-png matching antenna mirror-rc level-check pulse bench sweep step-check unit signoff test sizing clean
 
 all: build
 
@@ -42,6 +42,10 @@ layout-png: $(LAYOUTS)
 # diffusion ends and well distance of every matched finger
 matching: $(LAYOUTS)
 	$(PYTHON) layout/matching.py $(LAYOUTS)
+
+# antenna ratios in Magic, which sign-off does not run
+antenna: $(LAYOUTS)
+	$(PYTHON) layout/antenna.py $(LAYOUTS)
 
 # mirror gain once from an rc extraction, which sign-off leaves out
 MIRROR_RC := build/mirror_rc/tp_mirror_rc.toml
@@ -96,7 +100,7 @@ signoff: build
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: build unit matching signoff
+test: build unit matching antenna signoff
 
 clean:
 	rm -rf build
