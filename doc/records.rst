@@ -1150,3 +1150,71 @@ loss_release_headroom hold both at every corner. With it the collapse bench
 slow_cold and fast_hot, and the last pulse is normal at all three. The
 tables above were not rerun with the new detector, except where the failure
 note says so.
+
+24 Drawn matching
+=================
+
+Every matched unit of tp_mirror and tp_boost is drawn as a diffusion island
+of its own, or as one of the mirror-image islands AB and BA of a pair
+(``doc/layout.rst``, section 2). ``make matching`` on the layouts of commit
+06a6e61 gave the following output. The columns give the nearer and farther
+diffusion end of the fingers and their distance to the nearest nwell edge,
+in um.
+
+::
+
+   cell       group              n   sa, sb near      sa, sb far       well um          result
+   tp_mirror  mirror_units      44   0.560 to 0.560   1.720 to 1.720   32.276 to 60.082 pass
+   tp_mirror  mirror_cascodes   12   0.560 to 0.560   1.620 to 1.620   15.620 to 22.289 pass
+   tp_boost   input_pair         4   0.560 to 0.560   9.120 to 9.120   2.670 to 11.230  pass
+   tp_boost   tails              2   0.560 to 0.560   5.120 to 5.120   9.320 to 9.320   pass
+   tp_boost   top_sources        4   0.560 to 0.560   5.120 to 5.120   2.670 to 9.320   pass
+   tp_boost   folding_sinks      4   0.560 to 0.560   5.120 to 5.120   22.610 to 22.610 pass
+   tp_boost   pmos_cascodes      2   0.560 to 0.560   0.560 to 0.560   2.670 to 5.510   pass
+   tp_boost   nmos_cascodes      2   0.560 to 0.560   0.560 to 0.560   20.610 to 20.610 pass
+   matching: PASS
+
+The extracted netlists carry no sa or sb. On a copy of the typical run
+folder of mirror_gain, sa = 0.56 um and sb = 1.72 um were written on the 44
+unit fingers and sa = 0.56 um and sb = 1.62 um on the 12 cascode fingers,
+the values measured above, and ngspice gave a gain of 9.99783 against
+9.99787 without them. With sa = sb = 12 um on two of the four input fingers
+instead, the gain fell to 9.0355, so the kit's stress model does act in this
+deck.
+
+``make mirror-rc`` runs the mirror row once with wire resistance extracted
+as well as capacitance. The gains of the mirror bench are given in the
+following table for the sign-off extraction, for the rc extraction of the
+present layouts, and for the rc extraction of the layouts of commit 3e2a167
+(one diffusion a row, VSS strapped at one side, two via2 cuts where M and X
+leave the cascode row), run by the same target on an archive of that commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Capacitance only
+     - rc, present layouts
+     - rc, commit 3e2a167
+   * - typical
+     - 9.99787
+     - 10.0009
+     - 10.0115
+   * - slow_cold
+     - 9.99823
+     - 10.0008
+     - 10.0099
+   * - fast_hot
+     - 9.99718
+     - 10.0002
+     - 10.0114
+
+Wire resistance moves the gain by +0.030% at typical on the present layouts,
+against +0.137% on those of commit 3e2a167, and the rc gain error is 0.0087%
+at its worst corner. The capacitance-only gains of the two layouts are equal
+to six digits.
+
+``make antenna`` runs Magic's antenna check with the kit's ratios and found
+no error in either block. A test layout of one 0.5/0.5 gate tied to
+41,000 um2 of met1 gave 12 errors in the same check
+(``tests/test_antenna.py``).
