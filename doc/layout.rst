@@ -258,6 +258,10 @@ The planted layouts are listed in the following table. Each is a patch in
      - LVS (480 um of output width in the schematic, 432 um in the layout)
        and mirror_gain_error at every corner, both [[fault]] entries of
        ``signoff/tp_mirror.toml``
+   * - ``boost_ring_on_vss.patch``
+     - the N+ ring of the booster joined to VSS instead of VDDH
+     - LVS (VDDH and VSS shorted), the [[fault]] entry of
+       ``signoff/tp_boost.toml``
    * - ``boost_pairs_abba.patch``
      - top current sources and folding sinks of the booster back in one
        diffusion each, ABBA with no dummies
