@@ -11,30 +11,30 @@ import gdstk
 # ------------------------------------------------------------------------------
 
 LAYER = {
-    "nwell":   (64, 20),
+    "nwell":    (64, 20),
     "nwelllbl": (64, 5),
-    "diff":    (65, 20),
-    "tap":     (65, 44),
-    "poly":    (66, 20),
-    "polyres": (66, 13),
-    "licon":   (66, 44),
-    "li":      (67, 20),
-    "mcon":    (67, 44),
-    "met1":    (68, 20),
-    "met1lbl": (68, 5),
-    "met1pin": (68, 16),
-    "via1":    (68, 44),
-    "met2":    (69, 20),
-    "via2":    (69, 44),
-    "met3":    (70, 20),
-    "met3lbl": (70, 5),
-    "met3pin": (70, 16),
-    "hvi":     (75, 20),
-    "rpm":     (86, 20),
-    "nsdm":    (93, 44),
-    "psdm":    (94, 20),
-    "npc":     (95, 20),
-    "hvntm":   (125, 20),
+    "diff":     (65, 20),
+    "tap":      (65, 44),
+    "poly":     (66, 20),
+    "polyres":  (66, 13),
+    "licon":    (66, 44),
+    "li":       (67, 20),
+    "mcon":     (67, 44),
+    "met1":     (68, 20),
+    "met1lbl":  (68, 5),
+    "met1pin":  (68, 16),
+    "via1":     (68, 44),
+    "met2":     (69, 20),
+    "via2":     (69, 44),
+    "met3":     (70, 20),
+    "met3lbl":  (70, 5),
+    "met3pin":  (70, 16),
+    "hvi":      (75, 20),
+    "rpm":      (86, 20),
+    "nsdm":     (93, 44),
+    "psdm":     (94, 20),
+    "npc":      (95, 20),
+    "hvntm":    (125, 20),
 }
 
 GRID      = 0.005
@@ -195,6 +195,7 @@ class Layout:
         self.wells = []       # (net, x0, y0, x1, y1) before enclosure
         self.extent = [0.0, 0.0, 0.0, 0.0]
         self.ringed = None    # rows drawn since ring_start
+        self.ring_base = 0.0
         self.y = 0.0
 
     def grow(self, x0, y0, x1, y1):
