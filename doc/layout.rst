@@ -310,4 +310,4 @@ rules.
      - 182.7 ns
      - 182.6 ns
 
-The two runs of the bench took 2.0 CPU-minutes (68 s of wall time).
+The two runs of the bench took 1.5 CPU-minutes (50 s of wall time).
