@@ -4,7 +4,7 @@ tame-pulse is a single-channel biphasic current stimulator IP on SKY130 (sky130A
 
 ## 1 Design
 
-A subthreshold delta-VGS/R reference feeds a 6-bit binary PMOS current DAC. The DAC current enters a gain-boosted NMOS mirror of gain 10, whose output cascode gate is driven by a folded-cascode amplifier that forces the output device's drain (X) to the input device's drain (XREF). The mirror sinks the stimulation current through an H-bridge of 5 V switches. The bottom switches are driven to GNH, about one PMOS threshold below VDDH, so a saturated bottom switch is the upper cascode of the output stack and neither NMOS of the stack carries more than 2.65 V, which keeps impact ionisation out of the load current. The same mirror and the same DAC code serve both phases, so the charge balance rests on the mirror's output impedance and on two matched switch edges, not on device matching.
+A subthreshold delta-VGS/R reference feeds a 6-bit binary PMOS current DAC. The DAC current enters a gain-boosted NMOS mirror of gain 10, whose output cascode gate is driven by a folded-cascode amplifier that forces the output device's drain (X) to the input device's drain (XREF). The mirror sinks the stimulation current through an H-bridge of 5 V switches. The bottom switches are driven to GNH, about one PMOS threshold below VDDH, so a saturated bottom switch is the upper cascode of the output stack and the stack's drain-source voltage is split between the switch and the output cascode, which keeps impact ionisation out of the load current (the largest voltage across each device at each corner is given in section 2). The same mirror and the same DAC code serve both phases, so the charge balance rests on the mirror's output impedance and on two matched switch edges, not on device matching.
 
 A synchronous sequencer sets the DAC, turns the mirror on through the bypass path of the next phase one cycle before the phase, swaps the top switches with fast matched edges to start the phase, and shorts the electrode through both top switches between pulses, for at least 32 cycles after each pulse. Level shifters lift its outputs to VDDH, and gate drivers give the top switches edges of about 1 ns and the bottom switches controlled edges of 100 to 300 ns. While VDD is absent or below about 1.3 V, a detector in the VDDH domain turns the bottom switches off and the top switches on, so the electrode stays shorted.
 
@@ -24,11 +24,11 @@ The blocks are listed in the following table. Each is a hand-written SPICE subci
 | Cell | Function | Supply |
 |---|---|---|
 | tp_ref | delta-VGS/R reference on res_generic_nd, 2.8 uA core, level start-up that needs no PD edge, every device g5v0d10v5 so that the PD edges cannot push a thin gate past the rails | VDD |
-| tp_dac | 6-bit binary PMOS DAC, unit 1.587 uA or 0.1587 uA, RANGE switches a tenfold bias branch; its logic and switches are g5v0d10v5 devices, so code edges cannot push a thin gate past the rails | VDD |
+| tp_dac | 6-bit binary PMOS DAC, unit 1.587 uA or 0.1587 uA, RANGE switches a tenfold bias branch; while EN is low one more unit holds the mirror gate at its level for code 1; its logic and switches are g5v0d10v5 devices, so code edges cannot push a thin gate past the rails | VDD |
 | tp_mirror | NMOS mirror of gain 10, 2 input and 20 output units in common centroid, wide-swing input cascode, drawn | VDD, VSS |
 | tp_boost | folded-cascode boost amplifier with PMOS input pair, makes the input cascode bias, drawn | VDDH |
 | tp_bridge | SP1, SP2 (pfet_g5v0d10v5 80/0.5) and SN1, SN2 (nfet_g5v0d10v5 80/0.5); a saturated bottom switch is the upper cascode | VDDH |
-| tp_drvbias | bottom-gate level GNH one PMOS diode below VDDH, and the VDD loss detector (LOST), which asserts at VDD 1.17 to 1.32 V, above the lowest VDD at which the level shifters flip | VDD, VDDH |
+| tp_drvbias | bottom-gate level GNH one PMOS diode below VDDH, and the VDD loss detector (LOST), which asserts at VDD 1.27 to 1.30 V, above the lowest VDD at which the level shifters flip, releases at 1.42 to 1.44 V, and holds through a VDDH ramp while VDD is absent | VDD, VDDH |
 | tp_lvlshift | cross-coupled shifter from 1.8 V to VDDH on g5v0d10v5 devices alone, with a two-inverter input, no static current, powers up with OUT low; CLR and SET force it while VDD is absent | VDD, VDDH |
 | tp_gatedrv | VDDH inverter chain, fast matched edges (slow=0) or 100 to 300 ns edges from GNH (slow=1) | VDDH |
 | tp_seq | synchronous sequencer in SystemVerilog (`rtl/tp_seq.sv`), 1 MHz clock | VDD |
@@ -139,11 +139,11 @@ Every state lasts whole clock cycles. The sequencer's states are listed in the f
 | PHASE2 | on | off | off | on | 1 | WIDTH |
 | TAIL2 | on | off | off | on | 0 | 1 |
 
-FIRE is ignored while a pulse runs, and PD_REQ is acted on only in SHORT, so every pulse that starts completes both phases. The short of at least 32 us after a pulse removes a quarter of the double-layer voltage (time constant about 110 us with the electrode model), so back-to-back pulses settle a few millivolts from zero. In every state with EN low the mirror gate and the boost loop are parked at their power-down voltages, so both phases start from the same state at every code. While PD is asserted the sequencer's clock is gated by sky130_fd_sc_hd__dlclkp and only the synchronisers run.
+FIRE is ignored while a pulse runs, and PD_REQ is acted on only in SHORT, so every pulse that starts completes both phases. The short of at least 32 us after a pulse removes a quarter of the double-layer voltage (time constant about 110 us with the electrode model), so back-to-back pulses settle a few millivolts from zero. In every state with EN low the boost loop is parked at its power-down voltages and one DAC unit holds the mirror gate at its level for code 1, so both phases start from the same state at every code and the smallest codes start from a charged gate. While PD is asserted the sequencer's clock is gated by sky130_fd_sc_hd__dlclkp and only the synchronisers run.
 
 ## 4 Building and testing
 
-The project needs the tools of this machine image, which `.ci/run` checks for and does not install: ngspice 45 with its d_cosim code model and the Icarus shim (ivlng), Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Python 3 with numpy, pytest and gdstk is installed by `.ci/run` from `requirements.txt`. `signoff run` judges every row of `signoff/tame_pulse.toml`, which includes the locked limits `signoff/tame_pulse.limits.toml`, and the DRC, LVS and own row of each drawn block in `signoff/tp_mirror.toml` and `signoff/tp_boost.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine image, which `.ci/run` checks for and does not install: ngspice 45 with its d_cosim code model and the Icarus shim (ivlng), Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Python 3 with numpy, pytest and gdstk is installed from `requirements.txt` by `make setup`, which every target that runs Python calls first (`.ci/run` calls it too), and `make plots` adds matplotlib from `requirements-plots.txt`. `signoff run` judges every row of `signoff/tame_pulse.toml`, which includes the locked limits `signoff/tame_pulse.limits.toml`, and the DRC, LVS and own row of each drawn block in `signoff/tp_mirror.toml` and `signoff/tp_boost.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The two commands are:
 
@@ -164,9 +164,9 @@ Further targets are given in the following table. Their results are recorded in 
 | `make ramp`, `make dip`, `make loss` | at one corner (CORNER=), the supply ramps, the VDD dip and slow collapse while pulsing, and the VDD loss threshold against the lowest VDD at which the level shifters flip |
 | `make scratch PATCH=tests/scratch/NAME.patch BENCH=...` | a bench on a copy with a fix taken out, which shows its row failing; `make unfixed-NAME` and `make scratch-NAME` are named cases of it |
 | `make step-check` | the pulse at the deck's step and at half of it |
+| `make electrode CORNER=fast_hot` | the pulse into a double layer of 80 nF, which prints the bridge-node peaks above VDDH and the output stack's voltages |
 | `make plots` | runs the output, dnl (2 samples), wake and train benches at the typical corner and draws the datasheet curves into doc/ |
 
-The plots need matplotlib (`python3 -m pip install matplotlib`).
 
 ## 5 Open items
 
