@@ -169,6 +169,42 @@ the following table. Every figure of section 4 is given at each of them.
      - 5.5
      - 85
 
+3.1 Electrode
+-------------
+
+The channel is specified into the electrode model of 1 kOhm spreading
+resistance (Rs), 100 nF double-layer capacitance (Cdl) and 1 MOhm faradaic
+resistance. At the start of PHASE2 the double-layer voltage that PHASE1 left
+adds to E2, which then lies at about I·(T/Cdl - Rs - Ron) relative to VDDH,
+where Ron is the on-resistance of the conducting top switch (at most
+110 Ohm). No bridge node rises above VDDH if
+
+    Cdl >= T / (Rs + Ron)
+
+whatever the current. The following table gives the smallest double layer
+for some phase lengths with Rs of 1 kOhm and Ron of 100 Ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase length T (us)
+     - Smallest Cdl (nF)
+   * - 100
+     - 91
+   * - 50
+     - 45
+   * - 20
+     - 18
+   * - 10
+     - 9.1
+
+A smaller double layer lifts E2 above VDDH by I·(T/Cdl - Rs - Ron) and
+forward-biases the drain of the top switch on that side. Into 80 nF, code 63
+of the high range with 100 us phases at fast_hot (1.24 mA) lifted E2
+0.225 V above VDDH, against 0.19 V from the expression (``make electrode
+CORNER=fast_hot``, schematic with tp_mirror and tp_boost extracted, commit
+given in ``doc/records.rst``, section 27).
+
 4 Electrical characteristics
 ============================
 

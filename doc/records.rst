@@ -1218,3 +1218,95 @@ to six digits.
 no error in either block. A test layout of one 0.5/0.5 gate tied to
 41,000 um2 of met1 gave 12 errors in the same check
 (``tests/test_antenna.py``).
+
+25 Lowest codes
+===============
+
+tp_dac parks IDAC with one unit of the present range while EN is low (from
+commit bd23549). The wake_low bench releases PD_REQ with FIRE held, at
+code 1 of the low range into 1 kOhm, and the low_codes bench fires code 63
+and then code 1 or 6 of the low range with 10 us phases, each phase's charge
+judged against the code times a 63rd of the full scale of the same run. The
+following table gives the rows on the present circuit and on a copy with
+IDAC pulled to VSS while EN is low, as the mirror did before (``make
+scratch-idac-park CORNER=slow_cold``, patch
+``tests/scratch/idac_park_at_vss.patch``). Every figure is from the schematic
+with tp_mirror and tp_boost extracted (the layouts of commit 3e2a167), made
+by ``signoff sim`` on commits bd23549 to 74ea334, whose circuits are those
+of this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, corner
+     - Present
+     - IDAC to VSS while EN is low
+   * - wake_low_code, slow_cold
+     - 9.09 us
+     - 13.59 us
+   * - wake_low_code, typical
+     - 8.99 us
+     - not run
+   * - wake_low_code, fast_hot
+     - 8.73 us
+     - not run
+   * - low_code_charge at code 1, slow_cold
+     - 1.30%
+     - 34.3%
+
+With four park units in place of one the gate starts 50 mV above its level
+for code 1, and wake_low gave 10.02 us at slow_cold. At code 1 of the low
+range the two phases of a 100 us pulse now differ by 0.016% at slow_cold
+(pulse_low), against 0.061% in the last clean-clone run before the change.
+
+26 VDD loss detector through a VDDH ramp
+========================================
+
+The drivers bench ramps VDDH from 0 to 5 V in 10 us with VDD at 0 V and
+prints the longest time that either top-switch gate is above half of VDDH
+(top_off_us), and the loss bench prints LOST's assert and release levels as
+VDD falls and rises in 1 ms. The following table gives them for the present
+detector and for a copy without its hold capacitor and feedback device
+(``make scratch-loss-hold``, patch
+``tests/scratch/loss_detector_no_hold.patch``), at the typical corner unless
+named. Figures are from the schematic blocks of the drivers and loss benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Present
+     - Without the hold
+   * - top_off_us, typical
+     - not run at typical before CI
+     - 4.14 us
+   * - top_off_us, fast_hot
+     - 0.00005 us
+     - not run
+   * - LOST asserts, VDD falling
+     - 1.298 V (slow_cold 1.299 V, fast_hot 1.267 V)
+     - 1.317 V
+   * - LOST releases, VDD rising
+     - 1.436 V (slow_cold 1.430 V, fast_hot 1.417 V)
+     - 1.346 V
+   * - hysteresis
+     - 0.138 V (slow_cold 0.131 V, fast_hot 0.150 V)
+     - 0.029 V
+
+The old rows top_gate_without_vdd and bottom_gate_without_vdd are met on the
+copy without the hold as well, because they read the gates at the end of the
+ramp only.
+
+27 Electrode limits and output stack voltages
+=============================================
+
+``make electrode CORNER=fast_hot`` runs the pulse bench into a double layer
+of 80 nF in place of 100 nF. At code 63 of the high range (1238 uA) E2 rises
+0.225 V above VDDH at the start of PHASE2 (0.204 V at 0 C and VDDH 5.5 V),
+against I·(T/Cdl - Rs - Ron) = 0.19 V with a top switch of 100 Ohm. The
+charge mismatch stays at 0.0081%. Into 80 nF the largest drain-source
+voltages while the phase current flows are 0.44 V for the output units,
+2.80 V for the output cascodes and 2.53 V for the bottom switch. The same
+figures into the specification's 100 nF at every corner come from the pulse
+and pulse_low benches of continuous integration and are given in the
+datasheet, section 4.
