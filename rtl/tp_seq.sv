@@ -44,13 +44,13 @@ module tp_seq (
     localparam logic [6:0] TAIL2   = 7'b10010_01;
 
     localparam logic [7:0] WAKE_LAST = 8'd3;
-    localparam logic [7:0] WIDTH_MAX = 8'd100;
-    localparam logic [7:0] REST_LAST = 8'd31;
+    localparam logic [6:0] WIDTH_MAX = 7'd100;
 
     logic [6:0] state;
     logic       acknowledge;
     logic       pending;
-    logic       resting;
+    logic [5:0] rest;
+    logic       rested;
     logic [7:0] count;
     logic [6:0] width_latched;
     logic [7:0] gap_latched;
@@ -62,6 +62,7 @@ module tp_seq (
     logic       gated_clk;
 
     assign {sp1, sp2, sn1, sn2, en, pd, busy} = state;
+    assign rested = rest[5];
 
     // -------------------------------------------------------------------------
     // Reset and power-down synchronisers (free-running clock)
@@ -83,8 +84,11 @@ module tp_seq (
     // -------------------------------------------------------------------------
     // Clock gate
     // -------------------------------------------------------------------------
+    // The clock stops only in the SLEEP code itself, so a stray state with PD
+    // set still reaches SHORT, and only once the rest is complete, so the
+    // rest counts on through SLEEP.
 
-    assign clock_enable = !(pd && pd_sync);
+    assign clock_enable = !(state == SLEEP && pd_sync && rested);
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK  (clk),
@@ -105,16 +109,13 @@ module tp_seq (
     logic [6:0] width_clamped;
 
     assign fires         = fire && (width != 8'd0);
-    assign width_clamped = (width > WIDTH_MAX) ? WIDTH_MAX[6:0] : width[6:0];
+    assign width_clamped = (width > {1'b0, WIDTH_MAX}) ? WIDTH_MAX : width[6:0];
 
-    // After a pulse the short lasts at least 32 cycles, which removes a
-    // quarter of the double-layer voltage (time constant about 110 us), so
-    // back-to-back pulses cannot pump it up.
     always_comb begin
         case (state)
             SLEEP:   take = fire && !pd_sync;
             WAKE:    take = fire && !pending && !acknowledge;
-            SHORT:   take = fire && !pd_sync && !(resting && count < REST_LAST);
+            SHORT:   take = fire && !pd_sync && rested;
             default: take = 1'b0;
         endcase
     end
@@ -136,26 +137,33 @@ module tp_seq (
     // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
+    // The width is clamped again where it is used, and every end test is >=
+    // on a sum that cannot wrap, so a phase ends by its 100th cycle from any
+    // flop state. Codes outside the table go to SHORT.
 
     logic [6:0] state_next;
+    logic [6:0] width_used;
     logic       last_phase_cycle;
 
-    assign last_phase_cycle = (count + 8'd1 == {1'b0, width_latched});
+    assign width_used       = (width_latched > WIDTH_MAX) ? WIDTH_MAX : width_latched;
+    assign last_phase_cycle = ({1'b0, count} + 9'd1 >= {2'b00, width_used});
 
     always_comb begin
         state_next = state;
         case (state)
             SLEEP:   if (!pd_sync) state_next = WAKE;
             WAKE:    if (acknowledge) state_next = SHORT;
-                     else if (count == WAKE_LAST)
-                         state_next = (pending || (take && fires)) ? ARM1 : SHORT;
+                     else if (count >= WAKE_LAST && !(pending || (take && fires)))
+                         state_next = SHORT;
+                     else if (count >= WAKE_LAST && rested)
+                         state_next = ARM1;
             SHORT:   if (pd_sync) state_next = SLEEP;
                      else if (take) state_next = fires ? ARM1 : WAKE;
             ARM1:    state_next = BYPASS1;
             BYPASS1: state_next = PHASE1;
             PHASE1:  if (last_phase_cycle) state_next = TAIL1;
             TAIL1:   state_next = GAP;
-            GAP:     if (count == gap_latched) state_next = ARM2;
+            GAP:     if (count >= gap_latched) state_next = ARM2;
             ARM2:    state_next = BYPASS2;
             BYPASS2: state_next = PHASE2;
             PHASE2:  if (last_phase_cycle) state_next = TAIL2;
@@ -169,21 +177,24 @@ module tp_seq (
             state       <= SLEEP;
             acknowledge <= 1'b0;
             pending     <= 1'b0;
-            resting     <= 1'b0;
+            rest        <= 6'd32;
             count       <= 8'd0;
         end else begin
             state <= state_next;
 
-            // saturates, so a long SHORT never wraps back into the rest
+            // saturates, so every end test is met in the end
             if (state_next != state)
                 count <= 8'd0;
             else if (count != 8'hff)
                 count <= count + 8'd1;
 
+            // Every state from TAIL2 to the next ARM1 is shorted, so counting
+            // every cycle counts the shorted ones. TAIL2 loads 1 because the
+            // next cycle is the first of the rest.
             if (state == TAIL2)
-                resting <= 1'b1;
-            else if (state != SHORT)
-                resting <= 1'b0;
+                rest <= 6'd1;
+            else if (!rested)
+                rest <= rest + 6'd1;
 
             // A zero-width fire taken in SHORT holds BUSY for one cycle in
             // the WAKE encoding, marked by acknowledge.

@@ -9,10 +9,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-from seq_model import NAMES, REST_CYCLES, RTL, SHORT, SLEEP, WAKE_CYCLES, Inputs, Run, started
+from seq_model import ARM1, NAMES, REST_CYCLES, RTL, SHORT, SLEEP, TAIL2, WAKE_CYCLES, Inputs, Run, started
 
 SEED = 20261221
 RANDOM_STEPS = 600
+FREE_CYCLES = 6000
 PULSE = dict(width=3, gap=2)
 PULSE_CYCLES = 2 * (2 + PULSE["width"] + 1) + PULSE["gap"] + 1
 
@@ -61,6 +62,20 @@ def widths_and_gaps(run):
             run.cycle(REST_CYCLES + 4)
 
 
+def rest_through_sleep(run):
+    # A PD_REQ pulse at each cycle around the end of a pulse, FIRE held
+    for offset in range(6):
+        for length in (1, 3):
+            run.user.fire(Inputs(code=30 + offset, width=2, gap=0))
+            run.until(TAIL2)
+            run.user.fire(Inputs(code=50 + offset, range=1, width=3, gap=1))
+            run.cycle(offset)
+            run.cycle(length, pd_req=1)
+            run.cycle(1, pd_req=0)
+            run.until(SHORT)
+            run.cycle(REST_CYCLES + 4)
+
+
 def reset_in_every_state(run):
     for offset in range(PULSE_CYCLES + 2):
         run.user.fire(Inputs(code=offset, **PULSE))
@@ -104,13 +119,26 @@ def randomised(run, generator, steps):
         run.cycle(generator.randrange(1, 40), pd_req=0)
 
 
-def stimulus(seed=SEED, steps=RANDOM_STEPS):
+def free_fire(run, generator, cycles):
+    # FIRE and the settings change at arbitrary cycles, with no handshake
+    for _ in range(cycles):
+        run.cycle(1, fire=int(generator.random() < 0.3), pd_req=int(generator.random() < 0.04),
+                  code=generator.randrange(64), range=generator.randrange(2),
+                  width=generator.choice([0, 1, 3, 100, 101, 255, generator.randrange(8)]),
+                  gap=generator.choice([0, 2, 255, generator.randrange(8)]))
+    run.cycle(1, fire=0, pd_req=0)
+
+
+def stimulus(seed=SEED, steps=RANDOM_STEPS, free=FREE_CYCLES):
     run = started(Run())
     fire_and_pd_in_every_state(run)
     fire_after_pd_release(run)
+    rest_through_sleep(run)
     widths_and_gaps(run)
     reset_in_every_state(run)
-    randomised(run, random.Random(seed), steps)
+    generator = random.Random(seed)
+    randomised(run, generator, steps)
+    free_fire(run, generator, free)
     return run
 
 
@@ -122,6 +150,71 @@ def mismatches(trace, expected):
     if len(trace) != len(expected):
         raise RuntimeError(f"trace of {len(trace)} rows against {len(expected)} expected")
     return [cycle for cycle, (got, want) in enumerate(zip(trace, expected)) if got != want]
+
+
+def state(line):
+    return line.split()[2]
+
+
+def shorted(line):
+    return state(line)[:4] == "1100"
+
+
+def reset_between(inputs, first, last):
+    return any(not step.rst_n for step in inputs[first:last + 1])
+
+
+def rests(trace, inputs):
+    """Shorted cycles from each TAIL2 to the next ARM1, unless a reset came between."""
+    found = []
+    ends = [k for k, line in enumerate(trace) if state(line) == TAIL2]
+    for end in ends:
+        start = next((k for k in range(end + 1, len(trace)) if state(trace[k]) == ARM1), None)
+        if start is not None and not reset_between(inputs, end + 1, start):
+            found.append(sum(shorted(line) for line in trace[end + 1:start]))
+    if not found:
+        raise RuntimeError("no pulse followed another, so no rest was seen")
+    return found
+
+
+def run_length(trace, start, row):
+    length = 0
+    while start + length < len(trace) and state(trace[start + length]) == row:
+        length += 1
+    return length
+
+
+def period_margins(trace, inputs):
+    """ARM1 to ARM1 of back-to-back pulses less 2W + G + 39 cycles, W and G as the trace gives them."""
+    margins = []
+    starts = [k for k, line in enumerate(trace) if state(line) == ARM1]
+    for first, second in zip(starts, starts[1:]):
+        if reset_between(inputs, first + 1, second):
+            continue
+        width = run_length(trace, first + 2, state(trace[first + 2]))
+        gap = run_length(trace, first + 3 + width, state(trace[first + 3 + width])) - 1
+        margins.append(second - first - (2 * width + gap + 7 + REST_CYCLES))
+    if not margins:
+        raise RuntimeError("no pulse followed another, so no period was seen")
+    return margins
+
+
+def guard_violations(trace, inputs):
+    """Edges that move a bottom switch with EN high on either side, or a top switch with EN.
+
+    RST_N is left out, because it stops a pulse at once by design.
+    """
+    count = 0
+    for k, (before, after) in enumerate(zip(trace, trace[1:])):
+        old, new = state(before), state(after)
+        if set(old + new) - set("01") or reset_between(inputs, k + 1, k + 1):
+            continue
+        bottom = old[2:4] != new[2:4]
+        top = old[:2] != new[:2]
+        enable = old[4] + new[4]
+        if (bottom and enable != "00") or (top and enable[0] != enable[1]):
+            count += 1
+    return count
 
 
 def describe(run, trace, cycles, limit=10):
@@ -145,6 +238,9 @@ def main():
 
     print(f"cycles = {len(trace)}")
     print(f"failures = {len(failed)}")
+    print(f"rest_cycles_min = {min(rests(trace, run.inputs))}")
+    print(f"period_margin_min = {min(period_margins(trace, run.inputs))}")
+    print(f"guard_violations = {guard_violations(trace, run.inputs)}")
 
 
 if __name__ == "__main__":

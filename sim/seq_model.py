@@ -1,6 +1,10 @@
 # ------------------------------------------------------------------------------
 # seq_model.py  Reference model and Icarus runner of the pulse sequencer
 # ------------------------------------------------------------------------------
+# Written from the state and switch table and the cycle rules of
+# doc/datasheet.rst, section 5, and the README's section 3 tables. It keeps
+# states by name and counts cycles and shorted cycles as those rules do, and
+# knows nothing of the RTL's encodings, flags or counters.
 
 import subprocess
 from dataclasses import dataclass, field, replace
@@ -10,29 +14,51 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / "tp_seq.sv", ROOT / "rtl" / "dlclkp_model.sv"]
 
 # ------------------------------------------------------------------------------
-# Output rows {sp1 sp2 sn1 sn2 en pd busy}
+# State and switch table
 # ------------------------------------------------------------------------------
 
-SLEEP   = "1100010"
-WAKE    = "1100001"
-SHORT   = "1100000"
-ARM1    = "1010001"
-BYPASS1 = "1010101"
-PHASE1  = "0110101"
-TAIL1   = "0110001"
-GAP     = "0100001"
-ARM2    = "0101001"
-BYPASS2 = "0101101"
-PHASE2  = "1001101"
-TAIL2   = "1001001"
-
-NAMES = {SLEEP: "SLEEP", WAKE: "WAKE", SHORT: "SHORT", ARM1: "ARM1", BYPASS1: "BYPASS1",
-         PHASE1: "PHASE1", TAIL1: "TAIL1", GAP: "GAP", ARM2: "ARM2", BYPASS2: "BYPASS2",
-         PHASE2: "PHASE2", TAIL2: "TAIL2"}
+TABLE = """
+SLEEP    on   on   off  off  0
+WAKE     on   on   off  off  0
+SHORT    on   on   off  off  0
+ARM1     on   off  on   off  0
+BYPASS1  on   off  on   off  1
+PHASE1   off  on   on   off  1
+TAIL1    off  on   on   off  0
+GAP      off  on   off  off  0
+ARM2     off  on   off  on   0
+BYPASS2  off  on   off  on   1
+PHASE2   on   off  off  on   1
+TAIL2    on   off  off  on   0
+"""
 
 WAKE_CYCLES = 4
-WIDTH_MAX = 100
+WIDTH_MAX   = 100
 REST_CYCLES = 32
+SYNC_EDGES  = 2
+
+PULSE_STATES = ["ARM1", "BYPASS1", "PHASE1", "TAIL1", "GAP", "ARM2", "BYPASS2", "PHASE2", "TAIL2"]
+SHORTED      = {"SLEEP", "WAKE", "SHORT"}
+
+
+def switch_rows():
+    """Trace rows {sp1 sp2 sn1 sn2 en pd busy} of each state, BUSY as in the port table."""
+    rows = {}
+    for line in TABLE.strip().splitlines():
+        name, *switches, enable = line.split()
+        bits = "".join("1" if switch == "on" else "0" for switch in switches) + enable
+        pd = "1" if name == "SLEEP" else "0"
+        busy = "0" if name in ("SLEEP", "SHORT") else "1"
+        rows[name] = bits + pd + busy
+    return rows
+
+
+ROWS = switch_rows()
+NAMES = {row: name for name, row in ROWS.items()}
+
+SLEEP, WAKE, SHORT = ROWS["SLEEP"], ROWS["WAKE"], ROWS["SHORT"]
+ARM1, BYPASS1, PHASE1, TAIL1, GAP = (ROWS[name] for name in PULSE_STATES[:5])
+ARM2, BYPASS2, PHASE2, TAIL2 = (ROWS[name] for name in PULSE_STATES[5:])
 
 TESTBENCH = """
 `timescale 1ns / 1ps
@@ -87,78 +113,97 @@ class Inputs:
 
 @dataclass
 class Model:
-    """The sequence as a queue of output rows, written from the state table."""
+    """One rising edge of CLK per call of clock(), with the inputs that edge samples."""
 
-    state: str = SLEEP
+    state: str = "SLEEP"
+    cycles: int = 1
     acknowledge: bool = False
     pending: bool = False
-    queue: list = field(default_factory=list)
-    d: int = 0
-    rng: int = 0
+    shorted: int = None
+    code: int = 0
+    range: int = 0
     width: int = 0
     gap: int = 0
-    reset_sync: tuple = (0, 0)
-    pd_first: int = 1
-    pd_sync: int = 1
-    rest: int = 0
+    released_edges: int = 0
+    pd_samples: list = field(default_factory=lambda: [1] * SYNC_EDGES)
 
     def reset(self):
         self.__init__()
 
+    # Settings and rest
     def take(self, inputs):
-        self.d, self.rng = inputs.code, inputs.range
+        self.code, self.range = inputs.code, inputs.range
         self.width, self.gap = min(inputs.width, WIDTH_MAX), inputs.gap
-        return inputs.width != 0
+        return self.width > 0
 
-    def pulse(self):
-        return ([ARM1, BYPASS1] + [PHASE1] * self.width + [TAIL1] + [GAP] * (self.gap + 1)
-                + [ARM2, BYPASS2] + [PHASE2] * self.width + [TAIL2])
+    def rested(self):
+        return self.shorted is None or self.shorted >= REST_CYCLES
 
+    def length(self, state):
+        return {"PHASE1": self.width, "PHASE2": self.width, "GAP": self.gap + 1}.get(state, 1)
+
+    # One edge
     def clock(self, inputs):
         if not inputs.rst_n:
             self.reset()
             return
-        if self.reset_sync[1]:
-            if not (self.state == SLEEP and self.pd_sync):
-                self.advance(inputs)
-            self.pd_sync, self.pd_first = self.pd_first, inputs.pd_req
-        self.reset_sync = (1, self.reset_sync[0])
+        if self.released_edges < SYNC_EDGES:
+            self.released_edges += 1
+            return
+        pd = self.pd_samples[0]
+        self.pd_samples = self.pd_samples[1:] + [inputs.pd_req]
+        before = self.state
+        after = self.next_state(inputs, pd)
+        self.cycles = self.cycles + 1 if after == before else 1
+        if before == "TAIL2":
+            self.shorted = 1
+        elif self.shorted is not None and after in SHORTED:
+            self.shorted += 1
+        self.state = after
 
-    def advance(self, inputs):
-        fire, state = inputs.fire, self.state
-        if state == SLEEP:
-            self.state, self.queue = WAKE, [WAKE] * (WAKE_CYCLES - 1)
+    def next_state(self, inputs, pd):
+        state, fire = self.state, inputs.fire
+        if state == "SLEEP":
+            if pd:
+                return "SLEEP"
             if fire and self.take(inputs):
                 self.pending = True
-        elif state == WAKE and self.acknowledge:
-            self.state, self.acknowledge = SHORT, False
-        elif state == WAKE:
+            return "WAKE"
+        if state == "WAKE":
             if fire and not self.pending and self.take(inputs):
                 self.pending = True
-            if self.queue:
-                self.state = self.queue.pop(0)
-            elif self.pending:
-                self.pending, self.queue = False, self.pulse()
-                self.state = self.queue.pop(0)
-            else:
-                self.state = SHORT
-        elif state == SHORT:
-            if self.pd_sync:
-                self.state, self.rest = SLEEP, 0
-            elif self.rest:
-                self.rest -= 1
-            elif fire and self.take(inputs):
-                self.queue = self.pulse()
-                self.state = self.queue.pop(0)
-            elif fire:
-                self.state, self.acknowledge = WAKE, True
-        else:
-            self.state = self.queue.pop(0) if self.queue else SHORT
-            if self.state == SHORT:
-                self.rest = REST_CYCLES - 1
+            if self.cycles < WAKE_CYCLES:
+                return "WAKE"
+            if not self.pending:
+                return "SHORT"
+            if not self.rested():
+                return "WAKE"
+            self.pending = False
+            return "ARM1"
+        if state == "SHORT" and self.acknowledge:
+            self.acknowledge = False
+            return "SHORT"
+        if state == "SHORT":
+            if pd:
+                return "SLEEP"
+            if not (fire and self.rested()):
+                return "SHORT"
+            if self.take(inputs):
+                return "ARM1"
+            self.acknowledge = True
+            return "SHORT"
+        if self.cycles < self.length(state):
+            return state
+        if state == "TAIL2":
+            return "SHORT"
+        return PULSE_STATES[PULSE_STATES.index(state) + 1]
+
+    def outputs(self):
+        row = ROWS[self.state]
+        return row[:-1] + "1" if self.acknowledge else row
 
     def row(self):
-        return f"{self.d:06b} {self.rng} {self.state}"
+        return f"{self.code:06b} {self.range} {self.outputs()}"
 
 
 class User:
@@ -197,7 +242,7 @@ class Run:
     def cycle(self, count=1, **changes):
         self.base = replace(self.base, **changes)
         for _ in range(count):
-            busy = self.model.state[-1] == "1"
+            busy = self.model.outputs()[-1] == "1"
             inputs = self.user.drive(self.base, busy)
             self.inputs.append(inputs)
             self.model.clock(inputs)
@@ -205,7 +250,7 @@ class Run:
 
     def until(self, row, limit=2000, **changes):
         for _ in range(limit):
-            if self.model.state == row:
+            if self.model.outputs() == row:
                 return
             self.cycle(**changes)
         raise RuntimeError(f"the model never reached {NAMES[row]}")
