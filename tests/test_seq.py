@@ -208,6 +208,38 @@ def test_back_to_back_pulses_keep_the_rest(tmp_path, sources):
     assert tail > first_tail
 
 
+@pytest.mark.parametrize("offset", range(3))
+def test_rest_holds_through_a_quick_sleep_and_wake(tmp_path, sources, offset):
+    run = started(Run())
+    run.user.fire(Inputs(code=12, width=2, gap=0))
+    run.until(TAIL2)
+    start = len(run.inputs) - 1
+    run.user.fire(Inputs(code=13, width=2, gap=0))
+    run.cycle(1 + offset)
+    run.cycle(1, pd_req=1)
+    run.cycle(REST_CYCLES + 30, pd_req=0)
+    trace = compare(run, tmp_path, sources)
+    states = rows(trace)[start:]
+    following = states.index(ARM1)
+    assert SLEEP in states[:following] and WAKE in states[:following]
+    assert following - 1 == REST_CYCLES
+    assert [pulse[0] for pulse in pulses(trace)] == [12, 13]
+
+
+def test_reset_after_a_pulse_owes_no_rest(tmp_path, sources):
+    run = started(Run())
+    run.user.fire(Inputs(code=14, width=2, gap=0))
+    run.until(TAIL2)
+    run.cycle(2)
+    run.cycle(1, rst_n=0)
+    run.user.fire(Inputs(code=15, width=2, gap=0))
+    run.cycle(30, rst_n=1)
+    trace = compare(run, tmp_path, sources)
+    states = rows(trace)
+    pd_fall = max(k for k in range(1, len(states)) if states[k - 1] == SLEEP and states[k] != SLEEP)
+    assert states.index(ARM1, pd_fall) - pd_fall == WAKE_CYCLES
+
+
 def test_pd_request_held_through_a_pulse_sleeps_after_it(tmp_path, sources):
     run = started(Run())
     start = len(run.inputs)

@@ -170,3 +170,86 @@ def test_flow_fails_without_a_figure_when_make_fails(tmp_path):
                             env=dict(os.environ, FLOW_HOME=str(empty), SIGNOFF_DIR=str(folder)))
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Rest, period and guard
+# ------------------------------------------------------------------------------
+
+ROWS = {"SHORT": "1100000", "SLEEP": "1100010", "WAKE": "1100001", "ARM1": "1010001", "BYPASS1": "1010101",
+        "PHASE1": "0110101", "TAIL1": "0110001", "GAP": "0100001", "ARM2": "0101001", "BYPASS2": "0101101",
+        "PHASE2": "1001101", "TAIL2": "1001001"}
+
+
+def pulse(width=2, gap=0):
+    names = ["ARM1", "BYPASS1"] + ["PHASE1"] * width + ["TAIL1"] + ["GAP"] * (gap + 1) \
+        + ["ARM2", "BYPASS2"] + ["PHASE2"] * width + ["TAIL2"]
+    return names
+
+
+def trace_of(*names):
+    return [f"000000 0 {ROWS[name]}" for name in names]
+
+
+def steady(trace, reset_at=()):
+    return [seq_bench.Inputs(rst_n=0 if k in reset_at else 1) for k in range(len(trace))]
+
+
+def test_rest_counts_shorted_rows_through_sleep_and_wake():
+    names = pulse() + ["SHORT"] * 3 + ["SLEEP"] * 20 + ["WAKE"] * 10 + pulse()
+    trace = trace_of(*names)
+    assert seq_bench.rests(trace, steady(trace)) == [33]
+
+
+def test_rest_takes_each_gap_and_skips_one_across_a_reset():
+    names = pulse() + ["SHORT"] * 40 + pulse() + ["SHORT"] * 33 + pulse() + ["SHORT"] * 5 + pulse()
+    trace = trace_of(*names)
+    assert seq_bench.rests(trace, steady(trace)) == [40, 33, 5]
+    cut = len(pulse()) * 3 + 40 + 33 + 2
+    assert seq_bench.rests(trace, steady(trace, reset_at={cut})) == [40, 33]
+
+
+def test_rest_minimum_in_either_order():
+    first = trace_of(*(pulse() + ["SHORT"] * 31 + pulse() + ["SHORT"] * 45 + pulse()))
+    second = trace_of(*(pulse() + ["SHORT"] * 45 + pulse() + ["SHORT"] * 31 + pulse()))
+    assert min(seq_bench.rests(first, steady(first))) == 31
+    assert min(seq_bench.rests(second, steady(second))) == 31
+
+
+def test_rest_refuses_a_trace_with_one_pulse():
+    trace = trace_of(*(["SHORT"] * 4 + pulse() + ["SHORT"] * 40))
+    with pytest.raises(RuntimeError):
+        seq_bench.rests(trace, steady(trace))
+    with pytest.raises(RuntimeError):
+        seq_bench.rests([], [])
+
+
+def test_period_margin_against_2w_plus_g_plus_39():
+    exact = trace_of(*(pulse(width=5, gap=3) + ["SHORT"] * 32 + pulse(width=5, gap=3)))
+    assert seq_bench.period_margins(exact, steady(exact)) == [0]
+    short = trace_of(*(pulse(width=5, gap=3) + ["SHORT"] * 30 + pulse(width=5, gap=3)))
+    assert seq_bench.period_margins(short, steady(short)) == [-2]
+    both = trace_of(*(pulse(width=1) + ["SHORT"] * 40 + pulse(width=9, gap=7) + ["SHORT"] * 31 + pulse()))
+    assert seq_bench.period_margins(both, steady(both)) == [8, -1]
+    with pytest.raises(RuntimeError):
+        seq_bench.period_margins(trace_of(*pulse()), steady(trace_of(*pulse())))
+
+
+def test_guard_passes_the_table_and_counts_each_bad_edge():
+    trace = trace_of(*(["SHORT"] * 2 + pulse(width=3, gap=1) + ["SHORT"] * 2))
+    assert seq_bench.guard_violations(trace, steady(trace)) == 0
+    early = trace_of("SHORT", "BYPASS1", "PHASE1", "ARM2")
+    assert seq_bench.guard_violations(early, steady(early)) == 2
+    swap = trace_of("BYPASS1", "TAIL1")
+    assert seq_bench.guard_violations(swap, steady(swap)) == 1
+    assert seq_bench.guard_violations(swap, steady(swap, reset_at={1})) == 0
+
+
+def test_bench_rest_row_sees_the_rest_cleared_outside_short(tmp_path):
+    rtl = mutated(tmp_path, "                rest <= 6'd1;\n            else if (!rested)",
+                  "                rest <= 6'd1;\n            else if (state != SHORT)\n"
+                  "                rest <= 6'd32;\n            else if (!rested)")
+    code, values = figures(tmp_path, ROOT / "sim/seq_bench.py", "--rtl", *rtl)
+    assert code == 0
+    assert values["rest_cycles_min"] < 32
+    assert values["period_margin_min"] < 0
