@@ -16,9 +16,9 @@ from seq_reset import gate_sources
 # Start states
 # ------------------------------------------------------------------------------
 # Every 7-bit state code, against counts and latched widths at 0, just under,
-# at and past the 100-cycle clamp, and the largest. The gap, the rest and the
-# flags take their extremes in turn, so each is seen at both ends with every
-# state code.
+# at and past the 100-cycle clamp, and the largest. The rest and the flags
+# take every pair of their values with each state code, and the gap its three
+# values in turn.
 
 STATE_BITS = 7
 COUNTS = [0, 99, 100, 101, 255]
@@ -54,14 +54,12 @@ REGISTERS = [
 def starts():
     """Start tuples: state, count, width, gap, rest, flags, then PD_REQ and FIRE held through the run."""
     found = []
-    index = 0
     for pd_req, fire in INPUTS:
         for state in range(1 << STATE_BITS):
-            for count in COUNTS:
-                for width in WIDTHS:
-                    found.append((state, count, width, GAPS[index % len(GAPS)], RESTS[index % len(RESTS)],
-                                  FLAGS[index % len(FLAGS)], pd_req, fire))
-                    index += 1
+            for index, (count, width) in enumerate((count, width) for count in COUNTS for width in WIDTHS):
+                rest = RESTS[index % len(RESTS)]
+                flags = FLAGS[index // len(RESTS) % len(FLAGS)]
+                found.append((state, count, width, GAPS[index % len(GAPS)], rest, flags, pd_req, fire))
     return found
 
 

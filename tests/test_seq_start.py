@@ -128,5 +128,7 @@ def test_every_state_code_is_started_with_every_count_and_width():
     assert {entry[0] for entry in table} == set(range(128))
     pairs = {(entry[1], entry[2]) for entry in table if entry[0] == PHASE1}
     assert pairs == {(count, width) for count in seq_start.COUNTS for width in seq_start.WIDTHS}
-    for position, values in ((3, seq_start.GAPS), (4, seq_start.RESTS), (5, seq_start.FLAGS)):
-        assert {entry[position] for entry in table if entry[0] == PHASE1} == set(values)
+    assert {entry[3] for entry in table if entry[0] == PHASE1} == set(seq_start.GAPS)
+    for state in range(128):
+        pairs = {(entry[4], entry[5]) for entry in table if entry[0] == state}
+        assert pairs == {(rest, flags) for rest in seq_start.RESTS for flags in seq_start.FLAGS}
