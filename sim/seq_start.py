@@ -34,20 +34,21 @@ INPUTS = [(0, 0), (1, 0)]
 LONGEST = 600
 QUIET   = 8
 
-# Registers as (RTL name, width, gate-netlist net of each bit from the MSB)
+# Registers as (RTL name, width, gate-netlist net of each bit from the MSB,
+# clocked by the gated clock)
 REGISTERS = [
-    ("state", 7, ["sp1", "sp2", "sn1", "sn2", "en", "pd", "busy"]),
-    ("count", 8, None),
-    ("width_latched", 7, None),
-    ("gap_latched", 8, None),
-    ("rest", 6, ["rested"] + [f"rest[{bit}]" for bit in range(4, -1, -1)]),
-    ("pending", 1, None),
-    ("acknowledge", 1, None),
-    ("pd_first", 1, None),
-    ("pd_sync", 1, None),
-    ("reset_sync", 2, ["reset_n", "reset_sync[0]"]),
-    ("d", 6, None),
-    ("rng", 1, None),
+    ("state", 7, ["sp1", "sp2", "sn1", "sn2", "en", "pd", "busy"], True),
+    ("count", 8, None, True),
+    ("width_latched", 7, None, True),
+    ("gap_latched", 8, None, True),
+    ("rest", 6, ["rested"] + [f"rest[{bit}]" for bit in range(4, -1, -1)], True),
+    ("pending", 1, None, True),
+    ("acknowledge", 1, None, True),
+    ("pd_first", 1, None, False),
+    ("pd_sync", 1, None, False),
+    ("reset_sync", 2, ["reset_n", "reset_sync[0]"], False),
+    ("d", 6, None, True),
+    ("rng", 1, None, True),
 ]
 
 
@@ -85,10 +86,12 @@ module tb;
     logic [63:0] start;
     logic [6:0]  row;
     integer      s, k, quiet, trace, en_run, en_max, load_run, load_max;
+    logic        held = 1'b0;
 
     tp_seq dut (.*);
 
     always #500 clk = ~clk;
+%(hold)s
 
     task sample;
         begin
@@ -111,6 +114,7 @@ module tb;
 %(set)s
             en_run = 0; en_max = 0; load_run = 0; load_max = 0; quiet = 0;
             #10 sample;
+            held = 1'b1;
             @(posedge clk);
             #100;
 %(release)s
@@ -138,9 +142,23 @@ def source(name):
     return f"start[{high}:{low}]"
 
 
+# A forced flop output of the kit cells falls back to the cell's own state on
+# release, so each force is held until that flop's clock has stored the value.
+# The flops behind the clock gate are released only after the gated clock's
+# first edge, which a start in SLEEP may never give.
+HOLD = """
+    always @(posedge dut.gated_clk)
+        if (held) begin
+            #100;
+%s
+            held = 1'b0;
+        end
+"""
+
+
 def testbench(view, count):
-    lines, releases = [], []
-    for name, width, nets in REGISTERS:
+    lines, releases, gated = [], [], []
+    for name, width, nets, behind_gate in REGISTERS:
         value = source(name)
         if view == "rtl":
             lines.append(f"            dut.{name} = {value};")
@@ -152,9 +170,10 @@ def testbench(view, count):
         for offset, net in enumerate(nets):
             bit = width - 1 - offset
             lines.append(f"            force dut.{net} = ({value}) >> {bit};")
-            releases.append(f"            release dut.{net};")
+            (gated if behind_gate else releases).append(f"            release dut.{net};")
+    hold = HOLD % "\n".join(gated) if gated else ""
     return TESTBENCH % {"starts": count, "set": "\n".join(lines), "release": "\n".join(releases),
-                        "longest": LONGEST, "quiet": QUIET}
+                        "hold": hold, "longest": LONGEST, "quiet": QUIET}
 
 
 # ------------------------------------------------------------------------------
