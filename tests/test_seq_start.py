@@ -132,3 +132,17 @@ def test_every_state_code_is_started_with_every_count_and_width():
     for state in range(128):
         pairs = {(entry[4], entry[5]) for entry in table if entry[0] == state}
         assert pairs == {(rest, flags) for rest in seq_start.RESTS for flags in seq_start.FLAGS}
+
+
+def test_kit_cells_keep_a_start_behind_the_closed_clock_gate(tmp_path):
+    sleep = 0b1100010
+    table = [start(PHASE2, count=0, width=100, pd_req=1),
+             start(sleep, width=5, flags=0b0001),
+             start(0b1101110, count=3, width=100, flags=0b0011, pd_req=1),
+             start(sleep, flags=0b0011, pd_req=1)]
+    rtl = seq_start.results(seq_start.simulate(tmp_path / "rtl", "rtl", RTL, table), len(table))
+    gates = seq_start.results(seq_start.simulate(tmp_path / "gates", "gates", seq_start.gate_sources(), table),
+                              len(table))
+    assert gates == rtl
+    assert rtl[0][1:3] == (100, 101)
+    assert rtl[1][0] == 2 + seq_start.QUIET + 4
