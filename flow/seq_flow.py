@@ -15,6 +15,12 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "flow" / "tp_seq"
 WORK = ROOT / "build" / "seq_flow"
 CORES = 2
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+LAUNCHES_NS = (0, 200)
+
+sys.path.insert(0, str(ROOT / "sim"))
+import seq_bench  # noqa: E402
+from seq_model import Inputs, read_trace  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
@@ -50,6 +56,87 @@ def slacks(text):
     if set(found) != wanted:
         raise ValueError(f"slack lines missing: {sorted(wanted - set(found))}")
     return found
+
+
+def corner_delays(text, corner):
+    """The SDF for Icarus: typical taken as min at fast and max at slow, and no INTERCONNECT.
+
+    Icarus stops reading at the bus-bit port names of OpenSTA's INTERCONNECT
+    entries and at header triples with no typical value, so both are left
+    out. The wire delays are at most some tens of ps, and the flow's slacks
+    still count them.
+    """
+    pick = r"(\1:\1:\2)" if corner == "fast" else r"(\1:\2:\2)"
+    dropped = ("(INTERCONNECT ", "(VOLTAGE ", "(PROCESS ", "(TEMPERATURE ")
+    kept = "".join(line for line in text.splitlines(keepends=True) if not line.lstrip().startswith(dropped))
+    kept = re.sub(r"\(CELL\s*\(CELLTYPE \"tp_seq\"\)\s*\(INSTANCE\)\s*\(DELAY\s*\(ABSOLUTE\s*\)\s*\)\s*\)\s*",
+                  "", kept)
+    filled, count = re.subn(r"\(([-0-9.]+)::([-0-9.]+)\)", pick, kept)
+    if not re.search(r"\(IOPATH ", kept) or count == 0:
+        raise ValueError(f"the {corner} SDF holds no cell delays")
+    return filled
+
+
+# ------------------------------------------------------------------------------
+# Timed simulation of the routed netlist
+# ------------------------------------------------------------------------------
+# The synchronous inputs change LAUNCH ns after the clock edge at the port, as
+# the host launches them, and RST_N at the falling edge as in the bench. Icarus
+# ignores timing checks, so a hold or setup fault shows only as a wrong
+# capture against the reference model.
+
+TIMED_TESTBENCH = """
+`timescale 1ns / 1ps
+module tb;
+    logic       clk = 1'b0;
+    logic       rst_n, fire, pd_req, range;
+    logic [5:0] code;
+    logic [7:0] width, gap;
+    wire  [5:0] d;
+    wire        rng, en, sp1, sp2, sn1, sn2, pd, busy;
+    logic [31:0] stimulus [0:%(cycles)d];
+    integer     k, trace;
+
+    tp_seq dut (.*);
+
+    initial $sdf_annotate("%(sdf)s", dut);
+
+    always #500 clk = ~clk;
+
+    initial begin
+        $readmemh("stimulus.hex", stimulus);
+        trace = $fopen("trace.txt", "w");
+        {rst_n, fire, pd_req, range, code, width, gap} = stimulus[0][25:0];
+        for (k = 0; k < %(cycles)d; k = k + 1) begin
+            @(posedge clk);
+            #(%(launch)s) {fire, pd_req, range, code, width, gap} = stimulus[k + 1][24:0];
+            @(negedge clk);
+            $fdisplay(trace, "%%b %%b %%b%%b%%b%%b%%b%%b%%b", d, rng, sp1, sp2, sn1, sn2, en, pd, busy);
+            rst_n = stimulus[k + 1][25];
+        end
+        $fclose(trace);
+        $finish;
+    end
+endmodule
+"""
+
+
+def timed_failures(folder, netlist, sdf, launch, run):
+    folder.mkdir(parents=True, exist_ok=True)
+    cycles = len(run.inputs)
+    (folder / "stimulus.hex").write_text("".join(f"{i.word():08x}\n" for i in run.inputs + [Inputs()]))
+    (folder / "tb.sv").write_text(TIMED_TESTBENCH % {"cycles": cycles, "sdf": sdf, "launch": launch})
+    sources = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", netlist]
+    for command in (["iverilog", "-g2012", "-gspecify", "-s", "tb", "-o", "tb.vvp", "tb.sv", *map(str, sources)],
+                    ["vvp", "-n", "tb.vvp"]):
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        (folder / f"{command[0]}.log").write_text(result.stdout + result.stderr)
+        if result.returncode:
+            sys.exit(f"{command[0]} failed on the routed netlist, see {folder}")
+    if "SDF ERROR" in result.stdout + result.stderr:
+        sys.exit(f"Icarus did not read all of {sdf}, see {folder}")
+    trace = read_trace(folder / "trace.txt", cycles)
+    return len(seq_bench.mismatches(trace, run.expected))
 
 
 # ------------------------------------------------------------------------------
@@ -91,7 +178,7 @@ def main():
 
     # Slack from the routed database, one corner at a time
     libraries = environment["PDK_ROOT"] + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__"
-    environment.update(SEQ_RESULTS=str(results), SEQ_SDC=str(DESIGN / "constraint.sdc"),
+    environment.update(SEQ_RESULTS=str(results), SEQ_SDC=str(DESIGN / "constraint.sdc"), SEQ_SDF_DIR=str(logs),
                        SLOW_LIB_FILES=libraries + "ss_100C_1v60.lib", FAST_LIB_FILES=libraries + "ff_n40C_1v95.lib")
     run(["openroad", "-no_init", "-no_splash", "-threads", str(CORES), "-exit", str(DESIGN / "slack.tcl")],
         logs / "slack.log", environment)
@@ -103,11 +190,24 @@ def main():
         sys.exit(f"{report} lists {violations} violations and {route_log} gives {logged}")
     slack = slacks((logs / "slack.log").read_text())
 
+    # Routed netlist against the reference model, each corner and launch time
+    run = seq_bench.stimulus()
+    failures = 0
+    for corner in ("slow", "fast"):
+        sdf = logs / f"tp_seq_{corner}_filled.sdf"
+        sdf.write_text(corner_delays((logs / f"tp_seq_{corner}.sdf").read_text(), corner))
+        for launch in LAUNCHES_NS:
+            found = timed_failures(logs / f"timed_{corner}_{launch}", results / "6_final.v", sdf, launch, run)
+            print(f"routed_failures_{corner}_{launch}ns = {found}")
+            failures += found
+
     print(f"router_violations = {violations}")
     print(f"setup_slack_ns = {slack['setup', 'slow']:.4f}")
     print(f"hold_slack_ns = {slack['hold', 'fast']:.4f}")
     print(f"setup_slack_fast_ns = {slack['setup', 'fast']:.4f}")
     print(f"hold_slack_slow_ns = {slack['hold', 'slow']:.4f}")
+    print(f"routed_cycles = {len(run.inputs)}")
+    print(f"routed_failures = {failures}")
 
 
 if __name__ == "__main__":

@@ -18,3 +18,8 @@ puts "slack setup slow [worst_slack -max -corner slow]"
 puts "slack hold fast [worst_slack -min -corner fast]"
 puts "slack setup fast [worst_slack -max -corner fast]"
 puts "slack hold slow [worst_slack -min -corner slow]"
+
+# Delays of the routed netlist for its timed simulation
+foreach corner {slow fast} {
+    write_sdf -corner $corner -divider . $::env(SEQ_SDF_DIR)/tp_seq_$corner.sdf
+}
