@@ -71,7 +71,8 @@ The ports of the channel are listed in the following table.
    * - FIRE
      - in
      - VDD
-     - pulse request with CODE, RANGE, WIDTH and GAP, held until BUSY rises
+     - pulse request with CODE, RANGE, WIDTH and GAP, launched from CLK and
+       held until BUSY rises
    * - CODE[5:0]
      - in
      - VDD
@@ -829,7 +830,7 @@ Every state lasts whole clock cycles.
      - off
      - off
      - 0
-     - 4
+     - 4, longer while a pulse waits for the rest
    * - SHORT
      - on
      - on
@@ -904,33 +905,127 @@ Every state lasts whole clock cycles.
 In BYPASS the mirror is enabled while the top switches still short its
 current past the load, and the phase starts when the top switches swap with
 fast matched edges. The bottom switches have controlled edges of 100 to
-300 ns. They turn on in ARM and off after TAIL, while EN is low and the
-mirror carries no current. In
+300 ns. They turn on in ARM and off after TAIL, so every bottom-switch edge
+has EN low in the cycles on both sides of it and switches no current. The
+top switches move only at edges where EN does not change. Two edges carry
+no dead time by design. The swap that starts each phase opens one top
+switch and closes the other at the same edge, because the charge balance
+rests on that pair of matched edges. TAIL2 to SHORT closes SP2 at the edge
+that opens SN2, which is harmless because EN has been low for a cycle. In
 every state with EN low the mirror gate and the boost loop are parked at
 their power-down voltages, so both phases start from the same state at
 every code.
 
-FIRE is taken in SHORT, and also in SLEEP and WAKE, where the pulse starts
-after the 4 WAKE cycles. It is ignored while a pulse runs, and in SHORT it is
-taken no earlier than 32 cycles after the end of the previous pulse. This
-short removes about a quarter of the double-layer voltage (time constant
-about 110 us with the electrode model), so back-to-back pulses cannot pump
-it up. A FIRE with WIDTH 0 raises BUSY for one cycle and fires nothing.
-PD_REQ passes a two-flop synchroniser and is acted on only in SHORT, so
-every pulse that starts completes both phases.
+After a pulse the electrode is shorted for at least 32 cycles before the
+next ARM1. This rest removes about a quarter of the double-layer voltage
+(time constant about 110 us with the electrode model), so back-to-back
+pulses cannot pump it up. The rest counts every shorted cycle after TAIL2,
+in SHORT, SLEEP and WAKE alike. The sequencer's clock therefore keeps
+running in SLEEP until the rest is complete, and a pulse that is pending at
+the end of WAKE waits in WAKE, with BUSY high, until it is. A reset clears
+the rest, because no pulse is then owed one.
+
+5.1 Cycle rules
+---------------
+
+Every input is sampled at the rising edge of CLK. The sequencer follows the
+rules in the following table, in which edge n is the first rising edge that
+sees an input at its new level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Response
+   * - RST_N low
+     - SLEEP at once, with D and RNG at 0 and no rest due
+   * - RST_N high at edge n
+     - the sequencer acts from edge n + 2, as if PD_REQ had been high
+       before it
+   * - PD_REQ at edge n
+     - acted on at edge n + 2, in SHORT (to SLEEP) or in SLEEP (to WAKE)
+   * - FIRE in SHORT
+     - taken if PD is not being acted on at the same edge and the rest is
+       complete, then ARM1 follows
+   * - FIRE in SLEEP
+     - taken at the edge that leaves SLEEP
+   * - FIRE in WAKE
+     - taken while no pulse is pending
+   * - End of WAKE
+     - after 4 cycles, ARM1 if a pulse is pending and the rest is complete,
+       SHORT if none is pending, WAKE otherwise
+   * - FIRE with WIDTH 0
+     - taken as any FIRE, fires nothing, and in SHORT raises BUSY for the
+       next cycle, in which FIRE and PD_REQ are ignored
+   * - FIRE from ARM1 to TAIL2
+     - ignored
+
+CODE, RANGE, WIDTH and GAP are latched at every FIRE that is taken, also
+one with WIDTH 0, and D and RNG follow CODE and RANGE from that edge. PD is
+asserted in SLEEP alone. BUSY is high in WAKE, from ARM1 to TAIL2 and in the
+cycle after a FIRE with WIDTH 0, so it rises at the edge that takes a FIRE.
+PD_REQ is acted on only in SHORT, so every pulse that starts completes both
+phases.
 
 At 1 MHz a pulse of WIDTH W and GAP G lasts 2W + G + 7 cycles from the
-first ARM1 cycle to the end of TAIL2, and the shortest period of
-back-to-back pulses is 2W + G + 39 cycles.
+first ARM1 cycle to the end of TAIL2. The shortest period of back-to-back
+pulses is 2W + G + 39 cycles, and it holds when a power-down comes between
+them.
+
+5.2 Any flop state
+------------------
+
+tp_seq has no power-on reset, so a flop state reached without reset (RST_N
+high at power-up, or an upset) must still end every phase. Every end test
+compares the cycle count with >= on a sum that cannot wrap, the count
+saturates at 255, and the latched width is clamped to 100 again where it
+is used. A phase therefore ends by its 100th cycle from any flop state, and
+a state code outside the table goes to SHORT at the next edge. The clock
+gate stops the clock only in the SLEEP code itself, so a stray code with
+the PD bit set cannot hold its outputs.
+
+5.3 Interface timing
+--------------------
+
+The interface is synchronous. The host launches FIRE, CODE, RANGE, WIDTH
+and GAP from the rising edge of CLK. FIRE has no synchroniser, because one
+would move the cycle of every phase start on which the channel's benches
+are built. PD_REQ is asynchronous and passes a two-flop synchroniser, and
+RST_N asserts asynchronously and is released through a two-flop
+synchroniser. The timing that the flow proves is given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - CLK frequency
+     -
+     - 1
+     - MHz
+   * - input change after the rising edge of CLK
+     - 0
+     - 200
+     - ns
+   * - outputs taken before the next rising edge
+     - 200
+     -
+     - ns
+   * - load on each output
+     -
+     - 20
+     - fF
 
 The sequencer is placed and routed by the stock OpenROAD flow on sky130hd
-(``flow/seq_flow.py``) and timed at ss, 100 C, 1.60 V and at ff, -40 C,
-1.95 V, both outside the operating range, with a 5% derate. Its
-constraints (``flow/tp_seq/constraint.sdc``) assume that the inputs change
-within 200 ns of the rising clock edge and that the outputs are taken
-200 ns before the next one, each output into 20 fF. The slacks are the
-sequencer rows of section 4. The hold slack at the fast corner is 0.099 ns,
-just under the 0.1 ns margin that the flow's hold repair aims at.
+(``flow/seq_flow.py``) with these constraints (``flow/tp_seq/constraint.sdc``)
+and timed at ss, 100 C, 1.60 V and at ff, -40 C, 1.95 V, both outside the
+operating range, with a 5% derate. Hold is timed with inputs that change at
+the clock edge itself, and the flow's hold repair buffers the inputs behind
+the insertion delay of the gated clock. The slacks are the sequencer rows
+of section 4.
 
 6 Power
 =======

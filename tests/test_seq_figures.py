@@ -253,3 +253,59 @@ def test_bench_rest_row_sees_the_rest_cleared_outside_short(tmp_path):
     assert code == 0
     assert values["rest_cycles_min"] < 32
     assert values["period_margin_min"] < 0
+
+
+# ------------------------------------------------------------------------------
+# Delays of the routed netlist
+# ------------------------------------------------------------------------------
+
+SDF = """(DELAYFILE
+ (SDFVERSION "3.0")
+ (DESIGN "tp_seq")
+ (DIVIDER .)
+ (VOLTAGE 1.950::1.950)
+ (PROCESS "1.000::1.000")
+ (TEMPERATURE -40.000::-40.000)
+ (TIMESCALE 1ns)
+ (CELL
+  (CELLTYPE "tp_seq")
+  (INSTANCE)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT width[0] hold114.A (0.000::0.000) (0.000::0.000))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hd__buf_1")
+  (INSTANCE hold114)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT hold114.X _352_.A (0.001::0.002) (0.001::0.002))
+    (IOPATH A X (0.121::0.356) (0.125::0.402))
+   )
+  )
+ )
+)
+"""
+
+
+def test_corner_delays_take_min_at_fast_and_max_at_slow():
+    fast = seq_flow.corner_delays(SDF, "fast")
+    slow = seq_flow.corner_delays(SDF, "slow")
+    assert "(IOPATH A X (0.121:0.121:0.356) (0.125:0.125:0.402))" in fast
+    assert "(IOPATH A X (0.121:0.356:0.356) (0.125:0.402:0.402))" in slow
+
+
+def test_corner_delays_drop_what_icarus_cannot_read():
+    fast = seq_flow.corner_delays(SDF, "fast")
+    for text in ("INTERCONNECT", "VOLTAGE", "PROCESS", "TEMPERATURE", '(CELLTYPE "tp_seq")'):
+        assert text not in fast
+    assert '(INSTANCE hold114)' in fast
+
+
+def test_corner_delays_refuse_an_sdf_without_cell_delays():
+    with pytest.raises(ValueError):
+        seq_flow.corner_delays(SDF.replace("IOPATH", "COND"), "fast")
+    with pytest.raises(ValueError):
+        seq_flow.corner_delays("", "slow")
