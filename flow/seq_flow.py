@@ -121,10 +121,10 @@ endmodule
 """
 
 
-def timed_failures(folder, netlist, sdf, launch, run):
+def timed_failures(folder, netlist, sdf, launch, bench):
     folder.mkdir(parents=True, exist_ok=True)
-    cycles = len(run.inputs)
-    (folder / "stimulus.hex").write_text("".join(f"{i.word():08x}\n" for i in run.inputs + [Inputs()]))
+    cycles = len(bench.inputs)
+    (folder / "stimulus.hex").write_text("".join(f"{i.word():08x}\n" for i in bench.inputs + [Inputs()]))
     (folder / "tb.sv").write_text(TIMED_TESTBENCH % {"cycles": cycles, "sdf": sdf, "launch": launch})
     sources = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", netlist]
     for command in (["iverilog", "-g2012", "-gspecify", "-s", "tb", "-o", "tb.vvp", "tb.sv", *map(str, sources)],
@@ -136,7 +136,7 @@ def timed_failures(folder, netlist, sdf, launch, run):
     if "SDF ERROR" in result.stdout + result.stderr:
         sys.exit(f"Icarus did not read all of {sdf}, see {folder}")
     trace = read_trace(folder / "trace.txt", cycles)
-    return len(seq_bench.mismatches(trace, run.expected))
+    return len(seq_bench.mismatches(trace, bench.expected))
 
 
 # ------------------------------------------------------------------------------
@@ -191,13 +191,13 @@ def main():
     slack = slacks((logs / "slack.log").read_text())
 
     # Routed netlist against the reference model, each corner and launch time
-    run = seq_bench.stimulus()
+    stimulus = seq_bench.stimulus()
     failures = 0
     for corner in ("slow", "fast"):
         sdf = logs / f"tp_seq_{corner}_filled.sdf"
         sdf.write_text(corner_delays((logs / f"tp_seq_{corner}.sdf").read_text(), corner))
         for launch in LAUNCHES_NS:
-            found = timed_failures(logs / f"timed_{corner}_{launch}", results / "6_final.v", sdf, launch, run)
+            found = timed_failures(logs / f"timed_{corner}_{launch}", results / "6_final.v", sdf, launch, stimulus)
             print(f"routed_failures_{corner}_{launch}ns = {found}")
             failures += found
 
@@ -206,7 +206,7 @@ def main():
     print(f"hold_slack_ns = {slack['hold', 'fast']:.4f}")
     print(f"setup_slack_fast_ns = {slack['setup', 'fast']:.4f}")
     print(f"hold_slack_slow_ns = {slack['hold', 'slow']:.4f}")
-    print(f"routed_cycles = {len(run.inputs)}")
+    print(f"routed_cycles = {len(stimulus.inputs)}")
     print(f"routed_failures = {failures}")
 
 
