@@ -1150,3 +1150,124 @@ loss_release_headroom hold both at every corner. With it the collapse bench
 slow_cold and fast_hot, and the last pulse is normal at all three. The
 tables above were not rerun with the new detector, except where the failure
 note says so.
+
+22 Sequencer from any state
+===========================
+
+tp_seq now ends every phase, gap and wake with a >= test on a sum that
+cannot wrap, clamps the latched width to 100 again where it is used, and
+sends any state code outside the table to SHORT. The rest of 32 shorted
+cycles after TAIL2 is counted by its own 6-bit counter, which runs on
+through SLEEP and WAKE. The clock gate stops the clock only in the SLEEP
+code, and only once the rest is complete, and a pulse that is pending at
+the end of WAKE waits there until the rest is over. A reset clears the rest.
+The kit-cell netlist grew from 2240 to 2410 um2 (Yosys, tt 25 C). The
+reference model ``sim/seq_model.py`` was rewritten from the state and switch
+table and the cycle rules of the datasheet, section 5.
+
+The sequencer benches were run once each with ``signoff sim
+signoff/tame_pulse.toml BENCH --corner typical --samples 0``. Their figures
+and the CPU time of one run are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - CPU time
+   * - seq_bench
+     - 25265 cycles, 0 failures, rest at least 32 shorted cycles, pulse
+       period margin 0 cycles, 0 guard violations
+     - 0.8 s
+   * - seq_start
+     - 5120 starts on the RTL and on the kit-cell netlist, EN high for at
+       most 101 cycles, bottom switch on with its own top switch off for at
+       most 101 cycles, no unknown output at the end of any start
+     - 11 s
+   * - seq_reset
+     - no unknown output on the RTL or the kit-cell netlist
+     - 0.5 s
+   * - seq_flow
+     - no router violation, setup slack 793.99 ns (slow), hold slack
+       0.1053 ns (fast) and 0.8222 ns (slow), 0 failures of the routed
+       netlist in 25265 cycles at each corner with the inputs launched 0 and
+       200 ns after the clock edge
+     - 243 s on two cores
+
+seq_start starts the sequencer from each of the 128 state codes with the
+count at 0, 99, 100, 101 and 255 and the latched width at 0, 100, 101 and
+127, every pair of rest (0, 31, 32, 63) and flag values, and the gap at 0,
+1 and 255, once with PD_REQ low and once with it high, FIRE low and no
+reset. The flow constrains the inputs with a minimum delay of 0 and a
+maximum of 200 ns, and its hold repair inserted 88 hold buffers. The routed
+netlist is simulated in Icarus with the SDF of each corner (OpenSTA's
+INTERCONNECT entries, at most 0.02 ns, are left out because Icarus cannot
+read them).
+
+The analog benches see the same cycles as before. On the stimulus of
+fire_after_pd_release, widths_and_gaps and reset_in_every_state of the
+sequencer bench, the old and the new RTL gave identical traces (3801
+cycles). ``signoff sim signoff/tame_pulse.toml pulse --corner typical
+--samples 0`` gave a charge mismatch of 0.0016%, a full scale of 985.2 uA, a
+swap difference of 0.0012% and bottom edges of 161.1 and 182.9 ns, and
+``signoff sim signoff/tame_pulse.toml sleep --corner fast_hot --samples 0``
+gave 0.2483 uA in power-down at 85 C and 0.2126 V across the thin-oxide
+devices.
+
+Each new row was run on a scratch copy without its fix, by ``make scratch
+PATCH=tests/scratch/NAME.patch BENCH=BENCH CORNER=typical``. The following
+table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Patch and bench
+     - With the fix
+     - Without it
+   * - sequencer_start_enable, sequencer_start_load_path
+     - phase_end_equal (phase ends on ==, width clamped only when latched),
+       seq_start
+     - 101, 101 cycles
+     - 600, 600 cycles (the longest a start runs) on the RTL and the kit
+       cells
+   * - sequencer_start_enable, sequencer_start_load_path
+     - clock_gate_on_pd_bit (clock stopped on the PD bit of the state),
+       seq_start
+     - 101, 101 cycles
+     - 600, 600 cycles on the RTL and the kit cells
+   * - sequencer_rest, sequencer_period
+     - wake_without_rest (WAKE fires a pending pulse after 4 cycles),
+       seq_bench
+     - 32, 0 cycles
+     - 7, -25 cycles
+   * - sequencer_guard
+     - tail_skipped (PHASE1 ends straight in GAP), seq_bench
+     - 0
+     - 161
+   * - sequencer_routed
+     - input_hold_from_max_delay (minimum input delay 200 ns), seq_flow
+     - 0
+     - 39954 (20121 slow and 19833 fast at a launch of 0 ns, none at
+       200 ns), while the hold slack row passed at 0.1056 ns
+
+The planted faults were checked on scratch copies with the benches that
+their rows use, because signoff runs the faults only as a group, which
+simulates every row of the configuration on a clean copy first. The
+following table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch and bench
+     - Row and figure
+   * - fault_rest
+     - seq_rest_cleared_outside_short, seq_bench
+     - sequencer_rest at 7 cycles (bench failures 5911)
+   * - fault_phase_end
+     - seq_phase_end_equal, seq_start
+     - sequencer_start_enable at 600 cycles
+   * - fault_logic
+     - seq_fire_in_gap, seq_bench
+     - sequencer_bench at 13611 failures
