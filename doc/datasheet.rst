@@ -982,7 +982,9 @@ saturates at 255, and the latched width is clamped to 100 again where it
 is used. A phase therefore ends by its 100th cycle from any flop state, and
 a state code outside the table goes to SHORT at the next edge. The clock
 gate stops the clock only in the SLEEP code itself, so a stray code with
-the PD bit set cannot hold its outputs.
+the PD bit set cannot hold its outputs. The start-state rows of section 4
+start the sequencer from every state code with extreme counts and latched
+values and no reset.
 
 5.3 Interface timing
 --------------------
@@ -1024,8 +1026,10 @@ The sequencer is placed and routed by the stock OpenROAD flow on sky130hd
 and timed at ss, 100 C, 1.60 V and at ff, -40 C, 1.95 V, both outside the
 operating range, with a 5% derate. Hold is timed with inputs that change at
 the clock edge itself, and the flow's hold repair buffers the inputs behind
-the insertion delay of the gated clock. The slacks are the sequencer rows
-of section 4.
+the insertion delay of the gated clock. The routed netlist is also
+simulated with the delays of each corner against the reference model, with
+the inputs launched at the clock edge and 200 ns after it. The slacks and
+that simulation are the sequencer rows of section 4.
 
 6 Power
 =======
