@@ -1212,7 +1212,9 @@ cycles). ``signoff sim signoff/tame_pulse.toml pulse --corner typical
 swap difference of 0.0012% and bottom edges of 161.1 and 182.9 ns, and
 ``signoff sim signoff/tame_pulse.toml sleep --corner fast_hot --samples 0``
 gave 0.2483 uA in power-down at 85 C and 0.2126 V across the thin-oxide
-devices.
+devices. At the typical corner the wake bench, whose second wake follows a
+pulse that ends in a power-down, gave 8.322 us (high range) and 8.308 us
+(low range), and the idle bench 40.71 uA.
 
 Each new row was run on a scratch copy without its fix, by ``make scratch
 PATCH=tests/scratch/NAME.patch BENCH=BENCH CORNER=typical``. The following
