@@ -948,9 +948,11 @@ no dead time by design. The swap that starts each phase opens one top
 switch and closes the other at the same edge, because the charge balance
 rests on that pair of matched edges. TAIL2 to SHORT closes SP2 at the edge
 that opens SN2, which is harmless because EN has been low for a cycle. In
-every state with EN low the mirror gate and the boost loop are parked at
-their power-down voltages, so both phases start from the same state at
-every code.
+every state with EN low the boost loop is parked at its power-down voltages
+and one DAC unit of the present range holds the mirror gate at its level
+for code 1 (IDAC goes to VSS in power-down only), so both phases start from
+the same state at every code and the smallest codes start from a charged
+gate.
 
 After a pulse the electrode is shorted for at least 32 cycles before the
 next ARM1. This rest removes about a quarter of the double-layer voltage
@@ -1074,8 +1076,9 @@ The channel has three supply modes. While a pulse runs, VDDH carries the
 stimulation current and VDD the reference, DAC and sequencer. Between pulses
 the channel is idle with the reference, the DAC bias and the booster on. In
 power-down (SLEEP) the reference and booster are off, the sequencer's clock
-is gated by sky130_fd_sc_hd__dlclkp and only the synchronisers run, and the
-electrode stays shorted through both top switches.
+is gated by sky130_fd_sc_hd__dlclkp once the rest after a pulse is complete
+and only the synchronisers run, and the electrode stays shorted through both
+top switches.
 
 The idle and power-down currents are the rows idle_current (VDD plus VDDH,
 at the typical corner alone) and power_down_current (at 85 C) of section 4.

@@ -33,7 +33,7 @@ The blocks are listed in the following table. Each is a hand-written SPICE subci
 | tp_gatedrv | VDDH inverter chain, fast matched edges (slow=0) or 100 to 300 ns edges from GNH (slow=1) | VDDH |
 | tp_seq | synchronous sequencer in SystemVerilog (`rtl/tp_seq.sv`), 1 MHz clock | VDD |
 
-A Python model (`model/stimulator.py`) gives the charge of each phase from the mirror current at the code and range, the output resistance against the load voltage and the edge and swap charges, and runs long pulse trains into the electrode model with and without the short between pulses. It also carries the DAC unit spread and an estimate of the charge noise from `.noise`. The train bench (`model/train_bench.py`) takes its parameters from block runs at each corner and compares its charge per phase with a whole-channel pulse on transistors. The sequencer is signed off by a self-checking bench against a reference model of its state table (`sim/seq_bench.py`), a reset test on the RTL and the kit-cell netlist (`sim/seq_reset.py`), and the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate (`flow/seq_flow.py`). The datasheet is `doc/datasheet.rst`.
+A Python model (`model/stimulator.py`) gives the charge of each phase from the mirror current at the code and range, the output resistance against the load voltage and the edge and swap charges, and runs long pulse trains into the electrode model with and without the short between pulses. It also carries the DAC unit spread and an estimate of the charge noise from `.noise`. The train bench (`model/train_bench.py`) takes its parameters from block runs at each corner and compares its charge per phase with a whole-channel pulse on transistors. The sequencer is signed off by a self-checking bench against a reference model written from the datasheet's state and switch tables (`sim/seq_bench.py`), a reset test on the RTL and the kit-cell netlist (`sim/seq_reset.py`), a bench that starts the RTL and the kit-cell netlist from every state code with extreme counter values and no reset and bounds the time EN stays high (`sim/seq_start.py`), and the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate, whose routed netlist also runs the bench stimulus with its slow and fast delays (`flow/seq_flow.py`). The datasheet is `doc/datasheet.rst`.
 
 ## 2 Results
 
@@ -127,7 +127,7 @@ Every state lasts whole clock cycles. The sequencer's states are listed in the f
 | State | SP1 | SP2 | SN1 | SN2 | EN | Cycles |
 |---|---|---|---|---|---|---|
 | SLEEP | on | on | off | off | 0 | while PD is asserted |
-| WAKE | on | on | off | off | 0 | 4 |
+| WAKE | on | on | off | off | 0 | 4, longer while a pulse waits for the rest |
 | SHORT | on | on | off | off | 0 | until FIRE, at least 32 after a pulse |
 | ARM1 | on | off | on | off | 0 | 1 |
 | BYPASS1 | on | off | on | off | 1 | 1 |
@@ -139,7 +139,7 @@ Every state lasts whole clock cycles. The sequencer's states are listed in the f
 | PHASE2 | on | off | off | on | 1 | WIDTH |
 | TAIL2 | on | off | off | on | 0 | 1 |
 
-FIRE is ignored while a pulse runs, and PD_REQ is acted on only in SHORT, so every pulse that starts completes both phases. The short of at least 32 us after a pulse removes a quarter of the double-layer voltage (time constant about 110 us with the electrode model), so back-to-back pulses settle a few millivolts from zero. In every state with EN low the boost loop is parked at its power-down voltages and one DAC unit holds the mirror gate at its level for code 1, so both phases start from the same state at every code and the smallest codes start from a charged gate. While PD is asserted the sequencer's clock is gated by sky130_fd_sc_hd__dlclkp and only the synchronisers run.
+FIRE is ignored while a pulse runs, and PD_REQ is acted on only in SHORT, so every pulse that starts completes both phases. The short of at least 32 us after a pulse removes a quarter of the double-layer voltage (time constant about 110 us with the electrode model), so back-to-back pulses settle a few millivolts from zero. In every state with EN low the boost loop is parked at its power-down voltages and one DAC unit holds the mirror gate at its level for code 1, so both phases start from the same state at every code and the smallest codes start from a charged gate. While PD is asserted, and once the rest after a pulse is complete, the sequencer's clock is gated by sky130_fd_sc_hd__dlclkp and only the synchronisers run. The rest counts every shorted cycle of SHORT, SLEEP and WAKE, so a power-down between two pulses cannot shorten it.
 
 ## 4 Building and testing
 
