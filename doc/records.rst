@@ -1401,7 +1401,7 @@ named. Figures are from the schematic blocks of the drivers and loss benches.
      - Present
      - Without the hold
    * - top_off_us, typical
-     - not run at typical before CI
+     - 0 us
      - 4.14 us
    * - top_off_us, fast_hot
      - 0.00005 us
@@ -1416,9 +1416,12 @@ named. Figures are from the schematic blocks of the drivers and loss benches.
      - 0.138 V (slow_cold 0.131 V, fast_hot 0.150 V)
      - 0.029 V
 
-The old rows top_gate_without_vdd and bottom_gate_without_vdd are met on the
-copy without the hold as well, because they read the gates at the end of the
-ramp only.
+The old row top_gate_without_vdd is met on the copy without the hold as
+well, because it reads the top gates at the end of the ramp only. With the
+hold the bottom gates peak higher during the ramp (bottom_gate_without_vdd
+0.267 V at typical, 0.294 V at slow_cold and 0.242 V at fast_hot, against
+0.13 to 0.15 V before). The peak comes at VDDH 1.35 V, where GNH is 0.25 V
+and no switch of the bridge conducts, and it stays under the row's 0.5 V.
 
 27 Electrode limits and output stack voltages
 =============================================
