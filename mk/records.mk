@@ -10,12 +10,16 @@ CROSSING_JOBS     ?= 3
 DNL300_SAMPLES    ?= 300
 DNL300_JOBS       ?= 2
 
+SWEEP             := sim/sweep.toml
+SWEEP_LOW_AT      ?= --at code_bits=1,2 --at range_bit=0,1 --at width=1,10 --at gap=0,255
+
 SUPPLY            := sim/supply.toml
 SUPPLY_JOBS       ?= 2
+RAMP_BENCHES      ?= ramp ramp_high
 
 LOSS              := sim/loss.toml
 
-.PHONY: electrode crossings dnl300 ramp dip loss unfixed-full_scale unfixed-dip unfixed-dip_start unfixed-dip_event unfixed-edges
+.PHONY: electrode crossings sweep-low dnl300 ramp dip loss unfixed-full_scale unfixed-dip unfixed-dip_start unfixed-dip_event unfixed-edges
 
 # ------------------------------------------------------------------------------
 # Electrode with a smaller double layer
@@ -38,6 +42,16 @@ crossings: build
 	$(PYTHON) sim/crossings_table.py build/crossings/runs/spec/values.csv build/crossings/table.txt build/crossings/records.rst
 
 # ------------------------------------------------------------------------------
+# Short pulses at the lowest codes
+# ------------------------------------------------------------------------------
+
+# codes 1 and 2 of both ranges at WIDTH 1 and 10 from the pulse sweep
+sweep-low: build
+	mkdir -p build/sweep_low
+	$(SIGNOFF) sim $(SWEEP) sweep --corner typical --samples 0 -j $(JOBS) \
+		$(SWEEP_LOW_AT) --out build/sweep_low/runs 2>&1 | tee build/sweep_low/sim.log
+
+# ------------------------------------------------------------------------------
 # DNL over 300 samples
 # ------------------------------------------------------------------------------
 
@@ -52,10 +66,10 @@ dnl300:
 # Supply ramp, dip and collapse
 # ------------------------------------------------------------------------------
 
-# one corner each: make dip CORNER=slow_cold
+# one corner each: make dip CORNER=slow_cold, make ramp RAMP_BENCHES=ramp_high
 ramp: build
 	mkdir -p build/supply
-	$(SIGNOFF) sim $(SUPPLY) ramp ramp_high --corner $(CORNER) --samples 0 \
+	$(SIGNOFF) sim $(SUPPLY) $(RAMP_BENCHES) --corner $(CORNER) --samples 0 \
 		-j $(SUPPLY_JOBS) --out build/supply/ramp.$(CORNER) 2>&1 | tee build/supply/ramp.$(CORNER).log
 
 dip: build
