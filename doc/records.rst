@@ -608,8 +608,9 @@ reset releases PD at once and kicks the reference about 5 us before PHASE1.
 ``make sweep`` runs the pulse bench at the typical corner over codes 1, 2, 32
 and 63 of both ranges, WIDTH 1, 10 and 100, and GAP 0 and 255
 (``sim/sweep.toml``, commit 7ab813a with the sweep configuration of the
-following commit). The following table gives the charge mismatch in percent,
-for GAP 0 and GAP 255.
+following commit). That run was made while tp_dac pulled IDAC to VSS with EN
+low. The following table gives its charge mismatch in percent, for GAP 0 and
+GAP 255.
 
 .. list-table::
    :header-rows: 1
@@ -651,18 +652,65 @@ for GAP 0 and GAP 255.
      - 0.58 / 0.59
      - 0.050 / 0.042
 
-Every pulse of 100 us phases stays within 0.05%. Short phases at the lowest
-currents do not: at code 1 of the low range a 1 us phase carries 1.6 pC,
-which the switching charges of the phase edges outweigh, so the two phases
-do not even carry charge of opposite sign and the measurement stops, and a
-10 us phase misses 0.5%. The charge balance of the specification is stated
-for 100 us phases at 1 mA; the short low pulses stand in
-``signoff/pending``.
+In that run every pulse of 100 us phases stayed within 0.05%. At code 1 of
+the low range a 1 us phase carried 1.6 pC, which the switching charges of the
+phase edges outweighed, so the two phases did not carry charge of opposite
+sign and the measurement stopped. In charge, the two phases of a 1 us pulse
+differed by 0.03 to 0.24 pC over every code, range and gap of the table.
 
-In charge, the two phases of a 1 us pulse differ by 0.03 to 0.24 pC over
-every code, range and gap of the table, and by 0.06 to 0.15 pC at codes 1 and
-2, so the difference comes from the edges and swaps and does not scale with
-the phase current. Into the 100 nF double layer 0.24 pC leaves 2.4 uV.
+tp_dac now parks the mirror input with one DAC unit of the present range while
+EN is low (commit bd23549), and the cells of codes 1 and 2 at WIDTH 1 and 10
+were run again with ``make sweep-low JOBS=1`` on commit 97433f0, which runs
+``signoff sim sim/sweep.toml sweep --corner typical --samples 0 -j 1`` with
+``--at code_bits=1,2 --at range_bit=0,1 --at width=1,10 --at gap=0,255``.
+tp_mirror and tp_boost are simulated from their extracted layouts and every
+other block from its schematic. The following table gives the charge mismatch
+in percent and the charge of the first phase less that of the second in pC,
+for GAP 0 and GAP 255.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, code
+     - WIDTH 1, %
+     - WIDTH 10, %
+     - WIDTH 1, pC
+     - WIDTH 10, pC
+   * - high, 2
+     - 0.17 / 0.16
+     - 0.016 / 0.014
+     - 0.054 / 0.050
+     - 0.051 / 0.045
+   * - high, 1
+     - 0.42 / 0.44
+     - 0.048 / 0.043
+     - 0.067 / 0.069
+     - 0.076 / 0.068
+   * - low, 2
+     - 2.0 / 2.2
+     - 0.20 / 0.23
+     - 0.063 / 0.071
+     - 0.064 / 0.071
+   * - low, 1
+     - 3.9 / 3.7
+     - 0.41 / 0.39
+     - 0.065 / 0.062
+     - 0.065 / 0.062
+
+Every cell is lower than in the earlier run. Code 1 of the low range now
+measures, with 1.69 pC in a 1 us phase. The 1 us phases at codes 1 and 2 of
+the low range still miss 0.5% at both gaps (3.7 to 3.9% and 2.0 to 2.2%).
+Every other cell meets it, the largest being 0.44% at code 1 of the high range
+with WIDTH 1, where the earlier run gave 0.50 to 0.61%.
+
+The first phase carries more charge than the second in every cell, by 0.045
+to 0.076 pC. The difference does not grow from 1.6 to 31 uA or from 1 to
+10 us phases, so it comes from the edges and swaps and not from the phase
+current.
+Into the 100 nF double layer 0.076 pC leaves 0.76 uV. The charge balance of
+the specification is stated for 100 us phases at 1 mA, and the 1 us phases at
+the lowest currents stand in ``signoff/pending``. Codes 32 and 63 and WIDTH
+100 were not run again on the present circuit.
 
 17 Voltages inside the sequencer's kit cells
 ============================================
