@@ -948,51 +948,68 @@ and a one-cycle reset follows 20 us after the ramp. In both, the channel then
 wakes and fires one pulse of code 63, high range, 100 us phases, which
 measure.py judges as in the pulse bench. stress.py judges every time point
 from the start of the ramp to the release of RST_N. The following table gives
-the figures at the typical corner (``make ramp``).
+the figures at the typical corner. The first two columns come from ``make
+ramp`` with the first loss detector (commit 554cc77). The last comes from
+``make ramp CORNER=typical RAMP_BENCHES=ramp_high`` on commit 97433f0, with
+the present detector and the IDAC park, tp_mirror and tp_boost extracted and
+every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure, up to the release of RST_N
-     - ramp (10 ms, RST_N low)
-     - ramp_high (1 ms, RST_N high)
+     - ramp, 554cc77
+     - ramp_high, 554cc77
+     - ramp_high, 97433f0
    * - VDD at which LOST falls
      - 0.826 V
      - 0.828 V
+     - 1.438 V
    * - Largest load current
      - 0.045 pA
      - 0.23 pA
+     - 0.24 pA
    * - Largest bottom-gate voltage
      - 6.9 nV
      - 15 nV
+     - 32 nV
    * - Largest top-gate voltage (top switches on)
      - 27 nV
      - 27 nV
+     - 10 nV
    * - Largest VDDH current
      - 0.196 uA
      - 0.196 uA
+     - 229 uA
    * - VDDH current at the end
      - 0.061 uA
      - 0.061 uA
+     - 0.127 uA
    * - Largest double-layer voltage
+     - under 1 nV
      - under 1 nV
      - under 1 nV
    * - Largest voltage across a 1.8 V device
      - 1.80 V
      - 1.80 V
+     - 0.400 V
    * - Pulse after the reset, full scale and charge mismatch
      - 986.4 uA, 0.0019 %
      - 986.4 uA, 0.0019 %
+     - 985.2 uA, 0.0015 %
    * - Time points of the whole run
      - 5323
      - 4565
+     - 4698
 
-The top switches stay on and the bottom switches off through both ramps, so
-the electrode stays shorted and carries no stimulation current, and the only
-VDDH current is that of GNH and the loss detector. LOST releases the shifters
-at 0.83 V. The pulse after the reset has the full scale of the pulse bench
-(986.4 uA), and its charge mismatch differs from the pulse bench's 0.0025%
-only through the integration settings below.
+The top switches stay on and the bottom switches off through every ramp, so
+the electrode stays shorted and carries no stimulation current. The first
+detector released the shifters at 0.83 V, and the present one releases them
+at 1.44 V. With the present detector the VDDH current stays under 1 uA up to
+VDD 1.26 V and rises to 34 uA at 1.42 V. It peaks at 229 uA for under 1 us at
+the LOST edge itself and then settles at 0.13 uA. The pulse after the reset
+has the full scale of the pulse bench, and its charge mismatch differs from
+the pulse bench's only through the integration settings below.
 
 The sequencer clock is a digital event and forces no analog time step while
 the outputs of d_cosim stand still. With the clock running, ramp_high took
@@ -1038,18 +1055,19 @@ between the bench and the silicon. In ramp_high the RTL starts with an
 unknown state in Icarus, the case default sends it to SHORT (top switches on)
 at the first clock edge (outputs at 0.5 us), and the power-down synchroniser
 takes it to SLEEP at 2.5 us, while VDD is still 4.5 mV. It is therefore in a
-safe state long before LOST releases the shifters at 460 us. The kit flops
+safe state long before LOST releases the shifters (460 us with the first
+detector, 799 us with the present one). The kit flops
 instead take an arbitrary state as VDD rises, and tp_seq has no power-on
 reset, so with RST_N high the shifters follow whatever state the flops hold
 when LOST falls. That can be a phase state with a bottom switch and EN on,
 which the sequencer runs out before it reaches SHORT. The bench cannot show
 this case, so RST_N must be held low until VDD has passed the LOST release
-(0.9 V with the detector of this run, 1.2 to 1.35 V with the present one),
+(0.9 V with the first detector, 1.42 to 1.44 V with the present one),
 as in the ramp bench, or tp_seq needs a power-on reset.
 
-The ramps of this section ran with the first loss detector (commit 554cc77)
-and have not been run again with the present one, which releases the
-shifters at 1.2 to 1.35 V (section 21).
+The 10 ms ramp was not run again with the present detector, because ``make
+ramp`` still stops it at 10.155 ms with the time reversal in the Icarus shim
+described above. ramp_high ran to its end in about 1.5 minutes.
 
 21 VDD dip and collapse while awake
 ===================================
@@ -1064,9 +1082,15 @@ from 10.4 us to 600 us, so pulses follow one another while VDD falls
 linearly from 200 us to 0 V at 1.2 ms. VDD stays off for 100 us and ramps
 back in 100 us, RST_N is low from 1.25 to 1.42 ms, and a last FIRE at 1.45 ms
 shows the recovery. stress.py judges the points from 60 to 80 us in the dip
-bench and from 200 us to 1.42 ms in the collapse bench. The following tables
-give the figures of ``make dip`` and ``make dip CORNER=slow_cold``, with the
-E1 and E2 peaks relative to VDDH. The first is for the dip.
+bench and from 200 us to 1.42 ms in the collapse bench.
+
+The following tables give the figures of ``make dip CORNER=typical
+SUPPLY_JOBS=1`` and ``make dip CORNER=slow_cold SUPPLY_JOBS=1`` on commit
+97433f0, with the present loss detector and the IDAC park. tp_mirror and
+tp_boost are simulated from their extracted layouts and every other block
+from its schematic. The detector asserts LOST at VDD 1.27 to 1.30 V and
+releases it at 1.42 to 1.44 V on the loss bench. The E1 and E2 peaks are
+relative to VDDH. The first table is for the dip.
 
 .. list-table::
    :header-rows: 1
@@ -1075,32 +1099,35 @@ E1 and E2 peaks relative to VDDH. The first is for the dip.
      - typical
      - slow_cold
    * - Time with LOST high
-     - 9.49 us
-     - 9.00 us
+     - 11.8 us
+     - 13.8 us
+   * - LOST rise after VDD reaches 0.6 V, LOST fall after VDD is back
+     - 1.9 us, 3.2 us
+     - 2.4 us, 5.7 us
    * - Phase charges of the cut pulse
-     - 84.5 nC, 98.5 nC
-     - 71.6 nC, 83.6 nC
+     - 80.7 nC, 98.4 nC
+     - 64.6 nC, 82.0 nC
    * - Charge left on the double layer after it
-     - 14.1 nC (141 mV)
-     - 12.1 nC (121 mV)
+     - 17.7 nC (177 mV)
+     - 17.4 nC (174 mV)
    * - Double layer at the next pulse, 72 us later
-     - 75 mV
-     - 64 mV
-   * - Bottom gate and top gates while LOST is high
-     - 0.2 uV, 11 nV
-     - 0.14 uV, 11 nV
-   * - Largest VDDH current while LOST is high
-     - 3.7 uA
-     - 2.4 uA
+     - 94 mV
+     - 93 mV
+   * - Bottom gate and top gates from 1 us after LOST rises
+     - 14 uV, 0.29 uV
+     - 28 uV, 0.50 uV
+   * - Largest VDDH current while LOST is high, VDD at 0.6 V and back
+     - 21 uA, 380 uA
+     - 21 uA, 340 uA
    * - E1 and E2 peak over the run
-     - 7.9 mV, 72 mV
-     - 6.9 mV, 69 mV
+     - 9.9 mV, 72 mV
+     - 10.0 mV, 69 mV
    * - Largest voltage across a 1.8 V device
-     - 1.80 V
-     - 1.62 V
+     - 1.264 V
+     - 1.286 V
    * - Next pulse, full scale and charge mismatch
-     - 986.4 uA, 0.0017 %
-     - 837.0 uA, 0.0014 %
+     - 985.2 uA, 0.00089 %
+     - 821.1 uA, 0.00071 %
 
 The second table is for the collapse.
 
@@ -1111,57 +1138,95 @@ The second table is for the collapse.
      - typical
      - slow_cold
    * - VDD at which LOST rises and falls
-     - 0.818 V, 0.843 V
-     - 0.854 V, 0.892 V
+     - 1.298 V, 1.575 V
+     - 1.299 V, 1.566 V
+   * - Phase charges of the last pulse before LOST
+     - 96.2 nC, 87.8 nC
+     - 76.1 nC, 15.6 nC (cut)
+   * - Double layer when LOST rises
+     - -78 mV
+     - -604 mV
    * - Bottom gates and top gates from 10 us after LOST to the reset
-     - 30 nV, 7 nV
-     - 0.36 uV, 2.2 uV
+     - 99 uV, 125 uV
+     - 72 uV, 19 uV
    * - Load current 10 us after LOST, decaying
-     - 239 uA
-     - 257 uA
+     - 64 uA
+     - 490 uA
+   * - Largest VDDH current from 10 us after LOST to the reset
+     - 354 uA
+     - 315 uA
    * - Double layer at 1.3 ms
-     - -2.1 mV
-     - -1.2 mV
+     - -0.053 mV
+     - -0.20 mV
    * - E1 and E2 peak over the run
-     - 15 mV, 317 mV
-     - 4 mV, 399 mV
+     - 4.2 mV, 95 mV
+     - 4.1 mV, 98 mV
    * - Largest voltage across a 1.8 V device
-     - 2.025 V
-     - 1.82 V
+     - 1.313 V
+     - 1.325 V
    * - Last pulse, full scale and charge mismatch
-     - 986.4 uA, 0.0019 %
-     - 837.0 uA, 0.0020 %
+     - 985.2 uA, 0.0015 %
+     - 821.1 uA, 0.0014 %
 
-In the dip, LOST rises 0.7 us after VDD reaches 0.6 V and forces the safe
-state: the bottom switch turns off, both top switches turn on, and the
-electrode is shorted. Once VDD returns, LOST falls at 1.13 V on the return
-edge, and every shifter takes the level of its sequencer output again,
-because the shifter inputs act on levels. The sequencer, which kept running,
-is still in PHASE1, so the phase resumes and ends on time. The cut phase
-carries 14 nC less than the full second phase, and that charge is left on
-the double layer and is only drawn off by the short after the pulse (75 mV
-remain when the next pulse starts). The next pulse is normal. No device
-passes its rating in the dip window.
+In the dip, VDD passes the assert level within 0.2 us, but LOST rises only
+1.9 us after VDD reaches 0.6 V (0.7 us with the first detector), because the
+starved pull-up now also discharges the hold capacitor. Until then the
+shifters hold their state, so the bottom switch stays on while the mirror,
+without VDD, carries almost no current (1.3 uA at 61 us). LOST then forces
+the safe state: the bottom switch turns off, both top switches turn on, and
+the electrode is shorted. LOST falls 3.2 us after VDD is back (5.7 us at
+slow_cold), and every shifter takes the level of its sequencer output again.
+The sequencer, which kept running, is still in PHASE1, so the phase resumes
+and ends on time. The cut phase carries 17.7 nC less than the full second
+phase. That charge is left on the double layer and is only drawn off by the
+short after the pulse (94 mV remain when the next pulse starts). The next
+pulse is normal, and no device passes its rating in the dip window.
 
-The slow collapse fails. The bridge states below are read from the typical
-run's collapse.raw. Between about 1.1 V and the LOST threshold (0.82 V
-typical, 0.85 V slow_cold) the shifters can no longer flip. At VDD 1.05 V
-(615.5 us) SP1 is commanded on, but its shifter stops halfway, with
-SP1_HB at 2.2 to 2.4 V. The fast driver follows that level, so the top
-switch turns on and then off again at 623.6 us as VDD falls further, while
-the SN2 shifter never turns the bottom switch on. From 623.6 us until LOST
-rises at 745.8 us all four bridge switches are off, with -0.30 V (30 nC)
-left on the double layer by the PHASE1 of the pulse whose PHASE2 never ran,
-and E2 floats 0.32 V above VDDH (0.40 V at slow_cold, at VDD 1.18 V), above
-the 0.3 V that the stop rows allow. The pulses earlier in the collapse are
-unbalanced as well, by 7.6 nC for the pulse that ran from VDD 1.5 to 1.3 V.
-Once LOST rises the safe state holds, the short draws the charge off, and
-after the reset the channel pulses normally. The stress figure of 2.025 V
-comes from a shifter input inverter (xls_sn2.xmip) at the SN2 edge of an
-ordinary pulse at 228.5 us, with VDD still at 1.75 V, not from the collapse
-itself.
+While LOST is high and VDD is low, VDDH supplies at most 21 uA from 1 us
+after the LOST edge, about the current of the awake channel between pulses. Once VDD is above about 0.8 V with LOST
+still high, VDDH supplies far more: 380 uA (340 uA at slow_cold) between
+VDD's return and the LOST fall in the dip, and in the collapse about 0.13 mA
+in SHORT and up to 0.35 mA with EN high, until VDD falls below 0.8 V. It
+flows in the level shifters whose sequencer input disagrees with the level
+that LOST forces. In each of them the input pulls one output to VSS while
+CLR or SET holds the other there, so both PMOS of the latch conduct. At 73 us
+in the typical dip both outputs of xls_pd, xls_sn1 and xls_sp1 sat within
+0.2 V of VSS, and each shifter drew about 0.12 mA. The current lasts only as
+long as the loss itself, and the bridge and the electrode stay in the safe
+state through it.
 
-The cause is that LOST asserts below the lowest VDD at which tp_lvlshift
+In the slow collapse LOST rises at VDD 1.30 V at both corners, above the
+lowest VDD of a full shifter flip (row loss_margin), and no point from 200 us
+to 1.42 ms has all four bridge switches off. At typical the second pulse ends
+at 472.6 us, 6.5 us before LOST rises, but its phases differ by 8.4 nC,
+because the phase current follows VDD down from 1.69 to 1.31 V (752 uA at the
+end of PHASE2). At slow_cold LOST rises 28 us into PHASE2 of the second pulse
+and cuts it, which leaves 60 nC on the double layer, and the short draws it
+off (490 uA 10 us later, -0.20 mV at 1.3 ms). E2 peaks 95 mV above VDDH at
+the end of that PHASE2 at typical and 98 mV at its start at slow_cold, inside
+the 0.3 V that the stop rows allow. On the return ramp of about 17 mV/us LOST
+falls at 1.57 V, about 8 us after VDD passes 1.44 V. After the reset the
+channel pulses normally. The largest voltage across a 1.8 V device is at
+most 1.33 V in both benches, on pfet_01v8 units of the DAC.
+
+The collapse deck writes every node over its whole run into collapse.raw
+(1.15 GB), although stress.py reads only 200 us to 1.42 ms. The deck was run
+as it stands: the ngspice run took 7 minutes, and stress.py took about 6
+minutes and 5.4 GB of memory on that file.
+
+With the detector of commit 554cc77, which asserted LOST at 0.82 V at
+typical and 0.85 V at slow_cold, the slow collapse failed. Between about
+1.1 V and that threshold the shifters could no longer flip. In the typical
+run a top switch turned on and off again as VDD fell, and from 623.6 us until
+LOST rose at 745.8 us all four bridge switches were off, with -0.30 V
+(30 nC) left on the double layer by a PHASE1 whose PHASE2 never ran. E2
+floated 0.32 V above VDDH (0.40 V at slow_cold), above the 0.3 V that the
+stop rows allow, and the pulse that ran from VDD 1.5 to 1.3 V was unbalanced
+by 7.6 nC. The stress figure of that run, 2.025 V, came from a shifter input
+inverter (xls_sn2.xmip) at an ordinary pulse edge, and those inverters are
+now g5v0d10v5 devices.
+
+The cause was that LOST asserted below the lowest VDD at which tp_lvlshift
 flips. The loss bench of ``sim/loss.toml`` (``make loss CORNER=C``) measures
 both on one falling VDD. The following table gives its figures on the
 detector of commit 554cc77.
@@ -1186,18 +1251,17 @@ detector of commit 554cc77.
      - 0.020 uA
      - 0.135 uA
 
-LOST asserts 0.26 to 0.30 V below the flip floor at every corner run,
+LOST asserted 0.26 to 0.30 V below the flip floor at every corner run,
 including ss_cold_low at VDDH 5.5 V (0.916 V against 1.178 V) and ff_hot_low
-(0.682 V against 0.970 V). The detector is now a ratioed stage with two
-inverters behind it (doc/failures/supply_collapse_shifter_stall.rst). It
-asserts LOST at 1.17 to 1.32 V, at least 0.2 V above the flip floor, and
-releases at 1.20 to 1.35 V on the loss bench, and the rows loss_margin and
-loss_release_headroom hold both at every corner. With it the collapse bench
-(``signoff sim sim/supply.toml collapse --corner slow_cold,typical,fast_hot
---samples 0``) gives E2 peaks of 72, 167 and 78 mV above VDDH at typical,
-slow_cold and fast_hot, and the last pulse is normal at all three. The
-tables above were not rerun with the new detector, except where the failure
-note says so.
+(0.682 V against 0.970 V). The detector was then made a ratioed stage with
+two inverters behind it (doc/failures/supply_collapse_shifter_stall.rst),
+which asserted LOST at 1.17 to 1.32 V. With that stage alone the collapse
+bench (``signoff sim sim/supply.toml collapse --corner
+slow_cold,typical,fast_hot --samples 0``) gave E2 peaks of 72, 167 and 78 mV
+above VDDH at typical, slow_cold and fast_hot. The hold capacitor and the
+feedback device of the present detector came after that run, and the rows
+loss_margin and loss_release_headroom hold the present levels at every
+corner.
 
 24 Drawn matching
 =================
