@@ -3,17 +3,20 @@
 # ------------------------------------------------------------------------------
 """Charge of each phase and the double-layer voltage of a pulse train.
 
-The double-layer voltage v is v(dl) - v(e2) of the electrode model. A phase
-of sign s (-1 for PHASE1, the cathodic one, +1 for PHASE2) drives
+Written from the datasheet's state table and the electrode model, not from the
+circuit. The double-layer voltage v is v(dl) - v(e2). A phase of sign s (-1 for
+PHASE1, the cathodic one, +1 for PHASE2) drives
 
     dv/dt = s i / Cdl - v / (Rf Cdl)
 
-with the current of the mirror, lowered by the load voltage that the output
-stack sees,
+with the mirror current of that phase, lowered by the load voltage that the
+output stack sees in it,
 
     i = i0 - (i Rs + s v) / Rout,   so   i = (i0 - s v / Rout) / (1 + Rs / Rout).
 
-Every segment is therefore linear in v and is solved in closed form."""
+i0 and Rout belong to the phase, because PHASE1 sees a load of 1 to 2 V and
+PHASE2 one of 0 to 1 V at full scale. The edge and swap charge of the phase is
+added to its magnitude. Every segment is linear in v and solved in closed form."""
 
 import math
 from dataclasses import dataclass, field
@@ -33,25 +36,72 @@ class Electrode:
 
 
 @dataclass
+class Phase:
+    current_a:  float                   # mirror current extrapolated to no load
+    output_ohm: float = math.inf
+    edge_c:     float = 0.0             # edge and swap charge, added to the magnitude
+
+
+@dataclass
 class Channel:
     full_scale_a: float                 # mirror output at code 63, high range, no load
     output_ohm:   float = math.inf
     range_ratio:  float = 10.0          # high-range over low-range current
-    edge_c:       tuple = (0.0, 0.0)    # edge and swap charge of each phase, added to its magnitude
+    edge_c:       tuple = (0.0, 0.0)    # high range, PHASE1 and PHASE2
+    low_edge_c:   tuple = None          # low range, from a low-range pulse
     bit_errors:   tuple = field(default_factory=lambda: (0.0,) * 6)
+    switch_ohm:   float = 0.0           # both top switches in series, in SHORT
 
 
 @dataclass
 class Train:
-    code:        int   = 63
-    high_range:  bool  = True
-    phase_s:     float = 100e-6
-    gap_s:       float = 5e-6
-    period_s:    float = 1e-3
-    pulses:      int   = 1000
-    shorting:    bool  = True
-    clock_s:     float = 1e-6
-    short_cycles: int  = 32
+    code:         int   = 63
+    high_range:   bool  = True
+    phase_s:      float = 100e-6
+    gap_cycles:   int   = 5             # the GAP input, GAP + 1 cycles in state GAP
+    period_s:     float = 1e-3
+    pulses:       int   = 1000
+    shorting:     bool  = True
+    clock_s:      float = 1e-6
+    short_cycles: int   = 32
+
+
+@dataclass
+class Spread:
+    unit_sigma:  float = 0.0            # relative sigma of one DAC unit
+    phase_c:     float = 0.0            # sigma of one phase's charge from noise
+    difference_c: float = 0.0           # sigma of PHASE2 - PHASE1 from noise
+    seed:        int   = 1
+
+
+# ------------------------------------------------------------------------------
+# Sequence timing
+# ------------------------------------------------------------------------------
+
+def lead_time(train):
+    """ARM1 and BYPASS1: the load floats while the mirror starts."""
+    return 2 * train.clock_s
+
+
+def gap_time(train):
+    """TAIL1, GAP of GAP + 1 cycles, ARM2 and BYPASS2."""
+    if train.gap_cycles < 0:
+        raise ValueError("negative GAP")
+    return (train.gap_cycles + 4) * train.clock_s
+
+
+def tail_time(train):
+    """TAIL2, before the top switches close."""
+    return train.clock_s
+
+
+def pulse_time(train):
+    return lead_time(train) + 2 * train.phase_s + gap_time(train) + tail_time(train)
+
+
+def rest_time(train):
+    """Shorted for at least the sequencer's cycles, then until the next pulse."""
+    return max(train.period_s - pulse_time(train), train.short_cycles * train.clock_s)
 
 
 # ------------------------------------------------------------------------------
@@ -67,6 +117,13 @@ def code_current(channel, code, high_range=True):
     return current if high_range else current / channel.range_ratio
 
 
+def code_error(code, bit_errors):
+    """Relative error of the code current from the bit errors."""
+    if not 1 <= code <= 63:
+        raise ValueError(f"code {code} outside 1..63")
+    return sum((1 << bit) * bit_errors[bit] for bit in range(6) if code >> bit & 1) / code
+
+
 def code_spread(code, unit_sigma):
     """Relative sigma of the code current from the spread of one DAC unit."""
     if code <= 0:
@@ -74,21 +131,47 @@ def code_spread(code, unit_sigma):
     return unit_sigma / math.sqrt(code)
 
 
+def phases(channel, code, high_range=True):
+    """PHASE1 and PHASE2 of a code and range from the channel's parameters."""
+    edges = channel.edge_c if high_range else channel.low_edge_c
+    if edges is None:
+        raise ValueError("the low range has no edge charges of its own")
+    current = code_current(channel, code, high_range)
+    return tuple(Phase(current, channel.output_ohm, edge) for edge in edges)
+
+
 def unit_spread_from_bits(bit_currents):
     """Unit sigma and bit errors from the currents of codes 1, 2, 4 to 32 of one sample.
 
     Bit b averages 2^b units, so its error has the variance sigma^2 / 2^b. The
     unit is their mean, which takes one degree of freedom of the six."""
-    if len(bit_currents) != 6:
-        raise ValueError(f"{len(bit_currents)} bit currents, expected 6")
-    currents = np.asarray(bit_currents, dtype=float)
-    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
-        raise ValueError("a bit current is not a positive finite number")
+    sigma, errors = pooled_unit_spread([bit_currents])
+    return sigma, errors[0]
+
+
+def pooled_unit_spread(samples):
+    """Unit sigma pooled over mismatch samples, 5 degrees of freedom each, and
+    the bit errors of every sample."""
+    if not samples:
+        raise ValueError("no mismatch sample")
     weights = 2.0 ** np.arange(6)
-    unit = currents.sum() / weights.sum()
-    errors = currents / (weights * unit) - 1
-    sigma = math.sqrt(float(np.sum(weights * errors ** 2)) / 5)
-    return sigma, tuple(float(error) for error in errors)
+    squares, errors_of_samples = 0.0, []
+    for bit_currents in samples:
+        if len(bit_currents) != 6:
+            raise ValueError(f"{len(bit_currents)} bit currents, expected 6")
+        currents = np.asarray(bit_currents, dtype=float)
+        if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+            raise ValueError("a bit current is not a positive finite number")
+        unit = currents.sum() / weights.sum()
+        errors = currents / (weights * unit) - 1
+        squares += float(np.sum(weights * errors ** 2))
+        errors_of_samples.append(tuple(float(error) for error in errors))
+    return math.sqrt(squares / (5 * len(samples))), errors_of_samples
+
+
+def spread_uncertainty(samples):
+    """Relative standard error of the pooled sigma, 1 / sqrt(2 dof)."""
+    return 1 / math.sqrt(2 * 5 * samples)
 
 
 def bit_errors_from_units(unit_errors):
@@ -120,15 +203,22 @@ def segment(v0, drive, tau, duration):
     return end, area
 
 
-def phase(v0, current, sign, duration, channel, electrode):
-    """One phase at constant mirror current: end voltage and charge magnitude."""
-    cdl, rs, rf, ro = electrode.double_layer, electrode.series_ohm, electrode.faradaic_ohm, channel.output_ohm
+def phase(v0, stage, sign, duration, electrode):
+    """One phase at its own mirror line: end voltage and body charge magnitude."""
+    cdl, rs, rf, ro = electrode.double_layer, electrode.series_ohm, electrode.faradaic_ohm, stage.output_ohm
     share = 1 + rs / ro
     leak = 1 / (share * ro * cdl) + 1 / (rf * cdl)
     tau = math.inf if leak == 0 else 1 / leak
-    end, area = segment(v0, sign * current / (share * cdl), tau, duration)
-    charge = (current * duration - sign * area / ro) / share
+    end, area = segment(v0, sign * stage.current_a / (share * cdl), tau, duration)
+    charge = (stage.current_a * duration - sign * area / ro) / share
     return end, charge
+
+
+def load_voltage(v, stage, sign, electrode):
+    """Voltage across the load, i Rs + s v, that the output stack works against."""
+    share = 1 + electrode.series_ohm / stage.output_ohm
+    current = (stage.current_a - sign * v / stage.output_ohm) / share
+    return current * electrode.series_ohm + sign * v
 
 
 def open_rest(v0, duration, electrode):
@@ -136,9 +226,11 @@ def open_rest(v0, duration, electrode):
     return segment(v0, 0.0, electrode.faradaic_ohm * electrode.double_layer, duration)[0]
 
 
-def short_rest(v0, duration, electrode):
-    """Both top switches on: the double layer discharges through the series resistor."""
-    parallel = 1 / (1 / electrode.series_ohm + 1 / electrode.faradaic_ohm)
+def short_rest(v0, duration, electrode, switch_ohm=0.0):
+    """Both top switches on: the double layer discharges through the series
+    resistor and the two switches."""
+    loop = electrode.series_ohm + switch_ohm
+    parallel = 1 / (1 / loop + 1 / electrode.faradaic_ohm)
     return segment(v0, 0.0, electrode.double_layer * parallel, duration)[0]
 
 
@@ -146,41 +238,81 @@ def short_rest(v0, duration, electrode):
 # Pulse and train
 # ------------------------------------------------------------------------------
 
-def pulse(v0, train, channel, electrode):
-    """One biphasic pulse: end voltage and the charge magnitude of each phase."""
-    current = code_current(channel, train.code, train.high_range)
+def pulse_steps(v0, train, stages, electrode, extra=(0.0, 0.0)):
+    """One biphasic pulse: end voltage, each phase's charge magnitude and the
+    load voltages at the start and end of each phase."""
     cdl = electrode.double_layer
+    v = open_rest(v0, lead_time(train), electrode)
+    charges, windows = [], []
+    for index, (stage, sign) in enumerate(zip(stages, (-1, +1))):
+        if index:
+            v = open_rest(v, gap_time(train), electrode)
+        start = load_voltage(v, stage, sign, electrode)
+        v, body = phase(v, stage, sign, train.phase_s, electrode)
+        windows.append((start, load_voltage(v, stage, sign, electrode)))
+        added = stage.edge_c + extra[index]
+        v += sign * added / cdl
+        charges.append(body + added)
+    v = open_rest(v, tail_time(train), electrode)
+    return v, tuple(charges), tuple(windows)
 
-    v, body1 = phase(v0, current, -1, train.phase_s, channel, electrode)
-    v -= channel.edge_c[0] / cdl
-    v = open_rest(v, train.gap_s, electrode)
-    v, body2 = phase(v, current, +1, train.phase_s, channel, electrode)
-    v += channel.edge_c[1] / cdl
-    return v, (body1 + channel.edge_c[0], body2 + channel.edge_c[1])
+
+def pulse(v0, train, stages, electrode, extra=(0.0, 0.0)):
+    """One biphasic pulse: end voltage and the charge magnitude of each phase."""
+    if isinstance(stages, Channel):
+        stages = phases(stages, train.code, train.high_range)
+    v, charges, _ = pulse_steps(v0, train, stages, electrode, extra)
+    return v, charges
 
 
-def rest_time(train):
-    """Shorted for at least the sequencer's cycles, then until the next pulse."""
-    length = 2 * train.phase_s + train.gap_s
-    return max(train.period_s - length, train.short_cycles * train.clock_s)
+def draws(train, spread, channel_bits=None):
+    """Code-current factor of one die and the noise charge of every phase.
+
+    The DAC mismatch is a property of the die, so one draw of its 63 units sets
+    the factor of every pulse of the train. The noise is drawn for each pulse,
+    with the two phases correlated so that their difference has its own sigma."""
+    generator = np.random.default_rng(spread.seed)
+    units = generator.normal(0.0, spread.unit_sigma, 63)
+    bits = bit_errors_from_units(units) if channel_bits is None else channel_bits
+    factor = 1 + code_error(train.code, bits)
+
+    one, difference = spread.phase_c, spread.difference_c
+    if one < 0 or difference < 0 or difference > 2 * one * (1 + 1e-12):
+        raise ValueError("noise sigmas cannot belong to two phases")
+    noise = np.zeros((train.pulses, 2))
+    if one > 0:
+        correlation = min(1.0, 1 - difference ** 2 / (2 * one ** 2))
+        first = generator.normal(0.0, one, train.pulses)
+        other = generator.normal(0.0, one, train.pulses)
+        noise[:, 0] = first
+        noise[:, 1] = correlation * first + math.sqrt(max(0.0, 1 - correlation ** 2)) * other
+    return factor, noise
 
 
-def train_voltages(train, channel, electrode):
+def train_voltages(train, channel, electrode, stages=None, spread=None):
     """Double-layer voltage at the end of every pulse and after the last rest."""
     if train.pulses < 1:
         raise ValueError("a train needs at least one pulse")
+    if stages is None:
+        stages = phases(channel, train.code, train.high_range)
+    factor, noise = (1.0, np.zeros((train.pulses, 2))) if spread is None else draws(train, spread)
+    stages = tuple(Phase(stage.current_a * factor, stage.output_ohm, stage.edge_c) for stage in stages)
+
     rest = rest_time(train)
     v, ends = 0.0, []
-    for _ in range(train.pulses):
-        after_pulse, _ = pulse(v, train, channel, electrode)
+    for index in range(train.pulses):
+        after_pulse, _, _ = pulse_steps(v, train, stages, electrode, noise[index])
         ends.append(after_pulse)
-        v = short_rest(after_pulse, rest, electrode) if train.shorting else open_rest(after_pulse, rest, electrode)
+        if train.shorting:
+            v = short_rest(after_pulse, rest, electrode, channel.switch_ohm)
+        else:
+            v = open_rest(after_pulse, rest, electrode)
     return np.array(ends), v
 
 
-def run_train(train, channel, electrode):
+def run_train(train, channel, electrode, stages=None, spread=None):
     """Double-layer voltage at the end of the last pulse and after its rest."""
-    ends, v = train_voltages(train, channel, electrode)
+    ends, v = train_voltages(train, channel, electrode, stages, spread)
     return float(ends[-1]), v
 
 
@@ -190,15 +322,57 @@ def closed_form_residual(step, retained, pulses):
 
 
 # ------------------------------------------------------------------------------
+# Mirror line of a phase from a load sweep
+# ------------------------------------------------------------------------------
+
+def secant_stage(load_v, current, window, edge_c=0.0):
+    """Line through the swept current at the two ends of a phase's load window."""
+    load_v, current = np.asarray(load_v, dtype=float), np.asarray(current, dtype=float)
+    if load_v.size < 2 or np.any(np.diff(load_v) <= 0) or not np.all(np.isfinite(current)):
+        raise ValueError("load sweep must be finite with rising voltages")
+    low, high = sorted(window)
+    if low < load_v[0] or high > load_v[-1]:
+        raise ValueError(f"window {low:.4g} to {high:.4g} V outside the sweep")
+    first, last = np.interp([low, high], load_v, current)
+    if first <= 0 or last <= 0:
+        raise ValueError("sweep carries no current in the window")
+    drop = first - last
+    resistance = math.inf if drop == 0 or high == low else (high - low) / drop
+    return Phase(first + low / resistance, resistance, edge_c)
+
+
+def fit_stages(sweeps, train, electrode, passes=3):
+    """Each phase's line over the load voltages that it sees in the train's
+    first pulse, found again after each pass because the line moves them."""
+    stages = tuple(Phase(float(np.interp(0.0, *sweep))) for sweep in sweeps)
+    for _ in range(passes):
+        _, _, windows = pulse_steps(0.0, train, stages, electrode)
+        stages = tuple(secant_stage(*sweep, window) for sweep, window in zip(sweeps, windows))
+    return stages
+
+
+def with_edges(stages, edges):
+    return tuple(Phase(stage.current_a, stage.output_ohm, edge) for stage, edge in zip(stages, edges))
+
+
+def balance_error(modelled, measured):
+    """Error of the model's PHASE2 - PHASE1 against the transistors', as a
+    share of the transistors' PHASE1 charge."""
+    if measured[0] <= 0 or measured[1] <= 0:
+        raise ValueError("measured phase charges must be positive magnitudes")
+    return abs((modelled[1] - modelled[0]) - (measured[1] - measured[0])) / measured[0]
+
+
+# ------------------------------------------------------------------------------
 # Current noise
 # ------------------------------------------------------------------------------
 
 def phase_charge_noise(frequency, density, phase_s, gap_s):
     """Sigma of one phase's charge and of the difference of the two phases.
 
-    density is the one-sided current noise in A/sqrt(Hz) from .noise, so this
-    is an estimate: the transient runs carry no device noise, and the kit's
-    fully-on g5v0d10v5 switches of the DAC can read low in .noise."""
+    density is the one-sided current noise in A/sqrt(Hz) from .noise at the
+    operating point of a phase. This is an estimate, because ngspice has no
+    periodic noise and its devices are silent in transient runs."""
     frequency = np.asarray(frequency, dtype=float)
     power = np.asarray(density, dtype=float) ** 2
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(power)):

@@ -40,17 +40,41 @@ def test_phase_charge_is_current_times_width():
     assert charges == pytest.approx((100e-9, 100e-9), rel=1e-9)
 
 
+def test_sequence_times_follow_the_state_table():
+    train = stimulator.Train()
+    # TAIL1, GAP + 1, ARM2, BYPASS2
+    assert stimulator.gap_time(train) == pytest.approx(9e-6)
+    assert stimulator.gap_time(stimulator.Train(gap_cycles=0)) == pytest.approx(4e-6)
+    # ARM1, BYPASS1, two phases, the gap and TAIL2
+    assert stimulator.pulse_time(train) == pytest.approx(212e-6)
+    assert stimulator.rest_time(train) == pytest.approx(788e-6)
+    crowded = stimulator.Train(period_s=220e-6)
+    assert stimulator.rest_time(crowded) == pytest.approx(32e-6)
+    with pytest.raises(ValueError):
+        stimulator.gap_time(stimulator.Train(gap_cycles=-1))
+
+
 def test_known_mismatch_gives_closed_form():
     mismatch = 1e-9
     channel, electrode = ideal(edges=(0.0, mismatch))
     train = stimulator.Train(pulses=1000)
-    rest = stimulator.rest_time(train)
-    assert rest == pytest.approx(795e-6)
-    retained = math.exp(-rest / (electrode.series_ohm * electrode.double_layer))
+    retained = math.exp(-788e-6 / (electrode.series_ohm * electrode.double_layer))
     expected = stimulator.closed_form_residual(mismatch / 100e-9, retained, 1000)
-    after_pulse, _ = stimulator.run_train(train, channel, electrode)
+    after_pulse, after_rest = stimulator.run_train(train, channel, electrode)
     assert after_pulse == pytest.approx(expected, rel=1e-9)
     assert after_pulse == pytest.approx(10e-3, rel=1e-3)
+    assert after_rest == pytest.approx(expected * retained, rel=1e-9)
+
+
+def test_short_includes_the_switches():
+    channel, electrode = ideal(edges=(0.0, 1e-9))
+    channel.switch_ohm = 125.0
+    train = stimulator.Train(pulses=1)
+    after_pulse, after_rest = stimulator.run_train(train, channel, electrode)
+    assert after_pulse == pytest.approx(10e-3, rel=1e-9)
+    assert after_rest == pytest.approx(10e-3 * math.exp(-788e-6 / 112.5e-6), rel=1e-9)
+    channel.switch_ohm = 0.0
+    assert stimulator.run_train(train, channel, electrode)[1] == pytest.approx(10e-3 * math.exp(-7.88), rel=1e-9)
 
 
 def test_mismatch_sign_follows_the_larger_phase():
@@ -64,7 +88,7 @@ def test_double_layer_factor_of_two_is_caught():
     train = stimulator.Train(pulses=10)
     nominal = stimulator.run_train(train, *ideal(edges=(0.0, 1e-9)))[0]
     doubled = stimulator.run_train(train, *ideal(edges=(0.0, 1e-9), capacitance=200e-9))[0]
-    retained = math.exp(-795e-6 / (1e3 * 200e-9))
+    retained = math.exp(-788e-6 / (1e3 * 200e-9))
     assert nominal == pytest.approx(10e-3, rel=1e-3)
     assert doubled == pytest.approx(stimulator.closed_form_residual(5e-3, retained, 10), rel=1e-6)
 
@@ -87,6 +111,26 @@ def test_falling_current_with_load_voltage():
     assert charges[1] == pytest.approx(100e-9 * (1 - 0.5e-3), rel=2e-4)
 
 
+def test_each_phase_has_its_own_line():
+    _, electrode = ideal()
+    stages = (stimulator.Phase(1e-3, 1e8, 0.0), stimulator.Phase(1e-3, 2e8, 0.0))
+    _, charges, windows = stimulator.pulse_steps(0.0, stimulator.Train(), stages, electrode)
+    # mean load voltages of about 1.5 V and 0.5 V
+    assert charges[0] == pytest.approx(100e-9 * (1 - 1.5 / 1e5), rel=1e-6)
+    assert charges[1] == pytest.approx(100e-9 * (1 - 0.5 / 2e5), rel=1e-6)
+    assert windows[0] == pytest.approx((1.0, 2.0), rel=1e-3)
+    assert windows[1] == pytest.approx((0.0, 1.0), abs=2e-3)
+
+
+def test_load_voltage():
+    _, electrode = ideal()
+    stage = stimulator.Phase(1e-3, 1e6)
+    share = 1 + 1e3 / 1e6
+    assert stimulator.load_voltage(0.0, stage, -1, electrode) == pytest.approx(1e-3 / share * 1e3)
+    assert stimulator.load_voltage(-0.5, stage, -1, electrode) == pytest.approx((1e-3 - 0.5e-6) / share * 1e3 + 0.5)
+    assert stimulator.load_voltage(-0.5, stage, +1, electrode) == pytest.approx((1e-3 + 0.5e-6) / share * 1e3 - 0.5)
+
+
 def test_code_and_range_current():
     channel = stimulator.Channel(full_scale_a=63e-6, range_ratio=10.0)
     assert stimulator.code_current(channel, 1) == pytest.approx(1e-6)
@@ -94,8 +138,20 @@ def test_code_and_range_current():
     channel.bit_errors = (0.0, 0.0, 0.0, 0.0, 0.0, 0.01)
     assert stimulator.code_current(channel, 32) == pytest.approx(32.32e-6)
     assert stimulator.code_current(channel, 31) == pytest.approx(31e-6)
+    assert stimulator.code_error(33, channel.bit_errors) == pytest.approx(0.32 / 33)
     with pytest.raises(ValueError):
         stimulator.code_current(channel, 64)
+
+
+def test_low_range_needs_its_own_edges():
+    channel = stimulator.Channel(full_scale_a=1e-3, edge_c=(1e-12, 2e-12))
+    with pytest.raises(ValueError):
+        stimulator.phases(channel, 63, high_range=False)
+    channel.low_edge_c = (3e-13, 4e-13)
+    low = stimulator.phases(channel, 63, high_range=False)
+    assert [stage.edge_c for stage in low] == [3e-13, 4e-13]
+    assert low[0].current_a == pytest.approx(1e-4)
+    assert [stage.edge_c for stage in stimulator.phases(channel, 63)] == [1e-12, 2e-12]
 
 
 def test_unit_spread():
@@ -111,12 +167,149 @@ def test_unit_spread():
 def test_white_noise_charge():
     frequency = np.linspace(0, 1e8, 2000001)
     density = np.full_like(frequency, 1e-11)
-    one, both = stimulator.phase_charge_noise(frequency, density, 100e-6, 5e-6)
+    one, both = stimulator.phase_charge_noise(frequency, density, 100e-6, 9e-6)
     # one-sided white density S over a window T: variance S T / 2
     assert one == pytest.approx(math.sqrt(1e-22 * 100e-6 / 2), rel=1e-2)
     assert both == pytest.approx(math.sqrt(2) * one, rel=1e-2)
     with pytest.raises(ValueError):
         stimulator.phase_charge_noise([1.0, 2.0], [1e-11, math.nan], 1e-4, 0)
+
+
+# ------------------------------------------------------------------------------
+# Mirror line from a load sweep
+# ------------------------------------------------------------------------------
+
+def line_sweep(current, resistance, top=2.6):
+    load_v = np.linspace(-0.1 * top, top, 31)
+    return load_v, current - load_v / resistance
+
+
+def test_secant_of_a_straight_sweep():
+    stage = stimulator.secant_stage(*line_sweep(1e-3, 1e8), (1.0, 2.0), edge_c=-3e-13)
+    assert stage.current_a == pytest.approx(1e-3, rel=1e-9)
+    assert stage.output_ohm == pytest.approx(1e8, rel=1e-6)
+    assert stage.edge_c == -3e-13
+    halved = stimulator.secant_stage(*line_sweep(1e-3, 5e7), (1.0, 2.0))
+    assert halved.output_ohm == pytest.approx(5e7, rel=1e-6)
+    flat = stimulator.secant_stage(np.array([0.0, 1.0, 2.0]), np.array([1e-3, 1e-3, 1e-3]), (0.5, 1.5))
+    assert math.isinf(flat.output_ohm) and flat.current_a == 1e-3
+
+
+def test_secant_takes_the_window_of_the_phase():
+    # 1e8 ohm below 1 V, 2.5e7 ohm above
+    load_v = np.linspace(0.0, 2.0, 21)
+    current = 1e-3 - np.minimum(load_v, 1.0) / 1e8 - np.maximum(load_v - 1.0, 0.0) / 2.5e7
+    assert stimulator.secant_stage(load_v, current, (0.0, 1.0)).output_ohm == pytest.approx(1e8, rel=1e-6)
+    assert stimulator.secant_stage(load_v, current, (2.0, 1.0)).output_ohm == pytest.approx(2.5e7, rel=1e-6)
+
+
+def test_bad_sweep_fails():
+    load_v, current = line_sweep(1e-3, 1e8)
+    with pytest.raises(ValueError):
+        stimulator.secant_stage(load_v, current, (1.0, 3.0))
+    with pytest.raises(ValueError):
+        stimulator.secant_stage(load_v[::-1], current[::-1], (1.0, 2.0))
+    with pytest.raises(ValueError):
+        stimulator.secant_stage(load_v, -current, (1.0, 2.0))
+
+
+def test_fitted_stages_see_their_own_windows():
+    _, electrode = ideal()
+    sweeps = (line_sweep(1e-3, 1e8), line_sweep(1.001e-3, 3e8))
+    stages = stimulator.fit_stages(sweeps, stimulator.Train(), electrode)
+    assert stages[0].output_ohm == pytest.approx(1e8, rel=1e-6)
+    assert stages[1].output_ohm == pytest.approx(3e8, rel=1e-6)
+    assert stages[1].current_a == pytest.approx(1.001e-3, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Balance of the model against the transistors
+# ------------------------------------------------------------------------------
+
+def test_balance_error_known_answer():
+    measured = (100e-9, 100e-9 + 1.5e-12)
+    assert stimulator.balance_error((100e-9, 100e-9 + 1.0e-12), measured) == pytest.approx(0.5e-5)
+    assert stimulator.balance_error((50e-9, 50e-9 + 1.5e-12), measured) == pytest.approx(0.0, abs=1e-15)
+    # a factor of 2 in the measured difference
+    assert stimulator.balance_error((100e-9, 100e-9 + 3.0e-12), measured) == pytest.approx(1.5e-5)
+    with pytest.raises(ValueError):
+        stimulator.balance_error((1e-9, 1e-9), (-1e-9, 1e-9))
+
+
+def test_balance_error_sees_the_sign_of_the_difference():
+    measured = (100e-9, 100e-9 + 1.5e-12)
+    swapped = (100e-9 + 1.5e-12, 100e-9)
+    assert stimulator.balance_error(swapped, measured) == pytest.approx(3e-5)
+    assert stimulator.balance_error(measured, swapped) == pytest.approx(3e-5, rel=1e-4)
+
+
+def test_phase2_fault_is_seen():
+    _, electrode = ideal()
+    stages = (stimulator.Phase(1e-3), stimulator.Phase(1e-3))
+    _, measured = stimulator.pulse(0.0, stimulator.Train(), stages, electrode)
+    raised = (measured[0], measured[1] * 1.009)
+    assert stimulator.balance_error(raised, measured) == pytest.approx(0.009, rel=1e-9)
+
+
+def test_edge_charges_recovered():
+    _, electrode = ideal(faradaic=1e6)
+    sweeps = (line_sweep(1e-3, 1e8), line_sweep(1e-3, 1e8))
+    train = stimulator.Train(phase_s=20e-6, pulses=1)
+    stages = stimulator.fit_stages(sweeps, train, electrode)
+    _, measured = stimulator.pulse(0.0, train, stimulator.with_edges(stages, (-4e-13, 2e-13)), electrode)
+    edges = train_bench.edge_charges(stages, train, electrode, measured)
+    assert edges == pytest.approx((-4e-13, 2e-13), abs=1e-18)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch and noise drawn in the trains
+# ------------------------------------------------------------------------------
+
+def test_pooled_spread():
+    exact = [1e-6 * 2 ** bit for bit in range(6)]
+    off = list(exact)
+    off[5] *= 1.01
+    one, _ = stimulator.unit_spread_from_bits(off)
+    pooled, errors = stimulator.pooled_unit_spread([off, exact])
+    assert pooled == pytest.approx(one / math.sqrt(2), rel=1e-9)
+    assert errors[1] == pytest.approx((0.0,) * 6, abs=1e-12)
+    with pytest.raises(ValueError):
+        stimulator.pooled_unit_spread([])
+
+
+def test_enough_samples_for_the_spread():
+    assert stimulator.spread_uncertainty(10) == pytest.approx(0.1)
+    assert stimulator.spread_uncertainty(train_bench.UNIT_SAMPLES) < 0.1
+
+
+def test_draws_repeat_and_hold_their_sigmas():
+    train = stimulator.Train(pulses=20000)
+    spread = stimulator.Spread(unit_sigma=0.01, phase_c=30e-12, difference_c=20e-12, seed=3)
+    factor, noise = stimulator.draws(train, spread)
+    again, repeated = stimulator.draws(train, spread)
+    assert factor == again and np.array_equal(noise, repeated)
+    assert np.std(noise[:, 0]) == pytest.approx(30e-12, rel=0.03)
+    assert np.std(noise[:, 1]) == pytest.approx(30e-12, rel=0.03)
+    assert np.std(noise[:, 1] - noise[:, 0]) == pytest.approx(20e-12, rel=0.03)
+    assert abs(factor - 1) < 5 * 0.01 / math.sqrt(63)
+    with pytest.raises(ValueError):
+        stimulator.draws(train, stimulator.Spread(phase_c=1e-12, difference_c=3e-12))
+
+
+def test_die_factor_follows_the_bits():
+    train = stimulator.Train(code=33)
+    bits = (0.01, 0.0, 0.0, 0.0, 0.0, -0.02)
+    factor, _ = stimulator.draws(train, stimulator.Spread(), bits)
+    assert factor == pytest.approx(1 + (0.01 - 0.64) / 33)
+
+
+def test_train_carries_the_draws():
+    channel, electrode = ideal()
+    train = stimulator.Train(pulses=1)
+    spread = stimulator.Spread(phase_c=1e-9, difference_c=1e-9, seed=5)
+    _, noise = stimulator.draws(train, spread)
+    after_pulse, _ = stimulator.run_train(train, channel, electrode, spread=spread)
+    assert after_pulse == pytest.approx((noise[0, 1] - noise[0, 0]) / 100e-9, rel=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -126,8 +319,7 @@ def test_white_noise_charge():
 def test_printed_values():
     values = train_bench.printed(os.path.join(CASES, "output_good.log"), NAMES)
     assert values["current_b"] == pytest.approx(9.857752e-4)
-    channel = train_bench.fit_channel(values, 10.0)
-    assert channel.output_ohm == pytest.approx(1.970564 / 7.8e-9, rel=1e-4)
+    assert values["load_b_v"] == pytest.approx(1.97155)
 
 
 def test_garbled_output_fails():
