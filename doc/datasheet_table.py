@@ -23,15 +23,28 @@ CORNERS = ["typical", "slow_cold", "fast_hot"]
 
 # figures that the train bench prints beside its rows
 MODEL_FIGURES = [
-    ("residual_low_mv",        "mV",  "residual after 1000 pulses, code 63 of the low range, shorted"),
-    ("residual_unshorted_mv",  "mV",  "residual after 1000 pulses, code 63 of the high range, not shorted"),
-    ("output_resistance_mohm", "Mohm", "output resistance between 1 Ohm and 2 kOhm of load, code 63 high range"),
-    ("edge1_pc",               "pC",  "edge and swap charge of PHASE1"),
-    ("edge2_pc",               "pC",  "edge and swap charge of PHASE2"),
-    ("dac_unit_sigma_pct",     "%",   "sigma of one DAC unit, from one mismatch sample"),
-    ("dac_code63_sigma_pct",   "%",   "sigma of the code 63 current from the unit spread"),
-    ("noise_charge_pc",        "pC",  "sigma of one phase's charge from current noise, estimate"),
-    ("noise_difference_pc",    "pC",  "sigma of the two phases' charge difference, estimate"),
+    ("full_balance_error_pct",       "%",    "balance error of the model, code 63 of the high range, 100 us phases"),
+    ("check_high_balance_error_pct", "%",    "balance error of the model, code 31 of the high range, 50 us phases"),
+    ("check_low_balance_error_pct",  "%",    "balance error of the model, code 6 of the low range, 50 us phases"),
+    ("full_pulse_difference_pc",     "pC",   "PHASE2 - PHASE1 on transistors, code 63 of the high range, 100 us phases"),
+    ("full_model_difference_pc",     "pC",   "PHASE2 - PHASE1 of the model, code 63 of the high range, 100 us phases"),
+    ("check_low_pulse_difference_pc", "pC",  "PHASE2 - PHASE1 on transistors, code 6 of the low range, 50 us phases"),
+    ("check_low_model_difference_pc", "pC",  "PHASE2 - PHASE1 of the model, code 6 of the low range, 50 us phases"),
+    ("residual_low_mv",              "mV",   "residual after the last short of 1000 pulses, code 63 of the low range"),
+    ("residual_unshorted_mv",        "mV",   "residual after 1000 pulses, code 63 of the high range, not shorted"),
+    ("phase1_resistance_mohm",       "Mohm", "output resistance over the load of PHASE1, code 63 of the high range, 100 us"),
+    ("phase2_resistance_mohm",       "Mohm", "output resistance over the load of PHASE2, code 63 of the high range, 100 us"),
+    ("edge1_pc",                     "pC",   "edge and swap charge of PHASE1, high range"),
+    ("edge2_pc",                     "pC",   "edge and swap charge of PHASE2, high range"),
+    ("low_edge1_pc",                 "pC",   "edge and swap charge of PHASE1, low range"),
+    ("low_edge2_pc",                 "pC",   "edge and swap charge of PHASE2, low range"),
+    ("switch_ohm",                   "Ohm",  "on-resistance of both top switches in series"),
+    ("short_tau_us",                 "us",   "time constant of the short with the electrode model"),
+    ("dac_unit_sigma_pct",           "%",    "sigma of one DAC unit, from 12 mismatch samples"),
+    ("dac_code63_sigma_pct",         "%",    "sigma of the code 63 current from the unit spread"),
+    ("noise_charge_pc",              "pC",   "sigma of one phase's charge from current noise, high range, estimate"),
+    ("noise_difference_pc",          "pC",   "sigma of the two phases' charge difference, high range, estimate"),
+    ("noise_low_difference_pc",      "pC",   "sigma of the two phases' charge difference, low range, estimate"),
 ]
 CONFIG = os.path.join("signoff", "tame_pulse.toml")
 

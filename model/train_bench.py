@@ -144,8 +144,9 @@ def spice_init(environment):
 
 
 def run_deck(folder):
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    # ngspice's notes on stderr can split a printed line of stdout, so they go to a file of their own
+    with open(os.path.join(folder, "run.log"), "w") as log, open(os.path.join(folder, "run.err"), "w") as notes:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes)
     if done.returncode != 0:
         raise BenchError(f"{folder}: ngspice exited with {done.returncode}")
     return folder
@@ -433,9 +434,15 @@ def point_model(sweeps, train, electrode, edges):
 
 
 def corner_seed(environment):
-    seed = environment.get("SIGNOFF_SEED", "1")
+    """signoff's seed, which a run without samples leaves empty and sets only
+    in the header."""
+    seed = environment.get("SIGNOFF_SEED", "")
+    if not seed:
+        with open(environment["SIGNOFF_HEADER"]) as handle:
+            found = re.findall(r"(?im)^\.option\s+seed\s*=\s*(\S+)\s*$", handle.read())
+        seed = found[0] if len(found) == 1 else ""
     if not seed.isdigit():
-        raise BenchError(f"SIGNOFF_SEED {seed!r} is not a number")
+        raise BenchError(f"seed {seed!r} is not a number")
     return int(seed)
 
 
@@ -540,11 +547,11 @@ def main():
         "charge_error2_pct": errors[1],
         "balance_error_pct": max(result[3] for result in results.values()) * 100,
     }
-    for name, (stages, modelled, measured, error) in results.items():
+    for name, (_, model_point, run_point, error) in results.items():
         figures[f"{name}_balance_error_pct"] = error * 100
-        figures[f"{name}_model_difference_pc"] = (modelled[1] - modelled[0]) * 1e12
-        figures[f"{name}_pulse_difference_pc"] = (measured[1] - measured[0]) * 1e12
-        figures[f"{name}_pulse_charge1_nc"] = measured[0] * 1e9
+        figures[f"{name}_model_difference_pc"] = (model_point[1] - model_point[0]) * 1e12
+        figures[f"{name}_pulse_difference_pc"] = (run_point[1] - run_point[0]) * 1e12
+        figures[f"{name}_pulse_charge1_nc"] = run_point[0] * 1e9
     figures.update({
         "residual_low_mv": abs(low_after) * 1e3,
         "residual_unshorted_mv": abs(open_after) * 1e3,

@@ -93,10 +93,10 @@ def test_garbled_values_fail(tmp_path):
 def test_model_table_reads_each_corner():
     text = datasheet_table.model_table(CASES)
     lines = text.splitlines()
-    row = lines.index("   * - residual after 1000 pulses, code 63 of the low range, shorted")
-    assert lines[row + 1:row + 5] == ["     - mV", "     - 10", "     - 11", "     - 12"]
-    row = lines.index("   * - sigma of the two phases' charge difference, estimate")
-    assert lines[row + 2:row + 5] == ["     - 90", "     - 91", "     - 92"]
+    row = lines.index("   * - residual after the last short of 1000 pulses, code 63 of the low range")
+    assert lines[row + 1:row + 5] == ["     - mV", "     - 80", "     - 81", "     - 82"]
+    row = lines.index("   * - sigma of the two phases' charge difference, high range, estimate")
+    assert lines[row + 2:row + 5] == ["     - 210", "     - 211", "     - 212"]
 
 
 def test_model_table_without_a_figure_fails(tmp_path):

@@ -14,6 +14,7 @@ import stimulator   # noqa: E402
 import train_bench  # noqa: E402
 
 CASES = os.path.join(HERE, "cases", "train")
+ROOT = os.path.join(HERE, "..")
 NAMES = ["current_a", "load_a_v", "current_b", "load_b_v"]
 
 
@@ -403,6 +404,8 @@ def test_mismatch_header(tmp_path):
     text = open(copy).read()
     assert ".param MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text
     assert ".option seed=1" in text
+    seeded = train_bench.mismatch_header(os.path.join(CASES, "header.spice"), str(tmp_path / "seeded.spice"), 9)
+    assert ".option seed=9" in open(seeded).read() and ".option seed=1" not in open(seeded).read()
     bare = tmp_path / "bare.spice"
     bare.write_text("* typical\n.option seed=1\n")
     with pytest.raises(train_bench.BenchError):
@@ -410,13 +413,81 @@ def test_mismatch_header(tmp_path):
 
 
 def test_noise_deck_needs_its_source():
-    lines = ["title", "vvddh  VDDH  0  {vddh}", "vsense_out LOAD M 0", ".control", "op", ".endc", ".end"]
+    lines = ["title", "vvddh  VDDH  0  {vddh}", "vrange_in RANGE_IN 0  {vdd}", "vsense_out LOAD M 0",
+             ".control", "op", ".endc", ".end"]
     edited = train_bench.noise_deck(lines)
     assert "vvddh  VDDH  0  {vddh} ac 1" in edited
     assert "hnoise noise_out 0 vsense_out 1" in edited
+    assert ".options sparse" in edited
+    assert "vrange_in RANGE_IN 0  {vdd}" in edited
     assert any(line.startswith("noise v(noise_out) vvddh") for line in edited)
+    low = train_bench.noise_deck(lines, high_range=False)
+    assert "vrange_in RANGE_IN 0  0" in low and ".options sparse" in low
     with pytest.raises(train_bench.BenchError):
         train_bench.noise_deck([line for line in lines if not line.startswith("vvddh")])
+    with pytest.raises(train_bench.BenchError):
+        train_bench.noise_deck([line for line in lines if not line.startswith("vrange_in")], high_range=False)
+
+
+def test_pulse_edit():
+    lines = open(os.path.join(ROOT, "benches", "pulse.sp")).read().splitlines()
+    low = train_bench.pulse_edit(6, 50, high_range=False)(lines)
+    assert ".param code_bits=6 width=50 gap=5 clock_cycles=300 reset_at=1" in low
+    assert "vrange range_in  0 0" in low
+    assert any(line.startswith(".tran 10n 140u") for line in low)
+    assert any(line.startswith(".options") and "abstol=1e-14" in line for line in low)
+    high = train_bench.pulse_edit(31, 50)(lines)
+    assert "vrange range_in  0 {vdd}" in high
+    assert not any("abstol=1e-14" in line for line in high)
+    with pytest.raises(train_bench.BenchError):
+        train_bench.pulse_edit(6, 50)([line for line in lines if not line.startswith(".tran")])
+
+
+def test_load_points_cover_each_phase():
+    ohms = train_bench.load_ohms((100e-6, 20e-6), stimulator.Electrode())
+    assert ohms[1] == pytest.approx([980.0, 1200.0, 2040.0])
+    assert ohms[2] == pytest.approx([-20.0, 800.0, 1020.0])
+
+
+def test_sweep_deck_drives_every_control():
+    lines = open(os.path.join(ROOT, "benches", "output.sp")).read().splitlines()
+    edited = train_bench.sweep_deck(1.8, stimulator.Electrode())(lines)
+    assert sum(line.startswith("vc_") for line in edited) == len(train_bench.CONTROLS)
+    assert "vload e2 e1 0" in edited and not any(line.startswith(("rload", "vsense")) for line in edited)
+    assert any(line.startswith(".options") and line.endswith("noopiter") for line in edited)
+    text = "\n".join(edited)
+    # PHASE2 of code 6 in the low range: SP1 and SN2 on, range off, load source negative
+    assert "let check_low_2_1_v = check_low_current * 1020" in text
+    assert "let level = -1 * check_low_2_1_v" in text
+    assert text.count("\nop\n") == 4 + 6 + 6 + 4 + 4 + 1
+    with pytest.raises(train_bench.BenchError):
+        train_bench.sweep_deck(1.8, stimulator.Electrode())([line for line in lines if not line.startswith("rload")])
+
+
+def test_sweep_log_reads_each_phase():
+    electrode = stimulator.Electrode()
+    path = os.path.join(CASES, "sweeps_good.log")
+    load_v, current = train_bench.read_sweep(path, "high", 2, electrode)
+    assert load_v == pytest.approx([-1.970337447e-02, 7.8813497894e-01, 1.0048720981e+00])
+    assert np.all(current > 9.8e-4) and current[0] > current[-1]
+    low_v, low_current = train_bench.read_sweep(path, "check_low", 1, electrode)
+    assert len(low_v) == 2 and low_current == pytest.approx(9.428e-6, rel=1e-3)
+    assert train_bench.printed(path, ["switch_ohm"])["switch_ohm"] == pytest.approx(125.163, rel=1e-5)
+
+
+def test_cut_sweep_log_fails():
+    with pytest.raises(train_bench.BenchError):
+        train_bench.read_sweep(os.path.join(CASES, "sweeps_cut.log"), "check_low", 2, stimulator.Electrode())
+
+
+def test_corner_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.option seed=7\n")
+    assert train_bench.corner_seed({"SIGNOFF_SEED": "12", "SIGNOFF_HEADER": str(header)}) == 12
+    assert train_bench.corner_seed({"SIGNOFF_SEED": "", "SIGNOFF_HEADER": str(header)}) == 7
+    header.write_text("* typical\n")
+    with pytest.raises(train_bench.BenchError):
+        train_bench.corner_seed({"SIGNOFF_SEED": "", "SIGNOFF_HEADER": str(header)})
 
 
 def test_spice_init_keeps_the_sign_off_settings(tmp_path):
