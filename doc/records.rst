@@ -1150,3 +1150,114 @@ loss_release_headroom hold both at every corner. With it the collapse bench
 slow_cold and fast_hot, and the last pulse is normal at all three. The
 tables above were not rerun with the new detector, except where the failure
 note says so.
+
+23 Model at points outside its fit
+==================================
+
+The train bench was run with ``signoff sim signoff/tame_pulse.toml train
+--corner CORNER --samples 0``, one ngspice at a time (``TRAIN_RUNS=1``), at
+slow_cold and fast_hot on commit c900c4f and at typical on the work tree
+just before it, which differed only in the names under which the model
+charges of the check pulses were printed. The fit uses the operating points of
+the output stage and the two pulses with 20 us phases at code 63. The row
+model_balance compares the model's PHASE2 - PHASE1 with that of the
+transistors at three pulses that the fit does not use. The following table
+gives the figures of each corner. Each error is a share of that pulse's
+PHASE1 charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - PHASE2 - PHASE1, transistors and model, code 63 high, 100 us
+     - 1.581, 0.945 pC
+     - 1.286, 1.233 pC
+     - 6.482, 4.027 pC
+   * - PHASE2 - PHASE1, transistors and model, code 31 high, 50 us
+     - 0.264, 0.529 pC
+     - 0.323, 0.568 pC
+     - 0.699, 0.493 pC
+   * - PHASE2 - PHASE1, transistors and model, code 6 low, 50 us
+     - -0.0553, -0.0175 pC
+     - -0.0613, -0.0556 pC
+     - -0.0675, -0.0050 pC
+   * - Errors at the three pulses
+     - 0.00065, 0.0011, 0.0080 %
+     - 0.00006, 0.0012, 0.0014 %
+     - 0.0020, 0.00068, 0.0105 %
+   * - model_balance (at most 0.01 %)
+     - 0.0080 %
+     - 0.0014 %
+     - 0.0105 %, missed
+   * - model_agreement (at most 1 %)
+     - 0.00055 %
+     - 0.00046 %
+     - 0.0012 %
+   * - Output resistance over the load of PHASE1 and PHASE2
+     - 938, 130 Mohm
+     - 2475, 60 Mohm
+     - 24.5, 50.7 Mohm
+   * - Edge and swap charges, high range
+     - -0.330, 0.183 pC
+     - 0.355, 0.885 pC
+     - -1.048, -0.766 pC
+   * - Edge and swap charges, low range
+     - 0.046, 0.029 pC
+     - 0.159, 0.103 pC
+     - -0.0675, -0.0050 pC_EDGES
+   * - Both top switches in series
+     - 125.2 Ohm
+     - 128.4 Ohm
+     - 131.8 Ohm
+   * - residual, after the last short
+     - 0.0012 mV
+     - 0.0010 mV
+     - 0.0016 mV
+   * - Double layer after the last pulse, before its short
+     - 1.33 mV
+     - 1.13 mV
+     - 1.67 mV
+   * - CPU time of the bench
+     - 308 s
+     - 346 s
+     - 252 s
+
+model_balance is missed at fast_hot, where the model gives the low-range
+difference a tenth of the transistors' and reads 0.0105%, and the row is
+listed in ``signoff/pending``. The slow_cold run folder was emptied by the
+fast_hot run before it was copied, so its DAC spread and noise figures are
+not recorded here. The 12 mismatch samples give a unit sigma of 1.19% at
+typical and 1.00% at fast_hot (0.15% and 0.13% at code 63, each known within
+9%). The noise estimate gives 29.0 and 32.8 pC for one phase at full scale,
+22.1 and 25.0 pC for the difference of the two, and 2.8 and 3.3 pC for the
+difference at code 63 of the low range, at typical and fast_hot. Before this
+change the bench took 120 s of CPU at typical, so it adds about 190 s a
+corner.
+
+Two scratch copies were run at typical. ``make scratch
+PATCH=tests/scratch/model_ideal.patch BENCH=train`` gives both phases the
+current of PHASE1 with no output resistance and no edge charge. It gives
+0.0016, 0.0011 and 0.0117% at the three pulses, so model_balance reads
+0.0117% and is missed, while model_agreement still reads 0.0010%. ``make
+scratch PATCH=tests/faults/model_phase2_high.patch BENCH=train``, the
+planted fault fault_model_phase2, adds 0.9% to PHASE2 of the model. The fit
+at 20 us takes part of it into the edge charge of PHASE2, so model_agreement
+reads 0.72% and is met, and model_balance reads 0.72, 0.17 and 2.87% at the
+three pulses and is missed.
+
+The transistor pulses resolve PHASE2 - PHASE1 only coarsely. In run folders
+without signoff's ngspice settings, code 6 of the low range gave -0.047 pC
+at reltol 1e-3 and -0.065 pC at reltol 1e-4, about 0.004% of the phase
+charge apart, and code 31 of the high range gave 0.485 pC against 0.264 pC
+with signoff's settings. The tolerance of model_balance is therefore a
+fiftieth of the balance limit and not finer. At typical the ideal model
+misses it at the low-range pulse by 17% only, and at code 31 of the high
+range the model's difference is no closer to the transistors' than zero is.
+The model gets the low-range difference short by two thirds at typical and
+by nine tenths at fast_hot, because its low-range edge charges are taken at
+code 63 and it has no term for their change with the code. In the same folders code 1 of the low range with 20 us
+phases gave 30.02 and 31.38 pC, 4.5% apart, because PHASE1 starts slowly at
+the lowest code after wake. That pulse is not one of the row's points.
