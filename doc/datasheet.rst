@@ -788,8 +788,8 @@ the die, and enters every pulse. The noise charge of each phase is drawn for
 every pulse with the same seed, correlated so that one phase and the
 difference of the two have the sigmas that ``.noise`` gives. These sigmas
 are an estimate, because ngspice has no periodic noise and its devices are
-silent in a transient run. ``.noise`` needs the Sparse solver and does not
-run on KLU. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise,
+silent in a transient run. ``.noise`` runs on the Sparse solver, because KLU
+breaks it. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise,
 so the thick-oxide switches of the DAC can pull the density low. Twelve
 mismatch samples give the unit sigma within 9% (one standard error). The
 row residual reads the double layer after the last short of the shorted

@@ -241,8 +241,8 @@ ON_IN_PHASE = {1: ("sp2", "sn1"), 2: ("sp1", "sn2")}
 
 def noise_deck(lines, high_range=True):
     """Range deck at code 63 with its load current read through a noiseless
-    1 V/A transresistance, so the output density is in A/sqrt(Hz). .noise
-    needs the Sparse solver, because KLU gives no noise results."""
+    1 V/A transresistance, so the output density is in A/sqrt(Hz). The
+    solver is set to Sparse, because KLU breaks .noise."""
     edited, sources, ranges = [], 0, 0
     for line in lines:
         words = line.split()
@@ -260,8 +260,8 @@ def noise_deck(lines, high_range=True):
     return replace_control(edited, NOISE_CONTROL)
 
 
-def read_columns(path, count, rising=True):
-    """Numeric columns of a wrdata file, finite, the first rising if asked."""
+def read_columns(path, count):
+    """Numeric columns of a wrdata file, finite, the first rising."""
     if not os.path.exists(path):
         raise BenchError(f"{path}: missing")
     rows = []
@@ -278,7 +278,7 @@ def read_columns(path, count, rising=True):
     columns = [np.array(column) for column in zip(*rows)]
     if not all(np.all(np.isfinite(column)) for column in columns):
         raise BenchError(f"{path}: a value not finite")
-    if rising and np.any(np.diff(columns[0]) <= 0):
+    if np.any(np.diff(columns[0]) <= 0):
         raise BenchError(f"{path}: first column not rising")
     return columns
 
@@ -310,7 +310,7 @@ def pulse_edit(code, width_us, high_range=True):
                 line = re.sub(r"abstol=\S+", "abstol=1e-14", line)
                 counts["options"] += 1
             edited.append(line)
-        if counts["param"] != 1 or counts["range"] != 1 or counts["tran"] != 1:
+        if (counts["param"], counts["range"], counts["tran"], counts["options"]) != (1, 1, 1, 0 if high_range else 1):
             raise BenchError(f"pulse deck: edits {counts}")
         return edited
     return edit
