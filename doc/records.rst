@@ -1228,12 +1228,15 @@ PHASE1 charge.
 model_balance is missed at fast_hot, where the model gives the low-range
 difference a tenth of the transistors' and reads 0.0105%, and the row is
 listed in ``signoff/pending``. The slow_cold run folder was emptied by the
-fast_hot run before it was copied, so its DAC spread and noise figures are
-not recorded here. The 12 mismatch samples give a unit sigma of 1.19% at
-typical and 1.00% at fast_hot (0.15% and 0.13% at code 63, each known within
-9%). The noise estimate gives 29.0 and 32.8 pC for one phase at full scale,
-22.1 and 25.0 pC for the difference of the two, and 2.8 and 3.3 pC for the
-difference at code 63 of the low range, at typical and fast_hot. Before this
+fast_hot run before it was copied, so slow_cold was run again on commit
+3f2196b, with the same row figures, for its DAC spread and noise and for the
+model table of the datasheet (``doc/datasheet_table.py`` on the three
+command.log files). The 12 mismatch samples give a unit sigma of 1.19%,
+1.34% and 1.00% at typical, slow_cold and fast_hot (0.15%, 0.17% and 0.13%
+at code 63, each known within 9%). The noise estimate gives 29.0, 25.8 and
+32.8 pC for one phase at full scale, 22.1, 19.6 and 25.0 pC for the
+difference of the two, and 2.8, 2.5 and 3.3 pC for the difference at code 63
+of the low range. The repeated slow_cold run took 370 s. Before this
 change the bench took 120 s of CPU at typical, so it adds about 190 s a
 corner.
 
