@@ -14,6 +14,7 @@ import stimulator   # noqa: E402
 import train_bench  # noqa: E402
 
 CASES = os.path.join(HERE, "cases", "train")
+ROOT = os.path.join(HERE, "..")
 NAMES = ["current_a", "load_a_v", "current_b", "load_b_v"]
 
 
@@ -40,17 +41,41 @@ def test_phase_charge_is_current_times_width():
     assert charges == pytest.approx((100e-9, 100e-9), rel=1e-9)
 
 
+def test_sequence_times_follow_the_state_table():
+    train = stimulator.Train()
+    # TAIL1, GAP + 1, ARM2, BYPASS2
+    assert stimulator.gap_time(train) == pytest.approx(9e-6)
+    assert stimulator.gap_time(stimulator.Train(gap_cycles=0)) == pytest.approx(4e-6)
+    # ARM1, BYPASS1, two phases, the gap and TAIL2
+    assert stimulator.pulse_time(train) == pytest.approx(212e-6)
+    assert stimulator.rest_time(train) == pytest.approx(788e-6)
+    crowded = stimulator.Train(period_s=220e-6)
+    assert stimulator.rest_time(crowded) == pytest.approx(32e-6)
+    with pytest.raises(ValueError):
+        stimulator.gap_time(stimulator.Train(gap_cycles=-1))
+
+
 def test_known_mismatch_gives_closed_form():
     mismatch = 1e-9
     channel, electrode = ideal(edges=(0.0, mismatch))
     train = stimulator.Train(pulses=1000)
-    rest = stimulator.rest_time(train)
-    assert rest == pytest.approx(795e-6)
-    retained = math.exp(-rest / (electrode.series_ohm * electrode.double_layer))
+    retained = math.exp(-788e-6 / (electrode.series_ohm * electrode.double_layer))
     expected = stimulator.closed_form_residual(mismatch / 100e-9, retained, 1000)
-    after_pulse, _ = stimulator.run_train(train, channel, electrode)
+    after_pulse, after_rest = stimulator.run_train(train, channel, electrode)
     assert after_pulse == pytest.approx(expected, rel=1e-9)
     assert after_pulse == pytest.approx(10e-3, rel=1e-3)
+    assert after_rest == pytest.approx(expected * retained, rel=1e-9)
+
+
+def test_short_includes_the_switches():
+    channel, electrode = ideal(edges=(0.0, 1e-9))
+    channel.switch_ohm = 125.0
+    train = stimulator.Train(pulses=1)
+    after_pulse, after_rest = stimulator.run_train(train, channel, electrode)
+    assert after_pulse == pytest.approx(10e-3, rel=1e-9)
+    assert after_rest == pytest.approx(10e-3 * math.exp(-788e-6 / 112.5e-6), rel=1e-9)
+    channel.switch_ohm = 0.0
+    assert stimulator.run_train(train, channel, electrode)[1] == pytest.approx(10e-3 * math.exp(-7.88), rel=1e-9)
 
 
 def test_mismatch_sign_follows_the_larger_phase():
@@ -64,7 +89,7 @@ def test_double_layer_factor_of_two_is_caught():
     train = stimulator.Train(pulses=10)
     nominal = stimulator.run_train(train, *ideal(edges=(0.0, 1e-9)))[0]
     doubled = stimulator.run_train(train, *ideal(edges=(0.0, 1e-9), capacitance=200e-9))[0]
-    retained = math.exp(-795e-6 / (1e3 * 200e-9))
+    retained = math.exp(-788e-6 / (1e3 * 200e-9))
     assert nominal == pytest.approx(10e-3, rel=1e-3)
     assert doubled == pytest.approx(stimulator.closed_form_residual(5e-3, retained, 10), rel=1e-6)
 
@@ -87,6 +112,26 @@ def test_falling_current_with_load_voltage():
     assert charges[1] == pytest.approx(100e-9 * (1 - 0.5e-3), rel=2e-4)
 
 
+def test_each_phase_has_its_own_line():
+    _, electrode = ideal()
+    stages = (stimulator.Phase(1e-3, 1e8, 0.0), stimulator.Phase(1e-3, 2e8, 0.0))
+    _, charges, windows = stimulator.pulse_steps(0.0, stimulator.Train(), stages, electrode)
+    # mean load voltages of about 1.5 V and 0.5 V
+    assert charges[0] == pytest.approx(100e-9 * (1 - 1.5 / 1e5), rel=1e-6)
+    assert charges[1] == pytest.approx(100e-9 * (1 - 0.5 / 2e5), rel=1e-6)
+    assert windows[0] == pytest.approx((1.0, 2.0), rel=1e-3)
+    assert windows[1] == pytest.approx((0.0, 1.0), abs=2e-3)
+
+
+def test_load_voltage():
+    _, electrode = ideal()
+    stage = stimulator.Phase(1e-3, 1e6)
+    share = 1 + 1e3 / 1e6
+    assert stimulator.load_voltage(0.0, stage, -1, electrode) == pytest.approx(1e-3 / share * 1e3)
+    assert stimulator.load_voltage(-0.5, stage, -1, electrode) == pytest.approx((1e-3 - 0.5e-6) / share * 1e3 + 0.5)
+    assert stimulator.load_voltage(-0.5, stage, +1, electrode) == pytest.approx((1e-3 + 0.5e-6) / share * 1e3 - 0.5)
+
+
 def test_code_and_range_current():
     channel = stimulator.Channel(full_scale_a=63e-6, range_ratio=10.0)
     assert stimulator.code_current(channel, 1) == pytest.approx(1e-6)
@@ -94,8 +139,20 @@ def test_code_and_range_current():
     channel.bit_errors = (0.0, 0.0, 0.0, 0.0, 0.0, 0.01)
     assert stimulator.code_current(channel, 32) == pytest.approx(32.32e-6)
     assert stimulator.code_current(channel, 31) == pytest.approx(31e-6)
+    assert stimulator.code_error(33, channel.bit_errors) == pytest.approx(0.32 / 33)
     with pytest.raises(ValueError):
         stimulator.code_current(channel, 64)
+
+
+def test_low_range_needs_its_own_edges():
+    channel = stimulator.Channel(full_scale_a=1e-3, edge_c=(1e-12, 2e-12))
+    with pytest.raises(ValueError):
+        stimulator.phases(channel, 63, high_range=False)
+    channel.low_edge_c = (3e-13, 4e-13)
+    low = stimulator.phases(channel, 63, high_range=False)
+    assert [stage.edge_c for stage in low] == [3e-13, 4e-13]
+    assert low[0].current_a == pytest.approx(1e-4)
+    assert [stage.edge_c for stage in stimulator.phases(channel, 63)] == [1e-12, 2e-12]
 
 
 def test_unit_spread():
@@ -111,12 +168,149 @@ def test_unit_spread():
 def test_white_noise_charge():
     frequency = np.linspace(0, 1e8, 2000001)
     density = np.full_like(frequency, 1e-11)
-    one, both = stimulator.phase_charge_noise(frequency, density, 100e-6, 5e-6)
+    one, both = stimulator.phase_charge_noise(frequency, density, 100e-6, 9e-6)
     # one-sided white density S over a window T: variance S T / 2
     assert one == pytest.approx(math.sqrt(1e-22 * 100e-6 / 2), rel=1e-2)
     assert both == pytest.approx(math.sqrt(2) * one, rel=1e-2)
     with pytest.raises(ValueError):
         stimulator.phase_charge_noise([1.0, 2.0], [1e-11, math.nan], 1e-4, 0)
+
+
+# ------------------------------------------------------------------------------
+# Mirror line from a load sweep
+# ------------------------------------------------------------------------------
+
+def line_sweep(current, resistance, top=2.6):
+    load_v = np.linspace(-0.1 * top, top, 31)
+    return load_v, current - load_v / resistance
+
+
+def test_secant_of_a_straight_sweep():
+    stage = stimulator.secant_stage(*line_sweep(1e-3, 1e8), (1.0, 2.0), edge_c=-3e-13)
+    assert stage.current_a == pytest.approx(1e-3, rel=1e-9)
+    assert stage.output_ohm == pytest.approx(1e8, rel=1e-6)
+    assert stage.edge_c == -3e-13
+    halved = stimulator.secant_stage(*line_sweep(1e-3, 5e7), (1.0, 2.0))
+    assert halved.output_ohm == pytest.approx(5e7, rel=1e-6)
+    flat = stimulator.secant_stage(np.array([0.0, 1.0, 2.0]), np.array([1e-3, 1e-3, 1e-3]), (0.5, 1.5))
+    assert math.isinf(flat.output_ohm) and flat.current_a == 1e-3
+
+
+def test_secant_takes_the_window_of_the_phase():
+    # 1e8 ohm below 1 V, 2.5e7 ohm above
+    load_v = np.linspace(0.0, 2.0, 21)
+    current = 1e-3 - np.minimum(load_v, 1.0) / 1e8 - np.maximum(load_v - 1.0, 0.0) / 2.5e7
+    assert stimulator.secant_stage(load_v, current, (0.0, 1.0)).output_ohm == pytest.approx(1e8, rel=1e-6)
+    assert stimulator.secant_stage(load_v, current, (2.0, 1.0)).output_ohm == pytest.approx(2.5e7, rel=1e-6)
+
+
+def test_bad_sweep_fails():
+    load_v, current = line_sweep(1e-3, 1e8)
+    with pytest.raises(ValueError):
+        stimulator.secant_stage(load_v, current, (1.0, 3.0))
+    with pytest.raises(ValueError):
+        stimulator.secant_stage(load_v[::-1], current[::-1], (1.0, 2.0))
+    with pytest.raises(ValueError):
+        stimulator.secant_stage(load_v, -current, (1.0, 2.0))
+
+
+def test_fitted_stages_see_their_own_windows():
+    _, electrode = ideal()
+    sweeps = (line_sweep(1e-3, 1e8), line_sweep(1.001e-3, 3e8))
+    stages = stimulator.fit_stages(sweeps, stimulator.Train(), electrode)
+    assert stages[0].output_ohm == pytest.approx(1e8, rel=1e-6)
+    assert stages[1].output_ohm == pytest.approx(3e8, rel=1e-6)
+    assert stages[1].current_a == pytest.approx(1.001e-3, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Balance of the model against the transistors
+# ------------------------------------------------------------------------------
+
+def test_balance_error_known_answer():
+    measured = (100e-9, 100e-9 + 1.5e-12)
+    assert stimulator.balance_error((100e-9, 100e-9 + 1.0e-12), measured) == pytest.approx(0.5e-5)
+    assert stimulator.balance_error((50e-9, 50e-9 + 1.5e-12), measured) == pytest.approx(0.0, abs=1e-15)
+    # a factor of 2 in the measured difference
+    assert stimulator.balance_error((100e-9, 100e-9 + 3.0e-12), measured) == pytest.approx(1.5e-5)
+    with pytest.raises(ValueError):
+        stimulator.balance_error((1e-9, 1e-9), (-1e-9, 1e-9))
+
+
+def test_balance_error_sees_the_sign_of_the_difference():
+    measured = (100e-9, 100e-9 + 1.5e-12)
+    swapped = (100e-9 + 1.5e-12, 100e-9)
+    assert stimulator.balance_error(swapped, measured) == pytest.approx(3e-5)
+    assert stimulator.balance_error(measured, swapped) == pytest.approx(3e-5, rel=1e-4)
+
+
+def test_phase2_fault_is_seen():
+    _, electrode = ideal()
+    stages = (stimulator.Phase(1e-3), stimulator.Phase(1e-3))
+    _, measured = stimulator.pulse(0.0, stimulator.Train(), stages, electrode)
+    raised = (measured[0], measured[1] * 1.009)
+    assert stimulator.balance_error(raised, measured) == pytest.approx(0.009, rel=1e-9)
+
+
+def test_edge_charges_recovered():
+    _, electrode = ideal(faradaic=1e6)
+    sweeps = (line_sweep(1e-3, 1e8), line_sweep(1e-3, 1e8))
+    train = stimulator.Train(phase_s=20e-6, pulses=1)
+    stages = stimulator.fit_stages(sweeps, train, electrode)
+    _, measured = stimulator.pulse(0.0, train, stimulator.with_edges(stages, (-4e-13, 2e-13)), electrode)
+    edges = train_bench.edge_charges(stages, train, electrode, measured)
+    assert edges == pytest.approx((-4e-13, 2e-13), abs=1e-18)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch and noise drawn in the trains
+# ------------------------------------------------------------------------------
+
+def test_pooled_spread():
+    exact = [1e-6 * 2 ** bit for bit in range(6)]
+    off = list(exact)
+    off[5] *= 1.01
+    one, _ = stimulator.unit_spread_from_bits(off)
+    pooled, errors = stimulator.pooled_unit_spread([off, exact])
+    assert pooled == pytest.approx(one / math.sqrt(2), rel=1e-9)
+    assert errors[1] == pytest.approx((0.0,) * 6, abs=1e-12)
+    with pytest.raises(ValueError):
+        stimulator.pooled_unit_spread([])
+
+
+def test_enough_samples_for_the_spread():
+    assert stimulator.spread_uncertainty(10) == pytest.approx(0.1)
+    assert stimulator.spread_uncertainty(train_bench.UNIT_SAMPLES) < 0.1
+
+
+def test_draws_repeat_and_hold_their_sigmas():
+    train = stimulator.Train(pulses=20000)
+    spread = stimulator.Spread(unit_sigma=0.01, phase_c=30e-12, difference_c=20e-12, seed=3)
+    factor, noise = stimulator.draws(train, spread)
+    again, repeated = stimulator.draws(train, spread)
+    assert factor == again and np.array_equal(noise, repeated)
+    assert np.std(noise[:, 0]) == pytest.approx(30e-12, rel=0.03)
+    assert np.std(noise[:, 1]) == pytest.approx(30e-12, rel=0.03)
+    assert np.std(noise[:, 1] - noise[:, 0]) == pytest.approx(20e-12, rel=0.03)
+    assert abs(factor - 1) < 5 * 0.01 / math.sqrt(63)
+    with pytest.raises(ValueError):
+        stimulator.draws(train, stimulator.Spread(phase_c=1e-12, difference_c=3e-12))
+
+
+def test_die_factor_follows_the_bits():
+    train = stimulator.Train(code=33)
+    bits = (0.01, 0.0, 0.0, 0.0, 0.0, -0.02)
+    factor, _ = stimulator.draws(train, stimulator.Spread(), bits)
+    assert factor == pytest.approx(1 + (0.01 - 0.64) / 33)
+
+
+def test_train_carries_the_draws():
+    channel, electrode = ideal()
+    train = stimulator.Train(pulses=1)
+    spread = stimulator.Spread(phase_c=1e-9, difference_c=1e-9, seed=5)
+    _, noise = stimulator.draws(train, spread)
+    after_pulse, _ = stimulator.run_train(train, channel, electrode, spread=spread)
+    assert after_pulse == pytest.approx((noise[0, 1] - noise[0, 0]) / 100e-9, rel=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -126,8 +320,7 @@ def test_white_noise_charge():
 def test_printed_values():
     values = train_bench.printed(os.path.join(CASES, "output_good.log"), NAMES)
     assert values["current_b"] == pytest.approx(9.857752e-4)
-    channel = train_bench.fit_channel(values, 10.0)
-    assert channel.output_ohm == pytest.approx(1.970564 / 7.8e-9, rel=1e-4)
+    assert values["load_b_v"] == pytest.approx(1.97155)
 
 
 def test_garbled_output_fails():
@@ -211,6 +404,8 @@ def test_mismatch_header(tmp_path):
     text = open(copy).read()
     assert ".param MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text
     assert ".option seed=1" in text
+    seeded = train_bench.mismatch_header(os.path.join(CASES, "header.spice"), str(tmp_path / "seeded.spice"), 9)
+    assert ".option seed=9" in open(seeded).read() and ".option seed=1" not in open(seeded).read()
     bare = tmp_path / "bare.spice"
     bare.write_text("* typical\n.option seed=1\n")
     with pytest.raises(train_bench.BenchError):
@@ -218,13 +413,81 @@ def test_mismatch_header(tmp_path):
 
 
 def test_noise_deck_needs_its_source():
-    lines = ["title", "vvddh  VDDH  0  {vddh}", "vsense_out LOAD M 0", ".control", "op", ".endc", ".end"]
+    lines = ["title", "vvddh  VDDH  0  {vddh}", "vrange_in RANGE_IN 0  {vdd}", "vsense_out LOAD M 0",
+             ".control", "op", ".endc", ".end"]
     edited = train_bench.noise_deck(lines)
     assert "vvddh  VDDH  0  {vddh} ac 1" in edited
     assert "hnoise noise_out 0 vsense_out 1" in edited
+    assert ".options sparse" in edited
+    assert "vrange_in RANGE_IN 0  {vdd}" in edited
     assert any(line.startswith("noise v(noise_out) vvddh") for line in edited)
+    low = train_bench.noise_deck(lines, high_range=False)
+    assert "vrange_in RANGE_IN 0  0" in low and ".options sparse" in low
     with pytest.raises(train_bench.BenchError):
         train_bench.noise_deck([line for line in lines if not line.startswith("vvddh")])
+    with pytest.raises(train_bench.BenchError):
+        train_bench.noise_deck([line for line in lines if not line.startswith("vrange_in")], high_range=False)
+
+
+def test_pulse_edit():
+    lines = open(os.path.join(ROOT, "benches", "pulse.sp")).read().splitlines()
+    low = train_bench.pulse_edit(6, 50, high_range=False)(lines)
+    assert ".param code_bits=6 width=50 gap=5 clock_cycles=300 reset_at=1" in low
+    assert "vrange range_in  0 0" in low
+    assert any(line.startswith(".tran 10n 140u") for line in low)
+    assert any(line.startswith(".options") and "abstol=1e-14" in line for line in low)
+    high = train_bench.pulse_edit(31, 50)(lines)
+    assert "vrange range_in  0 {vdd}" in high
+    assert not any("abstol=1e-14" in line for line in high)
+    with pytest.raises(train_bench.BenchError):
+        train_bench.pulse_edit(6, 50)([line for line in lines if not line.startswith(".tran")])
+
+
+def test_load_points_cover_each_phase():
+    ohms = train_bench.load_ohms((100e-6, 20e-6), stimulator.Electrode())
+    assert ohms[1] == pytest.approx([980.0, 1200.0, 2040.0])
+    assert ohms[2] == pytest.approx([-20.0, 800.0, 1020.0])
+
+
+def test_sweep_deck_drives_every_control():
+    lines = open(os.path.join(ROOT, "benches", "output.sp")).read().splitlines()
+    edited = train_bench.sweep_deck(1.8, stimulator.Electrode())(lines)
+    assert sum(line.startswith("vc_") for line in edited) == len(train_bench.CONTROLS)
+    assert "vload e2 e1 0" in edited and not any(line.startswith(("rload", "vsense")) for line in edited)
+    assert any(line.startswith(".options") and line.endswith("noopiter") for line in edited)
+    text = "\n".join(edited)
+    # PHASE2 of code 6 in the low range: SP1 and SN2 on, range off, load source negative
+    assert "let check_low_2_1_v = check_low_current * 1020" in text
+    assert "let level = -1 * check_low_2_1_v" in text
+    assert text.count("\nop\n") == 4 + 6 + 6 + 4 + 4 + 1
+    with pytest.raises(train_bench.BenchError):
+        train_bench.sweep_deck(1.8, stimulator.Electrode())([line for line in lines if not line.startswith("rload")])
+
+
+def test_sweep_log_reads_each_phase():
+    electrode = stimulator.Electrode()
+    path = os.path.join(CASES, "sweeps_good.log")
+    load_v, current = train_bench.read_sweep(path, "high", 2, electrode)
+    assert load_v == pytest.approx([-1.970337447e-02, 7.8813497894e-01, 1.0048720981e+00])
+    assert np.all(current > 9.8e-4) and current[0] > current[-1]
+    low_v, low_current = train_bench.read_sweep(path, "check_low", 1, electrode)
+    assert len(low_v) == 2 and low_current == pytest.approx(9.428e-6, rel=1e-3)
+    assert train_bench.printed(path, ["switch_ohm"])["switch_ohm"] == pytest.approx(125.163, rel=1e-5)
+
+
+def test_cut_sweep_log_fails():
+    with pytest.raises(train_bench.BenchError):
+        train_bench.read_sweep(os.path.join(CASES, "sweeps_cut.log"), "check_low", 2, stimulator.Electrode())
+
+
+def test_corner_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.option seed=7\n")
+    assert train_bench.corner_seed({"SIGNOFF_SEED": "12", "SIGNOFF_HEADER": str(header)}) == 12
+    assert train_bench.corner_seed({"SIGNOFF_SEED": "", "SIGNOFF_HEADER": str(header)}) == 7
+    header.write_text("* typical\n")
+    with pytest.raises(train_bench.BenchError):
+        train_bench.corner_seed({"SIGNOFF_SEED": "", "SIGNOFF_HEADER": str(header)})
 
 
 def test_spice_init_keeps_the_sign_off_settings(tmp_path):
