@@ -189,10 +189,12 @@ extracted, and every run named here can be made again from the repository.
      - high
      - The bottom-switch gates swing to GNH, one PMOS diode below VDDH
        (tp_drvbias), so a saturated bottom switch is the upper cascode and
-       holds M near 2.8 V, with at most 2.65 V across either device. The
-       bottom switches are 80 um wide for the compliance at VDDH 4.5 V.
+       holds M near 2.8 V and splits the stack's drain-source voltage
+       between the switch and the output cascode (the largest of each at
+       every corner is given in the datasheet, section 4.3). The bottom
+       switches are 80 um wide for the compliance at VDDH 4.5 V.
      - output bench with the row output_resistance (0 C, VDDH 5.5 V, every
-       corner, 14.1 Mohm or more), rows charge_mismatch_cold_high and
+       corner, at least 10 Mohm, figures in the README's results table), rows charge_mismatch_cold_high and
        charge_mismatch_cold_high_stretch, compliance at every corner. Without
        GNH (``make scratch-gate-level-output`` and ``make
        scratch-gate-level-pulse``, fast_hot) the output resistance is
@@ -386,3 +388,221 @@ loss detector releases the shifters before the sequencer is reset. The ramp
 bench shows the channel safe through it in simulation, but the kit flops can
 power up in a phase state that d_cosim does not model, so RST_N must be held
 low until VDD is within its range (README, section 3).
+
+4 Signed-off review
+===================
+
+The channel as signed off was read again as netlists, layouts, waveforms,
+the model and the sequencer, with short runs on scratch copies. Its rows all
+passed, and the findings below are faults that no row could see. The
+following table gives each with its fix and the row, test or planted patch
+that fails without the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - V1
+     - A flop state reached without reset, in PHASE1 with the count past
+       WIDTH, kept EN, SP2 and SN1 on for ever, because every end test was
+       an equality and the count saturates.
+     - high
+     - Every end test is ``>=`` on a sum that cannot wrap, the width is
+       clamped to 100 where it is used as well as where it is latched, an
+       illegal state code goes to SHORT, and the clock gate stops the clock
+       only in the SLEEP code (a stray code with PD and EN set had held EN
+       while PD_REQ was high).
+     - seq_start bench: 5120 starts from every state code with extreme
+       counter and latch values and no reset, on the RTL and on the kit-cell
+       netlist. Own rows sequencer_start_enable and sequencer_start_load_path
+       (at most 108 cycles, 101 now); planted fault fault_phase_end (the old
+       equality, 600 cycles).
+   * - V2
+     - TAIL2, SLEEP, a quick WAKE and ARM1 fired the next pulse after 8
+       shorted cycles, because the rest flag cleared outside SHORT. The
+       sequencer bench passed it, since its reference model copied the
+       RTL's rule.
+     - high
+     - A rest counter counts every shorted cycle through SHORT, SLEEP and
+       WAKE, the clock runs in SLEEP until the rest is complete, WAKE holds a
+       waiting pulse until then, and a reset clears it. ``sim/seq_model.py``
+       is written from the datasheet's state and switch tables.
+     - Own rows sequencer_rest (smallest shorted span between TAIL2 and the
+       next ARM1, at least 32 cycles) and sequencer_period (margin on the
+       datasheet's minimum pulse period, at least 0); planted fault
+       fault_rest (the old rule, 7 cycles).
+   * - V3
+     - Hold was met only because the flow set the minimum input delay equal
+       to the maximum (200 ns). With a minimum of 0 every data input failed
+       hold by 0.41 to 0.94 ns, and FIRE reached the state and the settings
+       latches with no synchroniser.
+     - medium
+     - The flow constrains the inputs from a minimum delay of 0 and repairs
+       hold (88 hold buffers). The datasheet states a synchronous interface:
+       the host launches FIRE, CODE, RANGE, WIDTH and GAP from CLK, because a
+       synchroniser on FIRE would move the cycle timing of every analog
+       bench.
+     - sequencer_hold_slack (0.105 ns at the fast corner with the real
+       minimum delay); own row sequencer_routed, the routed netlist running
+       the bench stimulus with slow and fast delays and the inputs launched
+       0 and 200 ns after the edge (39954 failures on the copy
+       ``tests/scratch/input_hold_from_max_delay.patch``).
+   * - V4
+     - The model rows could not see charge imbalance: model_agreement judges
+       the charge per phase, which an ideal model matches, and a model with
+       0.9% added to PHASE2 passed both model rows. The residual was read
+       before the last short, mismatch and noise never entered a train, the
+       short left out the switches and the gap was 5 us.
+     - high
+     - Each phase gets its own current and output resistance over the load
+       window it sees, from operating points at the corner; the low range has
+       edge charges of its own; the gap is the RTL's 9 us, the short includes
+       both top switches, the DAC spread comes from 12 fixed-seed samples and
+       is drawn once a train, the .noise estimate is drawn per pulse, and the
+       residual is read after the last short.
+     - Own row model_balance (the model's PHASE2 - PHASE1 against the
+       transistors' at code 63 with 100 us phases and at code 31 high and
+       code 6 low with 50 us phases, at most 0.01% of the phase charge) at
+       every corner; planted fault fault_model_phase2 (2.87%); the ideal
+       model (``tests/scratch/model_ideal.patch``) gives 0.0117%. The row is
+       open at fast_hot and stands in ``signoff/pending``
+       (``doc/records.rst``, section 23).
+   * - V5
+     - The booster's current-source pairs were ABBA in one diffusion and the
+       mirror's rows one diffusion each, so matched fingers had unequal
+       distances to their diffusion ends. With the kit's stress model this
+       gave the booster a 44 mV offset and the mirror a 2.95 to 3.24% gain
+       error, which the extraction cannot see because it writes no sa or sb.
+     - high
+     - Every matched unit is an island of its own, pairs are mirror-image
+       islands AB and BA, and the mirror's units sit in common centroid in
+       both axes. Every matched group now has one pair of diffusion-end
+       distances, and every finger lies at least 2.67 um from an nwell edge
+       (the kit's g5v0d10v5 models have no well-proximity parameters).
+     - ``layout/matching.py`` in ``make test`` measures sa, sb and the well
+       distance of every finger of each matched group from the GDS and fails
+       on any difference. ``tests/test_matching.py`` applies the old booster
+       pairs (``tests/faults/boost_pairs_abba.patch``) and one-diffusion
+       mirror rows to copies and sees the check fail. The missing stress
+       parameters stand in ``signoff/pending`` as layout_stress, with a
+       reason that starts with 'tool:'.
+   * - V6
+     - M and X left the mirror's cascode row through two via2 cuts
+       (0.50 mA a cut), the common source line was strapped at one side,
+       and with wire resistance the gain moved by +0.137%.
+     - medium
+     - Lanes of 1.6 um with at least four via1 cuts a strip and eight via2
+       cuts a lane, VSS lanes of 3.2 um over the units with met3 straps at
+       both sides, a P+ ring on VSS around the unit and cascode rows, and an
+       N+ ring on VDDH around the booster's PMOS.
+     - DRC, LVS and the new fault_ring_net of ``signoff/tp_boost.toml``;
+       ``make mirror-rc`` gives +0.030% with wire resistance
+       (``doc/records.rst``, section 24).
+   * - V7
+     - The mirror parked IDAC at VSS whenever EN was low. At slow_cold and
+       code 1 of the low range the load current settled within 1% only
+       13.6 us after PD_REQ fell, and a short phase lost a third of its
+       charge.
+     - high
+     - The park switch left tp_mirror. One unit of the present range in
+       tp_dac holds the mirror gate at its level for code 1 while EN is low
+       and the channel is awake, and IDAC goes to VSS in power-down only.
+       measure.py prints an unsettled wake as a failing figure.
+     - Own rows wake_low_code (at most 10 us) and low_code_charge (10 us
+       phases at codes 1 and 6 of the low range within 2% of the code times
+       a 63rd of the full scale of the same run) at every corner. Without
+       the fix (``make scratch-idac-park``) they give 13.59 us and 34.3% at
+       slow_cold (``doc/records.rst``, section 25).
+   * - V8
+     - A double layer 25 to 30% under 100 nF lifts E2 0.2 to 0.45 V above
+       VDDH at the start of PHASE2, and the statement of at most 2.65 V
+       across an output-stack device held at 0 C only.
+     - medium
+     - The datasheet gives the smallest double layer, T/(Rs + Ron), and the
+       largest drain-source voltage of each output-stack device at each
+       corner from the pulse and pulse_low benches.
+     - The pulse and pulse_low benches print the bridge-node peaks and the
+       stack voltages at every corner; ``make electrode CORNER=fast_hot``
+       puts 0.225 V on E2 into 80 nF (``doc/records.rst``, section 27;
+       datasheet, section 3.1).
+   * - V9
+     - With VDD absent and VDDH ramping at 0.5 V/us, LOST fell at VDDH
+       2.5 V and returned 2 us after the ramp, so both top switches were off
+       for 4.1 us and the electrode floated. The hysteresis was 25 to 30 mV.
+     - medium
+     - A 100 fF capacitor from VDDH carries the detector's input up with the
+       ramp, and a feedback device shorts the last eight of its 32 pull-up
+       devices while LOST is asserted, which gives 0.13 to 0.15 V of
+       hysteresis.
+     - Own rows top_off_without_vdd (longest time either top switch is off
+       during and after the ramp, at most 0.5 us) and loss_hysteresis (at
+       least 0.1 V) at every corner. Without the fix (``make
+       scratch-loss-hold``) they give 4.14 us and 0.029 V at typical
+       (``doc/records.rst``, section 26).
+
+The lesser notes of the review were handled as given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Note
+     - Outcome
+   * - "The same guard at every edge" does not hold in the RTL.
+     - The datasheet (section 5) states the real rule: the bottom switches
+       move only with EN low on both sides, the top switches only where EN
+       does not change, and two edges carry no dead time by design (the swap
+       that starts a phase, and TAIL2 to SHORT, where EN has been low for a
+       cycle). Own row sequencer_guard.
+   * - d_cosim runs the RTL, and the routed netlist is checked only
+       functionally.
+     - The routed netlist now runs the bench stimulus with its slow and fast
+       delays (row sequencer_routed). Interconnect delays of up to 0.02 ns
+       are left out, because Icarus cannot read them.
+   * - The low-range train reuses the edge charges of the 1 mA pulse.
+     - The low range takes its edge and swap charges from its own 20 us pulse
+       at code 63. They have no term for the code yet, which is why
+       model_balance is open at fast_hot.
+   * - doc/layout.rst gives the input-pair halves as 1/8 and an
+       extracted-channel table from the first-cut blocks.
+     - Rewritten for the present layouts, with the 0.5/8 halves.
+   * - C1's coverage quotes 14.1 Mohm where CI gives 13.94 Mohm.
+     - The entry now refers to the README's results table.
+   * - The edges bench's stress post has no ``--end``.
+     - It now has ``--end 50e-6``, and the deck saves every node of the new
+       park unit (a missing node fails the post).
+   * - Records sections 20 and 21 predate the present detector.
+     - ``make dip`` (typical and slow_cold) and the ramp_high bench were run
+       again on the present detector and IDAC park. The 10 ms ramp bench
+       still stops at 10.155 ms with an Icarus time reversal and was not run
+       again (``doc/records.rst``, sections 20 and 21).
+   * - The DAC-sink cascode in tp_ref has 0.16 V of drain-source voltage at
+       slow_cold, and the ss, 0 C, low-resistor crossing is not run.
+     - The crossing ss_rlow_cold was added to ``sim/crossings.toml`` and
+       ``make crossings CROSSING_CORNERS=ss_rlow_cold CROSSING_BENCHES="range
+       ref_start"`` meets every row there (full scale 1015 uA, ratio 9.919,
+       start-up 3.43 us, dip recovery 0.61 us). The cascode is unchanged,
+       because tp_ref is redesigned on res_high_po in the next step.
+   * - The VDD nwell under the thick-oxide marker is not tagged as a
+       low-voltage net.
+     - Every nwell now carries its net label. Magic counts a well as high
+       voltage from its thick-oxide devices and the kit has no low-voltage
+       tag for it; the VDD well sits 2.5 um from the VDDH well, where rule
+       nwell.8 asks for 2.0 um.
+   * - Antenna and density rules are not run.
+     - ``make antenna`` runs Magic's antenna check on both drawn blocks in
+       ``make test`` (no error). Density is not run, because its rules apply
+       to the filled chip area and not to a block of a few thousand um2.
+
+The reruns of the supply dip and collapse found one effect that no row
+judges: while LOST is high and VDD is still above about 0.8 V, a level
+shifter whose input disagrees with its forced level draws about 0.12 mA from
+VDDH (up to 0.38 mA in all), because both outputs are pulled towards VSS.
+The bridge stays in its safe state throughout. It lasts only through a
+supply event and is recorded in ``doc/records.rst``, section 21.
