@@ -158,10 +158,13 @@ Further targets are given in the following table. Their results are recorded in 
 |---|---|
 | `make bench BENCH=wake CORNER=slow_cold` | one bench at one corner |
 | `make layout`, `make layout-png` | draws tp_mirror and tp_boost into build/layout/, and renews the layout pictures in doc/ |
+| `make matching`, `make antenna` | the diffusion ends and well distance of every matched finger, and Magic's antenna check, on both drawn blocks (both run in `make test`) |
+| `make mirror-rc` | the mirror gain with wire resistance extracted as well as capacitance |
 | `make crossings` | the shortest bench of each block at the crossings of `sim/crossings.toml` |
 | `make sweep` | the pulse over codes, ranges, widths and gaps (`sim/sweep.toml`) |
+| `make sweep-low` | the same at codes 1 and 2 of both ranges with WIDTH 1 and 10, where the short low pulses are |
 | `make dnl300` | the dnl bench over 300 samples, DNL300_JOBS runs at a time (default 2) |
-| `make ramp`, `make dip`, `make loss` | at one corner (CORNER=), the supply ramps, the VDD dip and slow collapse while pulsing, and the VDD loss threshold against the lowest VDD at which the level shifters flip |
+| `make ramp`, `make dip`, `make loss` | at one corner (CORNER=), the supply ramps (RAMP_BENCHES= picks one), the VDD dip and slow collapse while pulsing, and the VDD loss threshold against the lowest VDD at which the level shifters flip |
 | `make scratch PATCH=tests/scratch/NAME.patch BENCH=...` | a bench on a copy with a fix taken out, which shows its row failing; `make unfixed-NAME` and `make scratch-NAME` are named cases of it |
 | `make step-check` | the pulse at the deck's step and at half of it |
 | `make electrode CORNER=fast_hot` | the pulse into a double layer of 80 nF, which prints the bridge-node peaks above VDDH and the output stack's voltages |
@@ -177,12 +180,12 @@ Further targets are given in the following table. Their results are recorded in 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level tame_pulse.spice |
-| layout/ | the gdstk drawing script of tp_mirror and tp_boost, the picture script and the level-resistor check |
+| layout/ | the gdstk drawing script of tp_mirror and tp_boost, the matching and antenna checks, the picture script and the level-resistor check |
 | rtl/ | the sequencer, its clock-gate model and the synthesis scripts |
 | benches/ | ngspice decks, their shared parts in common/, and the Python measurements |
 | model/ | the Python pulse-train model and its train bench |
 | flow/ | the stock-flow script, configuration and constraints of the sequencer |
-| sim/ | the sequencer's reference model, bench and reset test, and configurations and scripts of the runs outside continuous integration |
+| sim/ | the sequencer's reference model, bench, start-state bench and reset test, and configurations and scripts of the runs outside continuous integration |
 | sizing/ | gm/ID sweep script and its tables |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | mk/ | Makefile parts of the sequencer builds, the records and the scratch copies |
