@@ -20,7 +20,7 @@ LAUNCHES_NS = (0, 200)
 
 sys.path.insert(0, str(ROOT / "sim"))
 import seq_bench  # noqa: E402
-from seq_model import Inputs, read_trace  # noqa: E402
+from seq_model import Inputs, read_trace, run_icarus  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
@@ -127,13 +127,13 @@ def timed_failures(folder, netlist, sdf, launch, bench):
     (folder / "stimulus.hex").write_text("".join(f"{i.word():08x}\n" for i in bench.inputs + [Inputs()]))
     (folder / "tb.sv").write_text(TIMED_TESTBENCH % {"cycles": cycles, "sdf": sdf, "launch": launch})
     sources = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", netlist]
-    for command in (["iverilog", "-g2012", "-gspecify", "-s", "tb", "-o", "tb.vvp", "tb.sv", *map(str, sources)],
-                    ["vvp", "-n", "tb.vvp"]):
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        (folder / f"{command[0]}.log").write_text(result.stdout + result.stderr)
-        if result.returncode:
-            sys.exit(f"{command[0]} failed on the routed netlist, see {folder}")
-    if "SDF ERROR" in result.stdout + result.stderr:
+    try:
+        output = run_icarus(folder, sources, flags=("-gspecify",))
+    except RuntimeError as error:
+        (folder / "icarus.log").write_text(str(error))
+        sys.exit(f"Icarus failed on the routed netlist, see {folder}")
+    (folder / "icarus.log").write_text(output)
+    if "SDF ERROR" in output:
         sys.exit(f"Icarus did not read all of {sdf}, see {folder}")
     trace = read_trace(folder / "trace.txt", cycles)
     return len(seq_bench.mismatches(trace, bench.expected))

@@ -60,6 +60,18 @@ SLEEP, WAKE, SHORT = ROWS["SLEEP"], ROWS["WAKE"], ROWS["SHORT"]
 ARM1, BYPASS1, PHASE1, TAIL1, GAP = (ROWS[name] for name in PULSE_STATES[:5])
 ARM2, BYPASS2, PHASE2, TAIL2 = (ROWS[name] for name in PULSE_STATES[5:])
 
+def run_icarus(folder, sources, flags=("-DFUNCTIONAL", "-DUNIT_DELAY=#1")):
+    """Compile tb.sv in folder with the sources and run it; the output of both steps."""
+    output = ""
+    for command in (["iverilog", "-g2012", *flags, "-s", "tb", "-o", "tb.vvp", "tb.sv", *map(str, sources)],
+                    ["vvp", "-n", "tb.vvp"]):
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        output += result.stdout + result.stderr
+        if result.returncode:
+            raise RuntimeError(f"{command[0]} failed: {result.stdout}{result.stderr}")
+    return output
+
+
 TESTBENCH = """
 `timescale 1ns / 1ps
 module tb;
@@ -259,12 +271,7 @@ class Run:
         cycles = len(self.inputs)
         (folder / "stimulus.hex").write_text("".join(f"{i.word():08x}\n" for i in self.inputs + [Inputs()]))
         (folder / "tb.sv").write_text(TESTBENCH % {"cycles": cycles})
-        for command in (["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "tb", "-o", "tb.vvp",
-                         "tb.sv", *map(str, sources)],
-                        ["vvp", "-n", "tb.vvp"]):
-            result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-            if result.returncode:
-                raise RuntimeError(f"{command[0]} failed: {result.stdout}{result.stderr}")
+        run_icarus(folder, sources)
         return read_trace(folder / "trace.txt", cycles)
 
 

@@ -4,12 +4,11 @@
 
 import argparse
 import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from seq_model import RTL
+from seq_model import RTL, run_icarus
 from seq_reset import gate_sources
 
 # ------------------------------------------------------------------------------
@@ -184,12 +183,7 @@ def simulate(folder, view, sources, table):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "starts.hex").write_text("".join(f"{word(start):016x}\n" for start in table))
     (folder / "tb.sv").write_text(testbench(view, len(table)))
-    for command in (["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "tb", "-o", "tb.vvp",
-                     "tb.sv", *map(str, sources)],
-                    ["vvp", "-n", "tb.vvp"]):
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        if result.returncode:
-            raise RuntimeError(f"{command[0]} failed: {result.stdout}{result.stderr}")
+    run_icarus(folder, sources)
     return (folder / "starts.txt").read_text()
 
 
