@@ -19,7 +19,7 @@ rs  e1_load dl 1k
 cdl dl      e2 100n
 rf  dl      e2 1meg
 
-.options reltol=1e-4 abstol=1e-14 vntol=1e-7
+.options reltol=1e-3 abstol=1e-14 vntol=1e-6
 .save i(vsense) v(sp1) v(sp2) v(sn1) v(sn2) v(en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .tran 10n 118u 0 50n
 

@@ -1600,10 +1600,12 @@ of this section.
      - 8.73 us
      - not run
    * - low_code_charge at code 1, slow_cold
-     - 1.30%
+     - 1.29%
      - 34.3%
 
-With four park units in place of one the gate starts 50 mV above its level
+The low_codes deck runs at reltol 1e-3 (57 s a run). At 1e-4 it took 135 s
+and gave 1.30% in place of 1.29% at code 1 and slow_cold, while the 34.3%
+without the fix was made at 1e-4. With four park units in place of one the gate starts 50 mV above its level
 for code 1, and wake_low gave 10.02 us at slow_cold. At code 1 of the low
 range the two phases of a 100 us pulse now differ by 0.016% at slow_cold
 (pulse_low), against 0.061% in the last clean-clone run before the change.
