@@ -33,7 +33,7 @@ The blocks are listed in the following table. Each is a hand-written SPICE subci
 | tp_gatedrv | VDDH inverter chain, fast matched edges (slow=0) or 100 to 300 ns edges from GNH (slow=1) | VDDH |
 | tp_seq | synchronous sequencer in SystemVerilog (`rtl/tp_seq.sv`), 1 MHz clock | VDD |
 
-A Python model (`model/stimulator.py`) gives the charge of each phase from the mirror current at the code and range, the output resistance against the load voltage and the edge and swap charges, and runs long pulse trains into the electrode model with and without the short between pulses. It also carries the DAC unit spread and an estimate of the charge noise from `.noise`. The train bench (`model/train_bench.py`) takes its parameters from block runs at each corner and compares its charge per phase with a whole-channel pulse on transistors. The sequencer is signed off by a self-checking bench against a reference model written from the datasheet's state and switch tables (`sim/seq_bench.py`), a reset test on the RTL and the kit-cell netlist (`sim/seq_reset.py`), a bench that starts the RTL and the kit-cell netlist from every state code with extreme counter values and no reset and bounds the time EN stays high (`sim/seq_start.py`), and the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate, whose routed netlist also runs the bench stimulus with its slow and fast delays (`flow/seq_flow.py`). The datasheet is `doc/datasheet.rst`.
+A Python model (`model/stimulator.py`) gives the charge of each phase from the mirror current at the code and range and the output resistance over the load voltage that the phase sees, plus the edge and swap charges of each range, and runs long pulse trains into the electrode model with and without the short between pulses (the short through both top switches, the gap of the sequencer). The trains carry the DAC unit spread of one die, drawn once a train from 12 fixed-seed samples, and a charge noise drawn for each pulse from an estimate made with `.noise`. The train bench (`model/train_bench.py`) takes its parameters from block runs at each corner, compares its charge per phase with a whole-channel pulse on transistors, and compares its PHASE2 - PHASE1 charge with the transistors' at codes and phase lengths outside the fit (row model_balance). The sequencer is signed off by a self-checking bench against a reference model written from the datasheet's state and switch tables (`sim/seq_bench.py`), a reset test on the RTL and the kit-cell netlist (`sim/seq_reset.py`), a bench that starts the RTL and the kit-cell netlist from every state code with extreme counter values and no reset and bounds the time EN stays high (`sim/seq_start.py`), and the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate, whose routed netlist also runs the bench stimulus with its slow and fast delays (`flow/seq_flow.py`). The datasheet is `doc/datasheet.rst`.
 
 ## 2 Results
 
