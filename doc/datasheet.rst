@@ -216,9 +216,9 @@ a mismatch row gives the range over its fixed-seed samples. Open means that
 the row failed and is listed in ``signoff/pending`` (section 8). In every
 transistor bench tp_mirror and tp_boost are simulated from their extracted
 layouts (capacitance only) and every other block from its schematic, with
-estimated wire loads between blocks. The residual and model_agreement rows
-come from the Python model, and the sequencer rows from its RTL and its
-routed gates. The table is written by ``doc/datasheet_table.py`` from the
+estimated wire loads between blocks. The residual, model_agreement and
+model_balance rows come from the Python model, and the sequencer rows from
+its RTL, its kit-cell netlist and its routed gates. The table is written by ``doc/datasheet_table.py`` from the
 build folder of a whole sign-off run (``python3 doc/datasheet_table.py
 build/signoff/tame_pulse doc/datasheet.rst`` after ``make test``), and its
 first comment names the folder that it was written from.
