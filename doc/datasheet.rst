@@ -771,6 +771,15 @@ Between the phases the electrode floats for TAIL1, GAP + 1 cycles, ARM2 and
 BYPASS2 (9 us at GAP 5). After TAIL2 it is shorted through the series
 resistor and both top switches until the next pulse.
 
+The edge charge of a low-range phase has two parts. Charge injection of the
+bridge switches and the swing of the mirror output node do not depend on the
+code. The delay between the bridge edges and the mirror current reaching or
+leaving its level carries the phase current, so that part scales with the
+code. The model takes both parts of each phase from short pulses at codes 63
+and 12. At code 6 of the low range the edge charges are a few hundredths of
+a pC against about 600 pC in a 50 us phase. The high range keeps the edge
+charges of code 63.
+
 Every parameter comes from block runs at the same corner, which the train
 bench (``model/train_bench.py``) makes with signoff's header and netlist.
 The runs are listed in the following table.
@@ -783,13 +792,16 @@ The runs are listed in the following table.
      - Gives
    * - sweeps
      - output stage operating points at codes 63 and 31 of the high range and
-       63 and 6 of the low range, in the switch states of both phases, and in
-       SHORT with 10 mV across the electrode
+       63, 12 and 6 of the low range, in the switch states of both phases, and
+       in SHORT with 10 mV across the electrode
      - each phase's current and output resistance, and the on-resistance of
        the two top switches in series
    * - pulse_short, pulse_short_low
      - pulse at code 63 with 20 us phases, high and low range
      - edge and swap charges of each range
+   * - pulse_edge_low
+     - pulse at code 12 of the low range with 20 us phases
+     - change of the low-range edge charges with the phase current
    * - pulse
      - pulse at code 63 of the high range with 100 us phases
      - rows model_agreement and model_balance

@@ -48,7 +48,8 @@ class Channel:
     output_ohm:   float = math.inf
     range_ratio:  float = 10.0          # high-range over low-range current
     edge_c:       tuple = (0.0, 0.0)    # high range, PHASE1 and PHASE2
-    low_edge_c:   tuple = None          # low range, from a low-range pulse
+    low_edge_c:   tuple = None          # low range, part that no current carries
+    low_edge_s:   tuple = (0.0, 0.0)    # low range, part per ampere of phase current
     bit_errors:   tuple = field(default_factory=lambda: (0.0,) * 6)
     switch_ohm:   float = 0.0           # both top switches in series, in SHORT
 
@@ -137,7 +138,32 @@ def phases(channel, code, high_range=True):
     if edges is None:
         raise ValueError("the low range has no edge charges of its own")
     current = code_current(channel, code, high_range)
+    if not high_range:
+        edges = [edge_at(terms, current) for terms in zip(edges, channel.low_edge_s)]
     return tuple(Phase(current, channel.output_ohm, edge) for edge in edges)
+
+
+def edge_terms(currents, edges):
+    """Fixed part and part per ampere of one phase's edge charge, from the
+    edge charges at two phase currents.
+
+    The switches' charge injection and the swing of the mirror output node do
+    not depend on the current. The mirror current lags the bridge at both ends
+    of the phase, and the lag at the end less the one at the start carries the
+    phase current, so the part per ampere is a time."""
+    (first, second), (first_c, second_c) = currents, edges
+    values = (first, second, first_c, second_c)
+    if not all(math.isfinite(value) for value in values) or first <= 0 or second <= 0:
+        raise ValueError("edge charges need two positive finite currents")
+    if abs(first - second) < 1e-3 * max(first, second):
+        raise ValueError("edge charges need two distinct currents")
+    slope = (first_c - second_c) / (first - second)
+    return first_c - slope * first, slope
+
+
+def edge_at(terms, current):
+    fixed, slope = terms
+    return fixed + slope * current
 
 
 def unit_spread_from_bits(bit_currents):

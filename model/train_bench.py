@@ -21,6 +21,7 @@ import stimulator   # noqa: E402
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
 SHORT_WIDTH_US = 20
+EDGE_CODE_LOW = 12
 UNIT_SAMPLES = 12
 SHORT_PROBE_V = 0.01
 PARALLEL_RUNS = int(os.environ.get("TRAIN_RUNS", "2"))
@@ -232,6 +233,7 @@ BITS = [f"bit{bit}_a" for bit in range(6)]
 SWEEPS = {
     "high":       (63, True,  (20e-6, 100e-6)),
     "low":        (63, False, (20e-6, 100e-6)),
+    "edge_low":   (EDGE_CODE_LOW, False, (20e-6,)),
     "check_high": (31, True,  (50e-6,)),
     "check_low":  (6,  False, (50e-6,)),
 }
@@ -427,6 +429,27 @@ def edge_charges(stages, train, electrode, measured):
     return edges
 
 
+def low_edges(sweeps, electrode, folders, vdd):
+    """Edge charges of the low range at code 63, and each phase's fixed part
+    and part per ampere from the short pulses at code 63 and EDGE_CODE_LOW."""
+    found = []
+    for name, folder, code in (("low", "pulse_short_low", 63), ("edge_low", "pulse_edge_low", EDGE_CODE_LOW)):
+        train = stimulator.Train(code=code, high_range=False, phase_s=SHORT_WIDTH_US * 1e-6, pulses=1)
+        stages = stimulator.fit_stages(sweeps[name], train, electrode)
+        edges = edge_charges(stages, train, electrode, pulse_charges(folders[folder], vdd))
+        found.append(([stage.current_a for stage in stages], edges))
+    (top, top_edges), (lower, lower_edges) = found
+    terms = tuple(stimulator.edge_terms((top[index], lower[index]), (top_edges[index], lower_edges[index]))
+                  for index in range(2))
+    return top_edges, terms
+
+
+def edges_for_current(sweeps, train, electrode, terms):
+    """Edge charges of a point from each phase's fixed part and part per ampere."""
+    stages = stimulator.fit_stages(sweeps, train, electrode)
+    return tuple(stimulator.edge_at(term, stage.current_a) for term, stage in zip(terms, stages))
+
+
 def point_model(sweeps, train, electrode, edges):
     stages = stimulator.with_edges(stimulator.fit_stages(sweeps, train, electrode), edges)
     _, modelled = stimulator.pulse(0.0, train, stages, electrode)
@@ -464,6 +487,8 @@ def main():
                                       pulse_edit(63, SHORT_WIDTH_US)),
             "pulse_short_low": write_deck(environment, "pulse_short_low", "benches/pulse.sp",
                                           pulse_edit(63, SHORT_WIDTH_US, high_range=False)),
+            "pulse_edge_low": write_deck(environment, "pulse_edge_low", "benches/pulse.sp",
+                                         pulse_edit(EDGE_CODE_LOW, SHORT_WIDTH_US, high_range=False)),
             "check_high": write_deck(environment, "check_high", "benches/pulse.sp", pulse_edit(31, 50)),
             "check_low": write_deck(environment, "check_low", "benches/pulse.sp",
                                     pulse_edit(6, 50, high_range=False)),
@@ -487,25 +512,25 @@ def main():
         switch_ohm = printed(sweep_log, ["switch_ohm"])["switch_ohm"]
         ratio = printed(os.path.join(folders["range"], "run.log"), ["ratio"])["ratio"]
         short_high = stimulator.Train(phase_s=SHORT_WIDTH_US * 1e-6, pulses=1)
-        short_low = stimulator.Train(phase_s=SHORT_WIDTH_US * 1e-6, pulses=1, high_range=False)
         edges_high = edge_charges(stimulator.fit_stages(sweeps["high"], short_high, electrode), short_high,
                                   electrode, pulse_charges(folders["pulse_short"], vdd))
-        edges_low = edge_charges(stimulator.fit_stages(sweeps["low"], short_low, electrode), short_low,
-                                 electrode, pulse_charges(folders["pulse_short_low"], vdd))
+        edges_low, low_terms = low_edges(sweeps, electrode, folders, vdd)
 
         load_v, current = sweeps["high"][0]
         whole = stimulator.secant_stage(load_v, current, (load_v[0], load_v[-1]))
         channel = stimulator.Channel(full_scale_a=whole.current_a,
                                      output_ohm=whole.output_ohm, range_ratio=ratio,
-                                     edge_c=edges_high, low_edge_c=edges_low, switch_ohm=switch_ohm)
+                                     edge_c=edges_high, low_edge_c=tuple(terms[0] for terms in low_terms),
+                                     low_edge_s=tuple(terms[1] for terms in low_terms), switch_ohm=switch_ohm)
 
         # model against transistor pulses outside the fit
         train = stimulator.Train()
+        check_low = stimulator.Train(code=6, high_range=False, phase_s=50e-6)
         checks = {
             "full": (sweeps["high"], train, edges_high, "pulse"),
             "check_high": (sweeps["check_high"], stimulator.Train(code=31, phase_s=50e-6), edges_high, "check_high"),
-            "check_low": (sweeps["check_low"], stimulator.Train(code=6, high_range=False, phase_s=50e-6),
-                          edges_low, "check_low"),
+            "check_low": (sweeps["check_low"], check_low, edges_for_current(sweeps["check_low"], check_low,
+                                                                              electrode, low_terms), "check_low"),
         }
         results = {}
         for name, (sweep, point, edges, folder) in checks.items():
@@ -564,6 +589,10 @@ def main():
         "edge2_pc": edges_high[1] * 1e12,
         "low_edge1_pc": edges_low[0] * 1e12,
         "low_edge2_pc": edges_low[1] * 1e12,
+        "low_edge_fixed1_pc": low_terms[0][0] * 1e12,
+        "low_edge_fixed2_pc": low_terms[1][0] * 1e12,
+        "low_edge_time1_ns": low_terms[0][1] * 1e9,
+        "low_edge_time2_ns": low_terms[1][1] * 1e9,
         "switch_ohm": switch_ohm,
         "short_tau_us": electrode.double_layer * (electrode.series_ohm + switch_ohm) * 1e6,
         "model_charge1_nc": modelled[0] * 1e9,

@@ -262,6 +262,62 @@ def test_edge_charges_recovered():
     assert edges == pytest.approx((-4e-13, 2e-13), abs=1e-18)
 
 
+
+def test_edge_terms_known_answer():
+    # 60 fC that no current carries and 2 ns of phase current
+    fixed, slope = stimulator.edge_terms((100e-6, 20e-6), (-6e-14 + 2e-13, -6e-14 + 4e-14))
+    assert fixed == pytest.approx(-6e-14, rel=1e-9)
+    assert slope == pytest.approx(2e-9, rel=1e-9)
+    assert stimulator.edge_at((fixed, slope), 10e-6) == pytest.approx(-4e-14, rel=1e-9)
+    assert stimulator.edge_terms((20e-6, 100e-6), (-2e-14, 1.4e-13)) == pytest.approx((fixed, slope), rel=1e-9)
+    # a current-free edge stays put at every current
+    assert stimulator.edge_terms((100e-6, 20e-6), (-5e-14, -5e-14)) == pytest.approx((-5e-14, 0.0), abs=1e-24)
+
+
+def test_edge_terms_need_two_currents():
+    for currents, edges in [((1e-5, 1e-5), (1e-14, 2e-14)), ((1e-5, 0.0), (1e-14, 2e-14)),
+                            ((1e-5, 2e-6), (math.nan, 2e-14)), ((-1e-5, 2e-6), (1e-14, 2e-14))]:
+        with pytest.raises(ValueError):
+            stimulator.edge_terms(currents, edges)
+
+
+def test_low_range_edges_scale_with_the_current():
+    channel = stimulator.Channel(full_scale_a=63e-5, range_ratio=10.0, low_edge_c=(1e-13, 2e-13),
+                                 low_edge_s=(1e-9, -2e-9))
+    # 63 uA and 6 uA in the low range
+    top, six = stimulator.phases(channel, 63, high_range=False), stimulator.phases(channel, 6, high_range=False)
+    assert [stage.edge_c for stage in top] == pytest.approx([1.63e-13, 0.74e-13], rel=1e-9)
+    assert [stage.edge_c for stage in six] == pytest.approx([1.06e-13, 1.88e-13], rel=1e-9)
+    assert [stage.edge_c for stage in stimulator.phases(channel, 6)] == [0.0, 0.0]
+
+
+def test_low_edges_from_two_codes_predict_a_third():
+    _, electrode = ideal(faradaic=1e6)
+    fixed, delay = (-5e-14, 3e-14), (4e-9, -1e-9)
+
+    def measured_edges(code, phase_s):
+        current = 1.2e-4 * code / 63
+        sweeps = (line_sweep(current, 1e9), line_sweep(current, 1e9))
+        train = stimulator.Train(code=code, high_range=False, phase_s=phase_s, pulses=1)
+        stages = stimulator.fit_stages(sweeps, train, electrode)
+        edges = tuple(charge + time * stage.current_a for charge, time, stage in zip(fixed, delay, stages))
+        _, charges = stimulator.pulse(0.0, train, stimulator.with_edges(stages, edges), electrode)
+        return stages, edges, train_bench.edge_charges(stages, train, electrode, charges)
+
+    top, _, top_edges = measured_edges(63, 20e-6)
+    lower, _, lower_edges = measured_edges(12, 20e-6)
+    terms = [stimulator.edge_terms((top[index].current_a, lower[index].current_a),
+                                   (top_edges[index], lower_edges[index])) for index in range(2)]
+    assert [term[0] for term in terms] == pytest.approx(fixed, abs=1e-19)
+    assert [term[1] for term in terms] == pytest.approx(delay, rel=1e-6)
+
+    # code 6 with 50 us phases: 11.43 uA, so -4.43 fC and 18.57 fC
+    six, expected, _ = measured_edges(6, 50e-6)
+    assert expected == pytest.approx((-5e-14 + 4e-9 * 1.2e-4 * 6 / 63, 3e-14 - 1e-9 * 1.2e-4 * 6 / 63), rel=1e-9)
+    assert [stimulator.edge_at(term, stage.current_a) for term, stage in zip(terms, six)] == \
+        pytest.approx(expected, abs=1e-19)
+
+
 # ------------------------------------------------------------------------------
 # Mismatch and noise drawn in the trains
 # ------------------------------------------------------------------------------
@@ -459,7 +515,8 @@ def test_sweep_deck_drives_every_control():
     # PHASE2 of code 6 in the low range: SP1 and SN2 on, range off, load source negative
     assert "let check_low_2_1_v = check_low_current * 1020" in text
     assert "let level = -1 * check_low_2_1_v" in text
-    assert text.count("\nop\n") == 4 + 6 + 6 + 4 + 4 + 1
+    # no load and 3 or 2 points a phase at each code, then the short
+    assert text.count("\nop\n") == 2 * 7 + 3 * 5 + 1
     with pytest.raises(train_bench.BenchError):
         train_bench.sweep_deck(1.8, stimulator.Electrode())([line for line in lines if not line.startswith("rload")])
 
