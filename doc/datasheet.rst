@@ -857,53 +857,53 @@ train. The model's further figures are given in the following table.
      - fast_hot
    * - balance error of the model, code 63 of the high range, 100 us phases
      - %
-     - 0.0006454
-     - 6.404e-05
-     - 0.001982
+     - 0.001048
+     - 0.0004838
+     - 0.001679
    * - balance error of the model, code 31 of the high range, 50 us phases
      - %
-     - 0.001094
-     - 0.001214
-     - 0.0006789
+     - 0.0002431
+     - 0.0004974
+     - 0.0004098
    * - balance error of the model, code 6 of the low range, 50 us phases
      - %
-     - 0.008019
-     - 0.001438
-     - 0.01054
+     - 0.0002269
+     - 0.001742
+     - 0.0005009
    * - PHASE2 - PHASE1 on transistors, code 63 of the high range, 100 us phases
      - pC
-     - 1.581
-     - 1.286
-     - 6.482
+     - 1.898
+     - 1.223
+     - 6.428
    * - PHASE2 - PHASE1 of the model, code 63 of the high range, 100 us phases
      - pC
-     - 0.9449
-     - 1.233
-     - 4.027
+     - 0.866
+     - 0.8261
+     - 4.349
    * - PHASE2 - PHASE1 on transistors, code 6 of the low range, 50 us phases
      - pC
-     - -0.05526
-     - -0.0613
-     - -0.06749
+     - -0.05892
+     - -0.06054
+     - -0.06776
    * - PHASE2 - PHASE1 of the model, code 6 of the low range, 50 us phases
      - pC
-     - -0.01745
-     - -0.05564
-     - -0.004975
+     - -0.05999
+     - -0.0674
+     - -0.06479
    * - residual after the last short of 1000 pulses, code 63 of the low range
      - mV
      - 0.0001256
      - 0.000108
-     - 0.0001618
+     - 0.0001614
    * - residual after 1000 pulses, code 63 of the high range, not shorted
      - mV
-     - 111.4
-     - 93.4
-     - 141.7
+     - 111.3
+     - 92.97
+     - 142
    * - output resistance over the load of PHASE1, code 63 of the high range, 100 us
      - Mohm
-     - 938.1
-     - 2475
+     - 938
+     - 2476
      - 24.5
    * - output resistance over the load of PHASE2, code 63 of the high range, 100 us
      - Mohm
@@ -912,24 +912,24 @@ train. The model's further figures are given in the following table.
      - 50.72
    * - edge and swap charge of PHASE1, high range
      - pC
-     - -0.3299
-     - 0.3548
-     - -1.048
+     - -0.4221
+     - 0.6477
+     - -0.8001
    * - edge and swap charge of PHASE2, high range
      - pC
-     - 0.1828
-     - 0.8855
-     - -0.7662
-   * - edge and swap charge of PHASE1, low range
+     - 0.01166
+     - 0.7712
+     - -0.1958
+   * - edge and swap charge of PHASE1, code 63 of the low range
      - pC
-     - 0.04647
-     - 0.159
-     - 0.03867
-   * - edge and swap charge of PHASE2, low range
+     - 0.07527
+     - 0.16
+     - 0.04491
+   * - edge and swap charge of PHASE2, code 63 of the low range
      - pC
-     - 0.02896
-     - 0.1033
-     - 0.03344
+     - 0.06084
+     - 0.1094
+     - -0.007167
    * - on-resistance of both top switches in series
      - Ohm
      - 125.2
@@ -942,14 +942,14 @@ train. The model's further figures are given in the following table.
      - 113.2
    * - sigma of one DAC unit, from 12 mismatch samples
      - %
-     - 1.195
-     - 1.337
-     - 1.003
+     - 1.646
+     - 1.845
+     - 1.38
    * - sigma of the code 63 current from the unit spread
      - %
-     - 0.1505
-     - 0.1685
-     - 0.1264
+     - 0.2073
+     - 0.2324
+     - 0.1739
    * - sigma of one phase's charge from current noise, high range, estimate
      - pC
      - 29.02

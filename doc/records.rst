@@ -1442,7 +1442,7 @@ PHASE1 charge.
    * - Edge and swap charges, low range
      - 0.046, 0.029 pC
      - 0.159, 0.103 pC
-     - -0.0675, -0.0050 pC_EDGES
+     - 0.039, 0.033 pC
    * - Both top switches in series
      - 125.2 Ohm
      - 128.4 Ohm
@@ -1499,6 +1499,92 @@ by nine tenths at fast_hot, because its low-range edge charges are taken at
 code 63 and it has no term for their change with the code. In the same folders code 1 of the low range with 20 us
 phases gave 30.02 and 31.38 pC, 4.5% apart, because PHASE1 starts slowly at
 the lowest code after wake. That pulse is not one of the row's points.
+
+The channel changed after these runs (IDAC park, hold of the VDD loss
+detector, island layouts). On commit 1af19f1 the bench gave model_balance
+0.0027% at fast_hot, met, with -0.0518 pC from the model against -0.0678 pC
+from the transistors at code 6 of the low range, in 220 s of CPU. The
+low-range edge charges at code 63 were 0.0449 and -0.0072 pC. Typical and
+slow_cold were not run on that commit.
+
+The edge charge of a low-range phase was then split into a part that no
+current carries and a part per ampere of the phase current (commit e52b563).
+Charge injection of the 80/0.5 bridge switches and the swing of the mirror
+output node are set by the gate swings and VDDH, not by the code. The
+mirror current lags the bridge when a phase starts and when it ends, and
+that lag carries the phase current, so the second part is a time. The bench
+takes both parts of each phase from pulse_short_low at code 63 and from a
+new run, pulse_edge_low, at code 12 of the low range with 20 us phases,
+each through the operating points of its own code. Code 12 is twice the
+check code and clear of codes 1 and 2, whose first phase starts slowly after
+wake (section 25). ``tests/test_train.py`` builds pulses with known parts at
+codes 63 and 12, recovers both parts and gives the edge charges at code 6
+with 50 us phases in closed form. The following table gives the train bench
+at the three corners (``signoff sim signoff/tame_pulse.toml train --corner
+CORNER --samples 0``, one ngspice at a time), at typical and slow_cold on
+commit e52b563 and at fast_hot on the work tree just before it, which
+differed only in a docstring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Part that no current carries, PHASE1 and PHASE2
+     - 0.0979, 0.0331 pC
+     - 0.1126, 0.0433 pC
+     - 0.1049, 0.0385 pC
+   * - Part per ampere, PHASE1 and PHASE2
+     - -0.229, 0.280 ns
+     - 0.574, 0.799 ns
+     - -0.482, -0.367 ns
+   * - Phase current at code 6 of the low range
+     - 9.43 uA
+     - 7.87 uA
+     - 11.85 uA
+   * - PHASE2 - PHASE1, transistors and model, code 6 low, 50 us
+     - -0.0589, -0.0600 pC
+     - -0.0605, -0.0674 pC
+     - -0.0678, -0.0648 pC
+   * - Errors at the three pulses
+     - 0.0010, 0.00024, 0.00023 %
+     - 0.00048, 0.00050, 0.0017 %
+     - 0.0017, 0.00041, 0.00050 %
+   * - model_balance (at most 0.01 %)
+     - 0.0010 %
+     - 0.0017 %
+     - 0.0017 %
+   * - CPU time of the bench
+     - 295 s
+     - 349 s
+     - 217 s
+
+model_balance is met at every corner. At code 6 the part that no current
+carries makes nearly all of the difference of the two phases, -0.065 to
+-0.069 pC, while the part per ampere adds 0.001 to 0.005 pC. At code 63 the
+part per ampere adds 0.014 to 0.050 pC, so edge charges taken at code 63
+alone gave the code-6 difference short. From the printed edge charges of
+these runs, they would give about -0.014 pC at typical and -0.051 pC at
+slow_cold, errors of 0.0094% and 0.0025%. pulse_edge_low took 18 s of CPU
+at fast_hot (file times of its run folder), and the sweeps run holds five
+more operating points. The bench took 217 s at fast_hot against 220 s on
+commit 1af19f1, within the spread of repeated runs. Tighter transient tolerances for the low-range runs were not tried.
+The code-6 difference of the transistors still moves by about 0.004% of the
+phase charge with the tolerance (above), so each corner's figure is known
+only to that.
+
+``make scratch PATCH=tests/scratch/model_ideal.patch BENCH=train`` on commit
+e52b563 at typical gives 0.0019, 0.0016 and 0.0125% at the three pulses, so
+the ideal model still misses model_balance, at code 6 of the low range,
+where the transistors' difference is -0.0589 pC. The run took 348 s of CPU
+with the build of the copy.
+The planted fault fault_model_phase2 (``make scratch
+PATCH=tests/faults/model_phase2_high.patch BENCH=train``) at typical gives
+0.72, 0.17 and 0.54% at the three pulses, so model_balance is missed at
+every point. The short pulses at codes 63 and 12 take part of the fault into
+the part per ampere, and the 50 us phases at code 6 show the rest.
 
 24 Drawn matching
 =================

@@ -262,9 +262,8 @@ def test_edge_charges_recovered():
     assert edges == pytest.approx((-4e-13, 2e-13), abs=1e-18)
 
 
-
 def test_edge_terms_known_answer():
-    # 60 fC that no current carries and 2 ns of phase current
+    # -60 fC that no current carries and 2 ns of phase current
     fixed, slope = stimulator.edge_terms((100e-6, 20e-6), (-6e-14 + 2e-13, -6e-14 + 4e-14))
     assert fixed == pytest.approx(-6e-14, rel=1e-9)
     assert slope == pytest.approx(2e-9, rel=1e-9)
@@ -311,11 +310,18 @@ def test_low_edges_from_two_codes_predict_a_third():
     assert [term[0] for term in terms] == pytest.approx(fixed, abs=1e-19)
     assert [term[1] for term in terms] == pytest.approx(delay, rel=1e-6)
 
-    # code 6 with 50 us phases: 11.43 uA, so -4.43 fC and 18.57 fC
+    # code 6 with 50 us phases: 11.43 uA, so -4.29 fC and 18.57 fC
     six, expected, _ = measured_edges(6, 50e-6)
     assert expected == pytest.approx((-5e-14 + 4e-9 * 1.2e-4 * 6 / 63, 3e-14 - 1e-9 * 1.2e-4 * 6 / 63), rel=1e-9)
     assert [stimulator.edge_at(term, stage.current_a) for term, stage in zip(terms, six)] == \
         pytest.approx(expected, abs=1e-19)
+
+
+def test_low_edges_need_both_pulses(tmp_path):
+    sweeps = {"low": (line_sweep(1.2e-4, 1e9),) * 2, "edge_low": (line_sweep(2.3e-5, 1e9),) * 2}
+    folders = {"pulse_short_low": str(tmp_path / "top"), "pulse_edge_low": str(tmp_path / "lower")}
+    with pytest.raises(train_bench.BenchError):
+        train_bench.low_edges(sweeps, stimulator.Electrode(), folders, 1.8)
 
 
 # ------------------------------------------------------------------------------
