@@ -1567,13 +1567,50 @@ carries makes nearly all of the difference of the two phases, -0.065 to
 part per ampere adds 0.014 to 0.050 pC, so edge charges taken at code 63
 alone gave the code-6 difference short. From the printed edge charges of
 these runs, they would give about -0.014 pC at typical and -0.051 pC at
-slow_cold, errors of 0.0094% and 0.0025%. pulse_edge_low took 18 s of CPU
-at fast_hot (file times of its run folder), and the sweeps run holds five
-more operating points. The bench took 217 s at fast_hot against 220 s on
-commit 1af19f1, within the spread of repeated runs. Tighter transient tolerances for the low-range runs were not tried.
-The code-6 difference of the transistors still moves by about 0.004% of the
-phase charge with the tolerance (above), so each corner's figure is known
-only to that.
+slow_cold, errors of 0.0094% and 0.0025%. pulse_edge_low took 27 s of CPU
+at fast_hot when run again alone, and the sweeps run holds five more
+operating points. The bench took 217 s at fast_hot against 220 s on commit
+1af19f1, within the spread of repeated runs.
+
+A tighter transient tolerance was tried at fast_hot only. pulse_short_low,
+pulse_edge_low and check_low were copied from the fast_hot run folders above
+and run again alone with reltol 1e-4 in place of 1e-3, and the figures were
+made from them with the bench's own functions. The copies at 1e-3 gave the
+bench's figures to the last digit. The following table gives the result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, fast_hot
+     - reltol 1e-3
+     - reltol 1e-4
+   * - PHASE2 - PHASE1, transistors and model, code 6 low, 50 us
+     - -0.0678, -0.0648 pC
+     - -0.0678, -0.0719 pC
+   * - Error at code 6 of the low range
+     - 0.00050 %
+     - 0.00069 %
+   * - Edge and swap charges, code 63 of the low range
+     - 0.0449, -0.0072 pC
+     - 0.0524, 0.0067 pC
+   * - Part that no current carries, PHASE1 and PHASE2
+     - 0.1049, 0.0385 pC
+     - 0.1069, 0.0319 pC
+   * - Part per ampere, PHASE1 and PHASE2
+     - -0.482, -0.367 ns
+     - -0.438, -0.203 ns
+   * - CPU time of the three runs
+     - 101 s
+     - 168 s
+
+At fast_hot the tolerance moves the transistors' code-6 difference by
+0.00004 pC, against 0.018 pC at typical in the folders without signoff's
+settings described above, while it moves the code-63 edge charges by 0.007
+and 0.014 pC. model_balance would stay at 0.0017%, set by code 63 of the
+high range. The tighter tolerance would add 67 s of CPU a corner, so the
+bench keeps reltol 1e-3. Typical and slow_cold were not run at 1e-4, so the
+figures of those corners are still known only to about 0.004% of the phase
+charge.
 
 ``make scratch PATCH=tests/scratch/model_ideal.patch BENCH=train`` on commit
 e52b563 at typical gives 0.0019, 0.0016 and 0.0125% at the three pulses, so
