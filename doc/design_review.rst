@@ -464,14 +464,14 @@ that fails without the fix.
        edge charges of its own; the gap is the RTL's 9 us, the short includes
        both top switches, the DAC spread comes from 12 fixed-seed samples and
        is drawn once a train, the .noise estimate is drawn per pulse, and the
-       residual is read after the last short.
+       residual is read after the last short. The low range's edge charges
+       have a fixed part and a part per ampere (second attempt at the row).
      - Own row model_balance (the model's PHASE2 - PHASE1 against the
        transistors' at code 63 with 100 us phases and at code 31 high and
        code 6 low with 50 us phases, at most 0.01% of the phase charge) at
        every corner; planted fault fault_model_phase2 (2.87%); the ideal
-       model (``tests/scratch/model_ideal.patch``) gives 0.0117%. The row is
-       open at fast_hot and stands in ``signoff/pending``
-       (``doc/records.rst``, section 23).
+       model (``tests/scratch/model_ideal.patch``) gives 0.0125% at code 6
+       of the low range (``doc/records.rst``, section 23).
    * - V5
      - The booster's current-source pairs were ABBA in one diffusion and the
        mirror's rows one diffusion each, so matched fingers had unequal
@@ -566,9 +566,9 @@ table.
        delays (row sequencer_routed). Interconnect delays of up to 0.02 ns
        are left out, because Icarus cannot read them.
    * - The low-range train reuses the edge charges of the 1 mA pulse.
-     - The low range takes its edge and swap charges from its own 20 us pulse
-       at code 63. They have no term for the code yet, which is why
-       model_balance is open at fast_hot.
+     - The low range takes its edge and swap charges from its own pulses, a
+       part that no current carries and a part per ampere, fitted from 20 us
+       pulses at codes 63 and 12 of the low range.
    * - doc/layout.rst gives the input-pair halves as 1/8 and an
        extracted-channel table from the first-cut blocks.
      - Rewritten for the present layouts, with the 0.5/8 halves.
