@@ -173,7 +173,7 @@ Further targets are given in the following table. Their results are recorded in 
 
 ## 5 Open items
 
-`signoff/pending` lists every unmet row with its figure and every part not built yet. Every part of the specification is built and every row is met. The list holds two items of the project's own. Short phases at the lowest currents are still unbalanced by 0.045 to 0.076 pC in the pulse sweep (3.7 to 3.9% of a 1 us phase at code 1 of the low range), while every 100 us pulse stays within 0.05% (`make sweep-low`, doc/records.rst, section 16). The extraction writes no stress parameters (sa, sb), so the kit's length-of-diffusion model stays off in every extracted run, and `make matching`, which measures the diffusion ends and well distance of every matched finger from the GDS, stands in for it (row layout_stress, whose reason starts with 'tool:'). The reference and the level shifters' inputs are on thick-oxide devices, because at fast_hot VDD is the 1.98 V limit itself and the PD release and the 5 V output edges pushed their 1.8 V devices past it (`doc/failures/bias_dac_logic_overshoot.rst`, `doc/failures/shifter_input_kick.rst`). RST_N must be held low at power-up until VDD is within its range, because the sequencer has no power-on reset of its own, although from any flop state EN falls within 101 cycles (row sequencer_start_enable). Every row of the blocks' shortest benches was met at the six crossings of `sim/crossings.toml` (doc/records.rst, section 7), and the range and ref_start benches also at the seventh, ss devices with low resistors at 0 C. Design failures met on the way are described in `doc/failures/`, runs kept outside continuous integration in `doc/records.rst`, the plan reviews with the coverage of each finding in `doc/design_review.rst`, and the drawn blocks in `doc/layout.rst`.
+`signoff/pending` lists every unmet row with its figure and every part not built yet. Every part of the specification is built and every row is met. The list holds two items of the project's own. Short phases at the lowest currents are still unbalanced by 0.045 to 0.076 pC in the pulse sweep (3.7 to 3.9% of a 1 us phase at code 1 of the low range), while every 100 us pulse stays within 0.05% (`make sweep-low`, doc/records.rst, section 16). The extraction writes no stress parameters (sa, sb), so the kit's length-of-diffusion model stays off in every extracted run, and `make matching`, which measures the diffusion ends and well distance of every matched finger from the GDS, stands in for it (row layout_stress, whose reason starts with 'tool:'). The reference and the level shifters' inputs are on thick-oxide devices, because at fast_hot VDD is the 1.98 V limit itself and the PD release and the 5 V output edges pushed their 1.8 V devices past it (`doc/failures/bias_dac_logic_overshoot.rst`, `doc/failures/shifter_input_kick.rst`). RST_N must be held low at power-up until VDD is within its range, because the sequencer has no power-on reset of its own, although from any flop state EN falls within 101 cycles (row sequencer_start_enable). Every row of the blocks' shortest benches was met at the six crossings of `sim/crossings.toml` on commit 7ab813a (doc/records.rst, section 7), which was not run again after the later changes to the reference, the shifters, the IDAC park and the loss detector; the range and ref_start benches were run on the present circuit at a seventh crossing, ss devices with low resistors at 0 C, and met every row there. Design failures met on the way are described in `doc/failures/`, runs kept outside continuous integration in `doc/records.rst`, the plan reviews with the coverage of each finding in `doc/design_review.rst`, and the drawn blocks in `doc/layout.rst`.
 
 ## 6 Repository
 
