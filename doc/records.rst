@@ -270,6 +270,14 @@ prints shortened. ``sim/crossings_table.py`` now reads the run's
 ``values.csv`` and was run again on the same run folder (commit 7ab813a), and
 its table gives the same figures.
 
+The crossing ss_rlow_cold (ss devices, low resistors and capacitors, 0 C,
+VDD 1.62 V, VDDH 4.5 V) was added later and run for the range and ref_start
+benches alone (``make crossings CROSSING_CORNERS=ss_rlow_cold
+CROSSING_BENCHES="range ref_start" CROSSING_JOBS=1``, commit 3f970da, schematic
+with tp_mirror and tp_boost extracted). Every row of the two benches is met
+there: full scale 1015 uA, range ratio 9.919, reference start-up 3.43 us and
+dip recovery 0.61 us.
+
 8 Supply dip while awake
 ========================
 
