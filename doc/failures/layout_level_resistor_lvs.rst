@@ -12,4 +12,4 @@ The schematic now holds the same four strips in series (xrlevel1 to
 xrlevel4). ``make level-check`` gives the chain 0.029% and 0.042% below and
 0.001% above one 190 um strip in the kit's tt, hh and ll sections (typical,
 high and low resistors), so the simulated circuit is unchanged. LVS matches and
-the cell is 5,707 um2 (``signoff run signoff/tp_boost.toml``).
+the cell was 5,707 um2 (``signoff run signoff/tp_boost.toml``), before the island redraw of ``doc/layout.rst``.

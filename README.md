@@ -44,61 +44,72 @@ The following table gives every row of the sign-off configuration with its figur
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| charge_mismatch | pulse.charge_mismatch_pct | at most 0.5 % | 0.001456 | 0.001306 | 0.004976 | pass |
-| charge_mismatch_mismatch | pulse.charge_mismatch_pct | at most 0.5 % | 10 samples, 0.001309 to 0.001999 |  |  | pass |
-| charge_mismatch_stretch | pulse.charge_mismatch_pct | at most 0.2 % | 0.001456 | 0.001306 | 0.004976 | stretch, pass |
+| charge_mismatch | pulse.charge_mismatch_pct | at most 0.5 % | 0.001927 | 0.00149 | 0.005191 | pass |
+| charge_mismatch_mismatch | pulse.charge_mismatch_pct | at most 0.5 % | 10 samples, 0.001443 to 0.002023 |  |  | pass |
+| charge_mismatch_stretch | pulse.charge_mismatch_pct | at most 0.2 % | 0.001927 | 0.00149 | 0.005191 | stretch, pass |
 | full_scale_typical | pulse.full_scale_ua | at least 900, at most 1100 uA | 985.2 |  |  | pass |
 | full_scale | pulse.full_scale_ua | at least 600, at most 1400 uA | 985.2 | 821.1 | 1238 | pass |
-| compliance | compliance.current_change_pct | at most 1 % | 0.001807 | 0.002368 | 0.00292 | pass |
-| boost_phase_margin | boost_loop.phase_margin_deg | at least 45 deg | 72.18 | 65.76 | 74.05 | pass |
-| dnl | dnl.dnl_lsb | at most 0.5 LSB | 20 samples, 0.0376 to 0.2219 |  |  | pass |
-| inl | dnl.inl_lsb | reported LSB | 20 samples, 0.0316 to 0.1356 |  |  | stretch, reported |
+| compliance | compliance.current_change_pct | at most 1 % | 0.001808 | 0.002369 | 0.002921 | pass |
+| boost_phase_margin | boost_loop.phase_margin_deg | at least 45 deg | 70.85 | 63.88 | 72.98 | pass |
+| dnl | dnl.dnl_lsb | at most 0.5 LSB | 20 samples, 0.0493 to 0.3233 |  |  | pass |
+| inl | dnl.inl_lsb | reported LSB | 20 samples, 0.0399 to 0.1721 |  |  | stretch, reported |
 | range_ratio_stretch | range.ratio | at least 9.8, at most 10.2 | 9.953 | 9.932 | 9.953 | stretch, pass |
-| wake | wake.wake_us | at most 10 us | 8.322 | 8.318 | 8.329 | pass |
-| reference_startup | ref_start.start_us | at most 10 us | 3.012 | 3.592 | 2.687 | pass |
-| idle_current | idle.supply_ua | at most 100 uA | 40.74 |  |  | pass |
-| power_down_current | sleep.supply_ua | at most 1 uA | 0.1674 | 0.1359 | 0.2475 | pass |
-| residual | train.residual_mv | at most 50 mV | 1.044 | 0.8667 | 1.339 | pass |
-| model_agreement | train.charge_error_pct | at most 1 % | 0.0006443 | 0.0007 | 0.000956 | pass |
+| wake | wake.wake_us | at most 10 us | 8.322 | 8.317 | 8.329 | pass |
+| reference_startup | ref_start.start_us | at most 10 us | 3.023 | 3.559 | 2.715 | pass |
+| idle_current | idle.supply_ua | at most 100 uA | 40.86 |  |  | pass |
+| power_down_current | sleep.supply_ua | at most 1 uA | 0.1676 | 0.136 | 0.2484 | pass |
+| residual | train.residual_mv | at most 50 mV | 0.001198 | 0.001032 | 0.001571 | pass |
+| model_agreement | train.charge_error_pct | at most 1 % | 0.0005483 | 0.0004167 | 0.001229 | pass |
 | sequencer_bench | seq_bench.failures | at most 0 | 0 |  |  | pass |
 | sequencer_reset | seq_reset.unknown_outputs | at most 0 | 0 |  |  | pass |
 | sequencer_routing | seq_flow.router_violations | at most 0 | 0 |  |  | pass |
-| sequencer_setup_slack | seq_flow.setup_slack_ns | at least 0 ns | 796.3 |  |  | pass |
-| sequencer_hold_slack | seq_flow.hold_slack_ns | at least 0 ns | 0.0993 |  |  | pass |
-| top_edge | drivers.top_edge_ns | at most 20 ns | 0.7971 | 0.8245 | 0.8556 | pass |
-| top_edge_match | drivers.top_edge_mismatch_ns | at most 2 ns | 0.005307 | 0.02143 | 0.00876 | pass |
-| bottom_edge_fastest | drivers.bottom_edge_min_ns | at least 100 ns | 160.2 | 160.5 | 142.2 | pass |
-| bottom_edge_slowest | drivers.bottom_edge_max_ns | at most 300 ns | 180 | 225.4 | 205.4 | pass |
+| sequencer_setup_slack | seq_flow.setup_slack_ns | at least 0 ns | 794 |  |  | pass |
+| sequencer_hold_slack | seq_flow.hold_slack_ns | at least 0 ns | 0.1053 |  |  | pass |
+| top_edge | drivers.top_edge_ns | at most 20 ns | 0.7973 | 0.825 | 0.8558 | pass |
+| top_edge_match | drivers.top_edge_mismatch_ns | at most 2 ns | 0.004649 | 0.02126 | 0.008974 | pass |
+| bottom_edge_fastest | drivers.bottom_edge_min_ns | at least 100 ns | 157.3 | 160.3 | 142.2 | pass |
+| bottom_edge_slowest | drivers.bottom_edge_max_ns | at most 300 ns | 179.4 | 225 | 204.8 | pass |
 | shifter_crossing | drivers.shift_delay_ns | at most 50 ns | 4.734 | 5.454 | 4.198 | pass |
-| bottom_gate_without_vdd | drivers.bottom_gate_off_v | at most 0.5 V | 0.1326 | 0.1436 | 0.1529 | pass |
+| bottom_gate_without_vdd | drivers.bottom_gate_off_v | at most 0.5 V | 0.2672 | 0.2937 | 0.2418 | pass |
 | top_gate_without_vdd | drivers.top_gate_without_vdd_v | at most 0.5 V | 3.113e-09 | 2.16e-09 | 6.377e-08 | pass |
-| bottom_gate_after_collapse | drivers.bottom_gate_after_collapse_v | at most 0.5 V | 3.587e-09 | 3.162e-09 | 2.636e-09 | pass |
-| thin_oxide_stress | sleep.device_max_v | at most 1.98 V | 0.3919 | 0.4768 | 0.2125 | pass |
+| top_off_without_vdd | drivers.top_off_us | at most 0.5 us | 0 | 0 | 5e-05 | pass |
+| bottom_gate_after_collapse | drivers.bottom_gate_after_collapse_v | at most 0.5 V | 3.633e-09 | 3.226e-09 | 2.678e-09 | pass |
+| thin_oxide_stress | sleep.device_max_v | at most 1.98 V | 0.3919 | 0.4768 | 0.2124 | pass |
 | stop_double_layer | stop.double_layer_mv | at most 50 mV | 0.06646 | 0.06812 | 0.07006 | pass |
 | stop_e1_peak | stop.e1_peak_v | at least -1, at most 0.3 V | 0.02702 | 0.02761 | 0.0283 | pass |
 | stop_e2_peak | stop.e2_peak_v | at least -1, at most 0.3 V | -1.974e-06 | -2.072e-06 | -2.222e-06 | pass |
 | stop_extra_phases | stop.extra_phases | at most 0 | 0 | 0 | 0 | pass |
 | stop_sleep_after_pulse | stop.sleep_after_pulse | at least 1 | 1 | 1 | 1 | pass |
 | output_resistance | output.output_resistance_mohm | at least 10 Mohm | 22.96 | 13.94 | 31.92 | pass |
-| charge_mismatch_cold_high | pulse.charge_mismatch_pct | at most 0.5 % | 0.00265 | 0.002043 | 0.002839 | pass |
-| charge_mismatch_cold_high_stretch | pulse.charge_mismatch_pct | at most 0.2 % | 0.00265 | 0.002043 | 0.002839 | stretch, pass |
-| channel_bottom_edge_fastest | pulse.bottom_edge_min_ns | at least 100 ns | 160.4 | 154.4 | 143.8 | pass |
-| channel_bottom_edge_slowest | pulse.bottom_edge_max_ns | at most 300 ns | 182.7 | 226.5 | 197.3 | pass |
-| swap_difference | pulse.swap_difference_pct | at most 0.05 % | 0.001235 | 0.001038 | 0.001398 | pass |
-| rest_residual | rest.residual_mv | at most 50 mV | 4.39 | 3.663 | 5.701 | pass |
-| charge_mismatch_low | pulse_low.charge_mismatch_pct | at most 0.5 % | 0.04756 | 0.06077 | 0.04117 | pass |
-| charge_mismatch_reset | reset.charge_mismatch_pct | at most 0.5 % | 0.04894 | 0.05526 | 0.04057 | pass |
+| charge_mismatch_cold_high | pulse.charge_mismatch_pct | at most 0.5 % | 0.002216 | 0.002279 | 0.002672 | pass |
+| charge_mismatch_cold_high_stretch | pulse.charge_mismatch_pct | at most 0.2 % | 0.002216 | 0.002279 | 0.002672 | stretch, pass |
+| channel_bottom_edge_fastest | pulse.bottom_edge_min_ns | at least 100 ns | 161.6 | 128.7 | 157 | pass |
+| channel_bottom_edge_slowest | pulse.bottom_edge_max_ns | at most 300 ns | 182 | 226.8 | 183.4 | pass |
+| swap_difference | pulse.swap_difference_pct | at most 0.05 % | 0.001773 | 0.0012 | 0.001645 | pass |
+| rest_residual | rest.residual_mv | at most 50 mV | 4.395 | 3.659 | 5.73 | pass |
+| charge_mismatch_low | pulse_low.charge_mismatch_pct | at most 0.5 % | 0.04256 | 0.01697 | 0.03552 | pass |
+| charge_mismatch_reset | reset.charge_mismatch_pct | at most 0.5 % | 0.04179 | 0.01835 | 0.03671 | pass |
 | compliance_full_scale | compliance.full_scale_ua | at least 600, at most 1400 uA | 985.2 | 821.1 | 1238 | pass |
 | boost_loop_full_scale | boost_loop.output_high_ua | at least 600, at most 1400 uA | 985.2 | 821.1 | 1238 | pass |
 | boost_loop_low_current | boost_loop.output_low_ua | at least 0.95, at most 2.22 uA | 1.572 | 1.313 | 1.98 | pass |
-| loss_margin | loss.loss_margin_v | at least 0.1 V | 0.2373 | 0.2129 | 0.245 | pass |
-| loss_release_headroom | loss.release_headroom_v | at least 0.1 V | 0.2736 | 0.2685 | 0.3047 | pass |
-| reference_dip_recovery | ref_start.dip_recovery_us | at most 10 us | 0.7055 | 0.7163 | 0.7023 | pass |
-| thin_oxide_edges | edges.device_max_v | at most 1.98 V | 1.317 | 1.331 | 1.452 | pass |
-| full_scale_mismatch | range.full_scale_ua | at least 600, at most 1400 uA |  | 10 samples, 761.3 to 846.5 | 10 samples, 1169 to 1271 | pass |
+| wake_low_code | wake_low.wake_us | at most 10 us | 9.01 | 9.101 | 8.762 | pass |
+| low_code_charge | low_codes.charge_error_pct | at most 2 % | 0.8231 / 0.1162 | 1.293 / 0.1481 | 0.7138 / 0.136 | pass |
+| loss_margin | loss.loss_margin_v | at least 0.1 V | 0.2177 | 0.188 | 0.2296 | pass |
+| loss_release_headroom | loss.release_headroom_v | at least 0.1 V | 0.1843 | 0.1902 | 0.2032 | pass |
+| loss_hysteresis | loss.hysteresis_v | at least 0.1 V | 0.1381 | 0.1305 | 0.1498 | pass |
+| reference_dip_recovery | ref_start.dip_recovery_us | at most 10 us | 0.7221 | 0.7453 | 0.702 | pass |
+| thin_oxide_edges | edges.device_max_v | at most 1.98 V | 1.317 | 1.331 | 1.592 | pass |
+| full_scale_mismatch | range.full_scale_ua | at least 600, at most 1400 uA |  | 10 samples, 764.3 to 873.2 | 10 samples, 1172 to 1297 | pass |
+| model_balance | train.balance_error_pct | at most 0.01 % | 0.001048 | 0.001742 | 0.001679 | pass |
+| sequencer_start_enable | seq_start.en_high_cycles_max | at most 108 cycles | 101 |  |  | pass |
+| sequencer_start_load_path | seq_start.load_path_cycles_max | at most 108 cycles | 101 |  |  | pass |
+| sequencer_rest | seq_bench.rest_cycles_min | at least 32 cycles | 32 |  |  | pass |
+| sequencer_period | seq_bench.period_margin_min | at least 0 cycles | 0 |  |  | pass |
+| sequencer_guard | seq_bench.guard_violations | at most 0 | 0 |  |  | pass |
+| sequencer_routed | seq_flow.routed_failures | at most 0 | 0 |  |  | pass |
 <!-- /results -->
 
-Run: `.ci/run`, which calls `make test`, on a clean clone of commit d15c2f7 with an empty HOME, in 20.4 minutes. All three configurations ended SIGNOFF PASS: `signoff/tame_pulse.toml` with every row met and its three planted faults (fault_circuit, fault_circuit_model and fault_logic) each caught, and `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` with DRC in KLayout and Magic, LVS, each block's own row, and for tp_mirror the planted layout fault. The drawn blocks take 2158 um2 (tp_mirror) and 5707 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`.
+Run: `.ci/run`, which calls `make test`, on a clean clone of commit 078ee06 with an empty HOME and nothing else running, in 27.4 minutes (1645 s). All three configurations ended SIGNOFF PASS: `signoff/tame_pulse.toml` with all 59 spec items met and its six planted faults (fault_circuit, fault_circuit_model, fault_logic, fault_rest, fault_phase_end and fault_model_phase2) each caught, and `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` with DRC in KLayout and Magic, LVS, each block's own row, and the planted layout faults (two for tp_mirror, one for tp_boost). `make test` also ran the matching and antenna checks of both drawn blocks, which passed. The drawn blocks take 3274 um2 (tp_mirror) and 6277 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`. The largest DNL of the 20 samples rose from 0.222 to 0.323 LSB against the run before. tp_dac gained a park unit and its switches, so each fixed-seed sample draws its mismatch over a different set of devices, and the samples were not compared device by device.
 
 ![One pulse at the typical corner](doc/pulse_typical.png)
 
