@@ -848,6 +848,14 @@ bench, in place of one operating point a code, gave the same currents to
 3e-11 A but took 123 s a sample on a shared machine, because every point
 still needs gmin stepping, so the dnl bench is unchanged.
 
+The clean-clone ``.ci/run`` of commit 078ee06, with an empty HOME and
+nothing else running, took 27.4 minutes of wall time (1645 s), of which the
+spec check of ``signoff/tame_pulse.toml`` took 1133 s and its six faults
+455 s. The new benches of that commit add wake_low and low_codes at every
+corner, the start-state bench, the timed routed netlist and three faults,
+of which fault_model_phase2 runs the train bench again at every corner.
+Its CPU time was not measured.
+
 19 Model of long trains and the sequencer's sign-off
 ====================================================
 
