@@ -20,7 +20,7 @@ LAUNCHES_NS = (0, 200)
 
 sys.path.insert(0, str(ROOT / "sim"))
 import seq_bench  # noqa: E402
-from seq_model import Inputs, read_trace, run_icarus  # noqa: E402
+from seq_model import Inputs, read_trace, run_icarus, testbench  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
@@ -85,47 +85,11 @@ def corner_delays(text, corner):
 # ignores timing checks, so a hold or setup fault shows only as a wrong
 # capture against the reference model.
 
-TIMED_TESTBENCH = """
-`timescale 1ns / 1ps
-module tb;
-    logic       clk = 1'b0;
-    logic       rst_n, fire, pd_req, range;
-    logic [5:0] code;
-    logic [7:0] width, gap;
-    wire  [5:0] d;
-    wire        rng, en, sp1, sp2, sn1, sn2, pd, busy;
-    logic [31:0] stimulus [0:%(cycles)d];
-    integer     k, trace;
-
-    tp_seq dut (.*);
-
-    initial $sdf_annotate("%(sdf)s", dut);
-
-    always #500 clk = ~clk;
-
-    initial begin
-        $readmemh("stimulus.hex", stimulus);
-        trace = $fopen("trace.txt", "w");
-        {rst_n, fire, pd_req, range, code, width, gap} = stimulus[0][25:0];
-        for (k = 0; k < %(cycles)d; k = k + 1) begin
-            @(posedge clk);
-            #(%(launch)s) {fire, pd_req, range, code, width, gap} = stimulus[k + 1][24:0];
-            @(negedge clk);
-            $fdisplay(trace, "%%b %%b %%b%%b%%b%%b%%b%%b%%b", d, rng, sp1, sp2, sn1, sn2, en, pd, busy);
-            rst_n = stimulus[k + 1][25];
-        end
-        $fclose(trace);
-        $finish;
-    end
-endmodule
-"""
-
-
 def timed_failures(folder, netlist, sdf, launch, bench):
     folder.mkdir(parents=True, exist_ok=True)
     cycles = len(bench.inputs)
     (folder / "stimulus.hex").write_text("".join(f"{i.word():08x}\n" for i in bench.inputs + [Inputs()]))
-    (folder / "tb.sv").write_text(TIMED_TESTBENCH % {"cycles": cycles, "sdf": sdf, "launch": launch})
+    (folder / "tb.sv").write_text(testbench(cycles, sdf=sdf, launch=launch))
     sources = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", netlist]
     try:
         output = run_icarus(folder, sources, flags=("-gspecify",))

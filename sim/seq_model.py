@@ -85,7 +85,7 @@ module tb;
     integer     k, trace;
 
     tp_seq dut (.*);
-
+%(annotate)s
     always #500 clk = ~clk;
 
     initial begin
@@ -93,15 +93,32 @@ module tb;
         trace = $fopen("trace.txt", "w");
         {rst_n, fire, pd_req, range, code, width, gap} = stimulus[0][25:0];
         for (k = 0; k < %(cycles)d; k = k + 1) begin
-            @(negedge clk);
-            $fdisplay(trace, "%%b %%b %%b%%b%%b%%b%%b%%b%%b", d, rng, sp1, sp2, sn1, sn2, en, pd, busy);
-            {rst_n, fire, pd_req, range, code, width, gap} = stimulus[k + 1][25:0];
+%(cycle)s
         end
         $fclose(trace);
         $finish;
     end
 endmodule
 """
+
+TRACE = '            $fdisplay(trace, "%b %b %b%b%b%b%b%b%b", d, rng, sp1, sp2, sn1, sn2, en, pd, busy);'
+
+
+def testbench(cycles, sdf=None, launch=None):
+    """The bench around tp_seq: all inputs change at the falling edge, or,
+    with a launch time in ns, the synchronous ones that long after the
+    rising edge and RST_N at the falling edge, with the delays of an SDF."""
+    if launch is None:
+        cycle = ["            @(negedge clk);", TRACE,
+                 "            {rst_n, fire, pd_req, range, code, width, gap} = stimulus[k + 1][25:0];"]
+    else:
+        cycle = ["            @(posedge clk);",
+                 f"            #({launch}) {{fire, pd_req, range, code, width, gap}} = stimulus[k + 1][24:0];",
+                 "            @(negedge clk);", TRACE,
+                 "            rst_n = stimulus[k + 1][25];"]
+    annotate = f'\n    initial $sdf_annotate("{sdf}", dut);\n' if sdf else ""
+    return TESTBENCH % {"cycles": cycles, "annotate": annotate, "cycle": "\n".join(cycle)}
+
 
 # ------------------------------------------------------------------------------
 # Stimulus and reference model
@@ -270,7 +287,7 @@ class Run:
     def simulate(self, folder, sources):
         cycles = len(self.inputs)
         (folder / "stimulus.hex").write_text("".join(f"{i.word():08x}\n" for i in self.inputs + [Inputs()]))
-        (folder / "tb.sv").write_text(TESTBENCH % {"cycles": cycles})
+        (folder / "tb.sv").write_text(testbench(cycles))
         run_icarus(folder, sources)
         return read_trace(folder / "trace.txt", cycles)
 
