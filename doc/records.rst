@@ -854,7 +854,12 @@ spec check of ``signoff/tame_pulse.toml`` took 1133 s and its six faults
 455 s. The new benches of that commit add wake_low and low_codes at every
 corner, the start-state bench, the timed routed netlist and three faults,
 of which fault_model_phase2 runs the train bench again at every corner.
-Its CPU time was not measured.
+Its CPU time was not measured. The run of commit 438632a, which changes only
+the sequencer's testbench template and the documents, took 22.1 minutes
+(1323 s), of which the spec check took 764 s and the faults 498 s, and gave
+the same figures to the last digit. The two runs differ by 6 minutes in the
+spec check alone, and what else the machine did during the first was not
+recorded.
 
 19 Model of long trains and the sequencer's sign-off
 ====================================================
