@@ -13,7 +13,7 @@ space        := $(subst ,, )
 
 .PHONY: scratch scratch-gate-level-output scratch-gate-level-pulse scratch-gnh-width \
         scratch-driver-load scratch-driver-load-pulse scratch-vdd-loss \
-        scratch-idac-park scratch-loss-hold
+        scratch-idac-park scratch-loss-hold scratch-park-units scratch-loss-feedback
 
 scratch:
 	@test -n "$(PATCH)" -a -n "$(BENCH)" || { echo "scratch: set PATCH and BENCH" >&2; exit 2; }
@@ -56,3 +56,12 @@ scratch-idac-park:
 scratch-loss-hold:
 	-$(MAKE) scratch PATCH=tests/scratch/loss_detector_no_hold.patch BENCH=drivers
 	$(MAKE) scratch PATCH=tests/scratch/loss_detector_no_hold.patch BENCH=loss
+
+# IDAC parked by four units: make scratch-park-units CORNER=slow_cold
+scratch-park-units:
+	-$(MAKE) scratch PATCH=tests/scratch/park_four_units.patch BENCH=wake_low
+
+# loss detector's feedback over 24 and 16 pull-up devices
+scratch-loss-feedback:
+	-$(MAKE) scratch PATCH=tests/scratch/loss_feedback_24.patch BENCH=loss
+	-$(MAKE) scratch PATCH=tests/scratch/loss_feedback_16.patch BENCH=loss
