@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 JOBS    ?= 2
 
-.PHONY: all setup build layout layout-png matching antenna mirror-rc level-check pulse bench sweep step-check unit signoff test sizing clean
+.PHONY: all setup build layout layout-png matching antenna mirror-rc mirror-rc-before level-check pulse bench sweep step-check unit signoff test sizing clean
 
 all: build
 
@@ -73,6 +73,14 @@ mirror-rc: $(LAYOUTS)
 	sed -E 's/^(parasitics *= *)"c"/\1"rc"/' signoff/tp_mirror.toml > $(MIRROR_RC)
 	grep -q '^parasitics *= *"rc"' $(MIRROR_RC)
 	$(SIGNOFF) run $(MIRROR_RC) --only pex,spec -v
+
+# the same on the drawing of commit 3e2a167, before the islands, in a copy
+MIRROR_BEFORE := build/mirror-rc-before
+mirror-rc-before:
+	rm -rf $(MIRROR_BEFORE) && mkdir -p $(MIRROR_BEFORE)
+	git ls-files -z | xargs -0 cp --parents -t $(MIRROR_BEFORE)
+	git show 3e2a167:layout/draw.py > $(MIRROR_BEFORE)/layout/draw.py
+	$(MAKE) -C $(MIRROR_BEFORE) mirror-rc
 
 # folded level resistor of tp_boost against one 190 um strip, at three resistor sections
 level-check:

@@ -1667,20 +1667,19 @@ in um.
    tp_boost   nmos_cascodes      2   0.560 to 0.560   0.560 to 0.560   20.610 to 20.610 pass
    matching: PASS
 
-The extracted netlists carry no sa or sb. On a copy of the typical run
-folder of mirror_gain, sa = 0.56 um and sb = 1.72 um were written on the 44
-unit fingers and sa = 0.56 um and sb = 1.62 um on the 12 cascode fingers,
-the values measured above, and ngspice gave a gain of 9.99783 against
-9.99787 without them. With sa = sb = 12 um on two of the four input fingers
-instead, the gain fell to 9.0355, so the kit's stress model does act in this
-deck.
+The extracted netlists carry no sa or sb. Writing the measured values into
+a copy of the typical run folder of mirror_gain was tried by hand, as was a
+copy with unequal values on two input fingers. Such copies cannot be made
+again from the repository, so they give no figure here, and the effect of
+the stress model on the drawn mirror is not recorded.
 
 ``make mirror-rc`` runs the mirror row once with wire resistance extracted
 as well as capacitance. The gains of the mirror bench are given in the
 following table for the sign-off extraction, for the rc extraction of the
 present layouts, and for the rc extraction of the layouts of commit 3e2a167
 (one diffusion a row, VSS strapped at one side, two via2 cuts where M and X
-leave the cascode row), run by the same target on an archive of that commit.
+leave the cascode row), made by ``make mirror-rc-before``, which runs the
+same target on a copy with the drawing script of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -1749,8 +1748,9 @@ of this section.
 
 The low_codes deck runs at reltol 1e-3 (57 s a run). At 1e-4 it took 135 s
 and gave 1.30% in place of 1.29% at code 1 and slow_cold, while the 34.3%
-without the fix was made at 1e-4. With four park units in place of one the gate starts 50 mV above its level
-for code 1, and wake_low gave 10.02 us at slow_cold. At code 1 of the low
+without the fix was made at 1e-4. With four park units in place of one the gate waits above its level for
+code 1, and wake_low gives 9.44 us at slow_cold (``make scratch-park-units
+CORNER=slow_cold``, patch ``tests/scratch/park_four_units.patch``). At code 1 of the low
 range the two phases of a 100 us pulse now differ by 0.016% at slow_cold
 (pulse_low), against 0.061% in the last clean-clone run before the change.
 
@@ -1788,8 +1788,11 @@ named. Figures are from the schematic blocks of the drivers and loss benches.
      - 0.138 V (slow_cold 0.131 V, fast_hot 0.150 V)
      - 0.029 V
 
-The old row top_gate_without_vdd is met on the copy without the hold as
-well, because it reads the top gates at the end of the ramp only. With the
+With the feedback device over the last 24 pull-up devices in place of 8,
+LOST stays asserted at VDD 1.8 V and the loss bench finds no edge; over 16
+it releases at 1.576 V, 0.044 V under 1.62 V (``make scratch-loss-feedback``
+at typical). The old row top_gate_without_vdd is met on the copy without the
+hold as well, because it reads the top gates at the end of the ramp only. With the
 hold the bottom gates peak higher during the ramp (bottom_gate_without_vdd
 0.267 V at typical, 0.294 V at slow_cold and 0.242 V at fast_hot, against
 0.13 to 0.15 V before). The peak comes at VDDH 1.35 V, where GNH is 0.25 V
