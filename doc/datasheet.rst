@@ -929,8 +929,8 @@ that the fit does not use, compares it with that of the transistors, and
 gives the largest difference as a share of the phase charge. Its tolerance
 of 0.01% is a fiftieth of the 0.5% balance limit. A finer tolerance would
 judge the transistor runs rather than the model, because the low-range
-difference moves by about 0.004% of the phase charge between transient
-tolerances of 1e-3 and 1e-4. A model without output resistance and edge
+difference moves by 0.0013% of the phase charge at typical between
+transient tolerances of 1e-3 and 1e-4 (``doc/records.rst``, section 23). A model without output resistance and edge
 charges gives no difference at all and misses the row at the low-range
 point, and a model that adds 0.9% to PHASE2 misses it at every point while
 it still meets model_agreement. The row model_agreement compares each

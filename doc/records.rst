@@ -1507,12 +1507,14 @@ at 20 us takes part of it into the edge charge of PHASE2, so model_agreement
 reads 0.72% and is met, and model_balance reads 0.72, 0.17 and 2.87% at the
 three pulses and is missed.
 
-The transistor pulses resolve PHASE2 - PHASE1 only coarsely. In run folders
-without signoff's ngspice settings, code 6 of the low range gave -0.047 pC
-at reltol 1e-3 and -0.065 pC at reltol 1e-4, about 0.004% of the phase
-charge apart, and code 31 of the high range gave 0.485 pC against 0.264 pC
-with signoff's settings. The tolerance of model_balance is therefore a
-fiftieth of the balance limit and not finer. At typical the ideal model
+The transistor pulses resolve PHASE2 - PHASE1 only as far as the solver's
+tolerance allows. With the low-range pulses at reltol 1e-4 in place of 1e-3
+(``make scratch PATCH=tests/scratch/train_low_reltol.patch BENCH=train``,
+commit f489645), the transistors' difference at code 6
+moves from -0.0589 to -0.0652 pC at typical, 0.0013% of the phase charge.
+Runs made by hand without signoff's ngspice settings moved it further, but
+they cannot be made again and give no figure here. The tolerance of
+model_balance is therefore a fiftieth of the balance limit and not finer. At typical the ideal model
 misses it at the low-range pulse by 17% only, and at code 31 of the high
 range the model's difference is no closer to the transistors' than zero is.
 The model gets the low-range difference short by two thirds at typical and
@@ -1593,45 +1595,44 @@ at fast_hot when run again alone, and the sweeps run holds five more
 operating points. The bench took 217 s at fast_hot against 220 s on commit
 1af19f1, within the spread of repeated runs.
 
-A tighter transient tolerance was tried at fast_hot only. pulse_short_low,
-pulse_edge_low and check_low were copied from the fast_hot run folders above
-and run again alone with reltol 1e-4 in place of 1e-3, and the figures were
-made from them with the bench's own functions. The copies at 1e-3 gave the
-bench's figures to the last digit. The following table gives the result.
+A tighter transient tolerance was tried as attempt 3 with ``make scratch
+PATCH=tests/scratch/train_low_reltol.patch BENCH=train`` at fast_hot and
+typical, which runs the three low-range pulses (pulse_short_low,
+pulse_edge_low and check_low) at reltol 1e-4. The following table gives the
+result against the continuous-integration run of commit 438632a at 1e-3.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, fast_hot
-     - reltol 1e-3
-     - reltol 1e-4
-   * - PHASE2 - PHASE1, transistors and model, code 6 low, 50 us
-     - -0.0678, -0.0648 pC
-     - -0.0678, -0.0719 pC
+   * - Figure
+     - fast_hot, 1e-3
+     - fast_hot, 1e-4
+     - typical, 1e-3
+     - typical, 1e-4
+   * - PHASE2 - PHASE1 at code 6 low, transistors (pC)
+     - -0.0678
+     - -0.0678
+     - -0.0589
+     - -0.0652
+   * - PHASE2 - PHASE1 at code 6 low, model (pC)
+     - -0.0648
+     - -0.0719
+     - -0.0600
+     - -0.0685
    * - Error at code 6 of the low range
-     - 0.00050 %
-     - 0.00069 %
-   * - Edge and swap charges, code 63 of the low range
-     - 0.0449, -0.0072 pC
-     - 0.0524, 0.0067 pC
-   * - Part that no current carries, PHASE1 and PHASE2
-     - 0.1049, 0.0385 pC
-     - 0.1069, 0.0319 pC
-   * - Part per ampere, PHASE1 and PHASE2
-     - -0.482, -0.367 ns
-     - -0.438, -0.203 ns
-   * - CPU time of the three runs
-     - 101 s
-     - 168 s
+     - 0.00050%
+     - 0.00069%
+     - 0.00023%
+     - 0.00070%
+   * - model_balance
+     - 0.0017%
+     - 0.0017%
+     - 0.0010%
+     - 0.0010%
 
-At fast_hot the tolerance moves the transistors' code-6 difference by
-0.00004 pC, against 0.018 pC at typical in the folders without signoff's
-settings described above, while it moves the code-63 edge charges by 0.007
-and 0.014 pC. model_balance would stay at 0.0017%, set by code 63 of the
-high range. The tighter tolerance would add 67 s of CPU a corner, so the
-bench keeps reltol 1e-3. Typical and slow_cold were not run at 1e-4, so the
-figures of those corners are still known only to about 0.004% of the phase
-charge.
+model_balance does not move, because code 63 of the high range sets it at
+both corners, and the low-range point stays an order of magnitude inside
+the tolerance either way. The bench keeps reltol 1e-3.
 
 ``make scratch PATCH=tests/scratch/model_ideal.patch BENCH=train`` on commit
 e52b563 at typical gives 0.0019, 0.0016 and 0.0125% at the three pulses, so
