@@ -859,7 +859,10 @@ the sequencer's testbench template and the documents, took 22.1 minutes
 (1323 s), of which the spec check took 764 s and the faults 498 s, and gave
 the same figures to the last digit. The two runs differ by 6 minutes in the
 spec check alone, and what else the machine did during the first was not
-recorded.
+recorded. The last run, of commit a3fbca5, which changes only documents, scratch
+copies, make targets outside continuous integration and the about text of
+one row, took 27.4 minutes (1645 s) again, of which the spec check took
+969 s and the faults 613 s, and gave the same figures.
 
 19 Model of long trains and the sequencer's sign-off
 ====================================================
