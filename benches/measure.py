@@ -186,8 +186,10 @@ def low_code_figures(run, vdd):
     pulses = [pulse_figures(part, vdd) for part in parts]
     codes = []
     for part in parts:
-        window = only_window(high_windows(part["time"], part["en"], vdd / 2)[:1], "en")
-        codes.append(dac_code(part, vdd, 0.5 * (window[0] + window[1])))
+        enabled = high_windows(part["time"], part["en"], vdd / 2)
+        if not enabled:
+            raise MeasureError("en never high in a pulse")
+        codes.append(dac_code(part, vdd, 0.5 * (enabled[0][0] + enabled[0][1])))
     if codes[0] != 63 or not 0 < codes[1] < 63:
         raise MeasureError(f"codes {codes[0]} and {codes[1]}, expected 63 and a smaller one")
 
@@ -431,35 +433,39 @@ TOP_OFF_COLUMNS = ["vddh", "gp1", "gp2"]
 STACK_COLUMNS = ["e1", "e2", "vddh", "m", "x", "sn1", "sn2", "en"]
 
 
+def wake_figures(run, vdd, wakes):
+    times = wake_times(run, vdd)
+    if len(times) != wakes:
+        raise MeasureError(f"{len(times)} wakes, expected {wakes}")
+    figures = {"wake_us": max(times)}
+    if wakes == 2:
+        figures.update(wake_high_us=times[0], wake_low_us=times[1])
+    return figures
+
+
+# mode: the file that the deck writes, its columns, and the figures from them
+MODES = {
+    "pulse":     ("pulse.txt", PULSE_COLUMNS, pulse_figures),
+    "low_codes": ("low_codes.txt", LOW_CODE_COLUMNS, low_code_figures),
+    "stack":     ("stack.txt", STACK_COLUMNS, stack_figures),
+    "wake":      ("wake.txt", WAKE_COLUMNS, lambda run, vdd: wake_figures(run, vdd, 2)),
+    "wake_low":  ("wake.txt", WAKE_COLUMNS, lambda run, vdd: wake_figures(run, vdd, 1)),
+    "stop":      ("stop.txt", STOP_COLUMNS, stop_figures),
+    "rest":      ("rest.txt", REST_COLUMNS, rest_figures),
+    "gates":     ("gates.txt", GATE_COLUMNS, bottom_gate_edges),
+    "top_off":   ("top_off.txt", TOP_OFF_COLUMNS, lambda run, vdd: {"top_off_us": top_off_time(run)}),
+}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("pulse", "low_codes", "stack", "wake", "wake_low", "stop", "rest", "gates", "top_off"):
-        print("usage: measure.py pulse|low_codes|stack|wake|wake_low|stop|rest|gates|top_off", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in MODES:
+        print(f"usage: measure.py {'|'.join(MODES)}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    name, columns, figures_of = MODES[argv[1]]
     try:
-        if argv[1] == "pulse":
-            figures = pulse_figures(read_wrdata(os.path.join(folder, "pulse.txt"), PULSE_COLUMNS), vdd)
-        elif argv[1] == "low_codes":
-            figures = low_code_figures(read_wrdata(os.path.join(folder, "low_codes.txt"), LOW_CODE_COLUMNS), vdd)
-        elif argv[1] == "stack":
-            figures = stack_figures(read_wrdata(os.path.join(folder, "stack.txt"), STACK_COLUMNS), vdd)
-        elif argv[1] == "top_off":
-            figures = {"top_off_us": top_off_time(read_wrdata(os.path.join(folder, "top_off.txt"), TOP_OFF_COLUMNS))}
-        elif argv[1] == "stop":
-            figures = stop_figures(read_wrdata(os.path.join(folder, "stop.txt"), STOP_COLUMNS), vdd)
-        elif argv[1] == "rest":
-            figures = rest_figures(read_wrdata(os.path.join(folder, "rest.txt"), REST_COLUMNS), vdd)
-        elif argv[1] == "gates":
-            figures = bottom_gate_edges(read_wrdata(os.path.join(folder, "gates.txt"), GATE_COLUMNS), vdd)
-        else:
-            times = wake_times(read_wrdata(os.path.join(folder, "wake.txt"), WAKE_COLUMNS), vdd)
-            expected = 2 if argv[1] == "wake" else 1
-            if len(times) != expected:
-                raise MeasureError(f"{len(times)} wakes, expected {expected}")
-            figures = {"wake_us": max(times)}
-            if argv[1] == "wake":
-                figures.update(wake_high_us=times[0], wake_low_us=times[1])
+        figures = figures_of(read_wrdata(os.path.join(folder, name), columns), vdd)
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
