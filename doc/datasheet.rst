@@ -826,7 +826,7 @@ that simpler channel from the train bench's figures.
 
 One pulse of code 63 of the high range with 100 us phases into the
 electrode model comes from the pulse bench at the typical corner of the
-clean-clone run of commit a3fbca5 (``python3 doc/plot_pulse.py
+clean-clone run of commit 0593b00 (``python3 doc/plot_pulse.py
 build/signoff/tame_pulse/spec/pulse/typical doc/pulse_typical.png`` after
 ``make test``). EN rises one cycle before each phase while the top switches
 still short the current past the load, the two phases carry equal charge,
@@ -1423,7 +1423,7 @@ island of its own, or one of a pair of mirror-image islands, so that every
 matched finger has the same distances to its diffusion ends, which
 ``make matching`` measures from the GDS. Both blocks pass DRC in KLayout and
 Magic, LVS and Magic's antenna check in the continuous-integration run of
-commit a3fbca5 (``.ci/run``). Their outlines, printed by ``make layout``, are
+commit 0593b00 (``.ci/run``). Their outlines, printed by ``make layout``, are
 given in the following table. The other blocks are not drawn yet.
 
 .. list-table::

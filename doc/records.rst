@@ -863,6 +863,8 @@ recorded. The last run, of commit a3fbca5, which changes only documents, scratch
 copies, make targets outside continuous integration and the about text of
 one row, took 27.4 minutes (1645 s) again, of which the spec check took
 969 s and the faults 613 s, and gave the same figures.
+The run of commit 0593b00, whose measure.py takes its modes from one table,
+took 26.2 minutes (1572 s), the spec check 1080 s, and gave the same figures.
 
 19 Model of long trains and the sequencer's sign-off
 ====================================================
