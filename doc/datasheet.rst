@@ -303,7 +303,7 @@ first comment names the folder that it was written from.
      - pass
    * - dnl
      - dnl.dnl_lsb
-     - 20 samples
+     - 20 samples, DAC output current IDAC, not the load current
      - at most 0.5 LSB
      - 20 samples, 0.0493 to 0.3233
      -
@@ -312,7 +312,7 @@ first comment names the folder that it was written from.
      - pass
    * - inl
      - dnl.inl_lsb
-     - 20 samples
+     - 20 samples, DAC output current IDAC, not the load current
      - reported LSB
      - 20 samples, 0.0399 to 0.1721
      -
@@ -841,7 +841,10 @@ the lowest resistance over any 0.4 V of the sweep.
 
 .. image:: dnl_typical.png
 
-DNL and INL of the high range use the end-point fit of ``benches/dnl.py``.
+DNL and INL of the high range are those of the DAC output current IDAC,
+which ``benches/dnl.sp`` reads where tp_dac feeds tp_mirror, and not of the
+load current that tp_mirror delivers from it. They use the end-point fit of
+``benches/dnl.py``.
 The dnl rows are mismatch rows, so ``make plots`` runs the bench with 2
 fixed-seed samples (``--samples 2``) and the curve is that of sample 1.
 
@@ -1409,7 +1412,9 @@ The idle bench also gave 34.3 uA at slow_cold and 50.3 uA at fast_hot
 --samples 0``, ``doc/records.rst``, section 4). Wake from power-down to a
 settled phase is the row wake.
 
-While VDD is absent or below about 1.3 V, the detector in tp_drvbias resets
+While VDD is absent or below about 1.3 V (at the sign-off corners, each at
+its own VDDH; the level rises with VDDH and moves with process and
+temperature), the detector in tp_drvbias resets
 the level shifters, so the bottom switches stay off and the top switches
 on. Its margins are the rows loss_margin and loss_release_headroom of
 section 4.
@@ -1464,7 +1469,8 @@ Every row of section 4 is met. The two open items are listed in
        The first phase carries 0.045 to 0.076 pC more than the second at
        codes 1 and 2, which is 3.7 to 3.9% of a 1 us phase at code 1 of the
        low range (``make sweep-low``, ``doc/records.rst``, section 16). Every
-       100 us pulse of the sweep stays within 0.05%.
+       100 us pulse of the sweep stays within 0.05% over the bottom-switch
+       windows, in which the charge of each phase is integrated.
    * - layout_stress
      - The extraction writes no stress parameters (sa, sb), so the kit's
        length-of-diffusion model stays off in every extracted run.

@@ -57,6 +57,9 @@ EXTRACTED = "extracted mirror and booster"
 
 SETTINGS = {"temp": "{} C", "vdd": "VDD {} V", "vddh": "VDDH {} V"}
 
+# benches whose figure is read at a node other than the load
+READ_AT = {"dnl": "DAC output current IDAC, not the load current"}
+
 
 def condition_text(row):
     """Settings of a row's own beside its corner's."""
@@ -65,6 +68,9 @@ def condition_text(row):
         words.append(f"{row['samples']} samples")
     if "corners" in row:
         words.append(", ".join(row["corners"]) + " only")
+    bench = row["figure"].split(".", 1)[0]
+    if bench in READ_AT:
+        words.append(READ_AT[bench])
     return ", ".join(words)
 
 

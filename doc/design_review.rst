@@ -73,7 +73,8 @@ before any circuit was drawn.
        power-down voltages.
      - pulse_low bench with the row charge_mismatch_low at every corner.
        ``make sweep`` over codes, ranges, WIDTH and GAP keeps every 100 us
-       pulse within 0.05% (``doc/records.rst``, section 16).
+       pulse within 0.05% over the bottom-switch windows
+       (``doc/records.rst``, section 16).
    * - R6
      - With 100 to 300 ns top-switch edges the two phases' swap charges
        differed by 0.04 to 0.18% of the phase charge.
@@ -599,6 +600,11 @@ table.
      - ``make antenna`` runs Magic's antenna check on both drawn blocks in
        ``make test`` (no error). Density is not run, because its rules apply
        to the filled chip area and not to a block of a few thousand um2.
+   * - LOST levels, the DNL rows and the 100 us balance read wider than
+       measured.
+     - Narrowed: LOST levels at the sign-off corners, each at its own VDDH;
+       dnl and inl of IDAC, not the load; 0.05% over the bottom-switch
+       windows.
 
 The reruns of the supply dip and collapse found one effect that no row
 judges: while LOST is high and VDD is still above about 0.8 V, a level

@@ -660,7 +660,8 @@ GAP 255.
      - 0.58 / 0.59
      - 0.050 / 0.042
 
-In that run every pulse of 100 us phases stayed within 0.05%. At code 1 of
+In that run every pulse of 100 us phases stayed within 0.05% over the
+bottom-switch windows. At code 1 of
 the low range a 1 us phase carried 1.6 pC, which the switching charges of the
 phase edges outweighed, so the two phases did not carry charge of opposite
 sign and the measurement stopped. In charge, the two phases of a 1 us pulse

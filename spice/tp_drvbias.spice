@@ -25,7 +25,8 @@ xdecouple    GNH        VSS                         sky130_fd_pr__cap_mim_m3_1  
 * pull-down needs a thick threshold plus an overdrive, as the shifters' own
 * pull-downs do, so LOST asserts at VDD 1.27 to 1.30 V, above the
 * lowest VDD at which every shifter still flips, and releases at 1.42 to
-* 1.44 V. The pull-up's gates sit on
+* 1.44 V at the sign-off corners, each at its own VDDH. Both levels rise
+* with VDDH and move with process and temperature. The pull-up's gates sit on
 * VSS, so its current follows VDDH as the shifters' PMOS do. Two inverters
 * turn RAW's slow transfer into one fast LOST edge, so the clearing and
 * setting devices of the shifters act together.

@@ -56,6 +56,8 @@ def test_limits_sources_and_statuses():
     assert rows["residual"][7:] == ["model", "open"]
     assert rows["thin_oxide_edges"][6] == "2.021" and rows["thin_oxide_edges"][8] == "open"
     assert rows["idle_current"][2] == "typical only"
+    assert rows["dnl"][2] == "20 samples, DAC output current IDAC, not the load current"
+    assert rows["charge_mismatch"][2] == ""
     assert rows["idle_current"][7:] == ["", "not run"]
     assert list(rows)[0] == "Row" and len(rows) == len(ROWS) + 1
 

@@ -20,7 +20,8 @@ scratch-loss-feedback``, patches ``tests/scratch/loss_feedback_24.patch``
 and ``loss_feedback_16.patch``). With the present hold
 the drivers bench finds no top switch driven off during the ramp for longer
 than 0.05 ns at fast_hot (row top_off_without_vdd, at most 0.5 us), and the
-loss bench has LOST assert at 1.27 to 1.30 V and release at 1.42 to 1.44 V.
+loss bench has LOST assert at 1.27 to 1.30 V and release at 1.42 to 1.44 V
+at the sign-off corners, each at its own VDDH.
 
 ``make scratch-loss-hold`` runs the drivers and loss benches on a copy
 without the capacitor and the feedback device (patch

@@ -6,7 +6,7 @@ tame-pulse is a single-channel biphasic current stimulator IP on SKY130 (sky130A
 
 A subthreshold delta-VGS/R reference feeds a 6-bit binary PMOS current DAC. The DAC current enters a gain-boosted NMOS mirror of gain 10, whose output cascode gate is driven by a folded-cascode amplifier that forces the output device's drain (X) to the input device's drain (XREF). The mirror sinks the stimulation current through an H-bridge of 5 V switches. The bottom switches are driven to GNH, about one PMOS threshold below VDDH, so a saturated bottom switch is the upper cascode of the output stack and the stack's drain-source voltage is split between the switch and the output cascode, which keeps impact ionisation out of the load current (the largest voltage across each device at each corner is given in section 2). The same mirror and the same DAC code serve both phases, so the charge balance rests on the mirror's output impedance and on two matched switch edges, not on device matching.
 
-A synchronous sequencer sets the DAC, turns the mirror on through the bypass path of the next phase one cycle before the phase, swaps the top switches with fast matched edges to start the phase, and shorts the electrode through both top switches between pulses, for at least 32 cycles after each pulse. Level shifters lift its outputs to VDDH, and gate drivers give the top switches edges of about 1 ns and the bottom switches controlled edges of 100 to 300 ns. While VDD is absent or below about 1.3 V, a detector in the VDDH domain turns the bottom switches off and the top switches on, so the electrode stays shorted.
+A synchronous sequencer sets the DAC, turns the mirror on through the bypass path of the next phase one cycle before the phase, swaps the top switches with fast matched edges to start the phase, and shorts the electrode through both top switches between pulses, for at least 32 cycles after each pulse. Level shifters lift its outputs to VDDH, and gate drivers give the top switches edges of about 1 ns and the bottom switches controlled edges of 100 to 300 ns. While VDD is absent or below about 1.3 V (at the sign-off corners, each at its own VDDH; the level rises with VDDH and moves with process and temperature), a detector in the VDDH domain turns the bottom switches off and the top switches on, so the electrode stays shorted.
 
 ```
  VDD 1.8 V                                                    VDDH 5.0 V
@@ -28,7 +28,7 @@ The blocks are listed in the following table. Each is a hand-written SPICE subci
 | tp_mirror | NMOS mirror of gain 10, 2 input and 20 output units in common centroid, wide-swing input cascode, drawn | VDD, VSS |
 | tp_boost | folded-cascode boost amplifier with PMOS input pair, makes the input cascode bias, drawn | VDDH |
 | tp_bridge | SP1, SP2 (pfet_g5v0d10v5 80/0.5) and SN1, SN2 (nfet_g5v0d10v5 80/0.5); a saturated bottom switch is the upper cascode | VDDH |
-| tp_drvbias | bottom-gate level GNH one PMOS diode below VDDH, and the VDD loss detector (LOST), which asserts at VDD 1.27 to 1.30 V, above the lowest VDD at which the level shifters flip, releases at 1.42 to 1.44 V, and holds through a VDDH ramp while VDD is absent | VDD, VDDH |
+| tp_drvbias | bottom-gate level GNH one PMOS diode below VDDH, and the VDD loss detector (LOST), which asserts above the lowest VDD at which the level shifters flip and holds through a VDDH ramp while VDD is absent; it asserts at VDD 1.27 to 1.30 V and releases at 1.42 to 1.44 V at the sign-off corners, each at its own VDDH, and both levels rise with VDDH and move with process and temperature | VDD, VDDH |
 | tp_lvlshift | cross-coupled shifter from 1.8 V to VDDH on g5v0d10v5 devices alone, with a two-inverter input, no static current, powers up with OUT low; CLR and SET force it while VDD is absent | VDD, VDDH |
 | tp_gatedrv | VDDH inverter chain, fast matched edges (slow=0) or 100 to 300 ns edges from GNH (slow=1) | VDDH |
 | tp_seq | synchronous sequencer in SystemVerilog (`rtl/tp_seq.sv`), 1 MHz clock | VDD |
@@ -37,7 +37,7 @@ A Python model (`model/stimulator.py`) gives the charge of each phase from the m
 
 ## 2 Results
 
-The following table gives every row of the sign-off configuration with its figure at each corner and the status that `signoff run` gave it (open means failed and listed in `signoff/pending`). tp_mirror and tp_boost are simulated from their extracted layouts (capacitance only), and every other block from its schematic transistors with estimated wire loads between blocks. signoff labels such a run schematic, because most of its blocks are. Rows with a supply or temperature setting of their own (compliance at VDDH 4.5 V, power-down current at 85 C, shifter_crossing at VDD 1.62 V, VDDH 5.5 V and 0 C, charge_mismatch_cold_high and output_resistance at 0 C and VDDH 5.5 V) give the figure at that setting, and mismatch rows give the range over their fixed-seed samples at their corners. The residual, model_agreement and model_balance rows come from the Python model fitted at each corner, low_code_charge is given at code 1 and at code 6 of the low range, and the sequencer rows, which run once and are given under typical, from its RTL, its kit-cell netlist and its routed gates.
+The following table gives every row of the sign-off configuration with its figure at each corner and the status that `signoff run` gave it (open means failed and listed in `signoff/pending`). tp_mirror and tp_boost are simulated from their extracted layouts (capacitance only), and every other block from its schematic transistors with estimated wire loads between blocks. signoff labels such a run schematic, because most of its blocks are. Rows with a supply or temperature setting of their own (compliance at VDDH 4.5 V, power-down current at 85 C, shifter_crossing at VDD 1.62 V, VDDH 5.5 V and 0 C, charge_mismatch_cold_high and output_resistance at 0 C and VDDH 5.5 V) give the figure at that setting, and mismatch rows give the range over their fixed-seed samples at their corners. The dnl and inl rows are of the DAC output current IDAC, read where tp_dac feeds tp_mirror, and not of the load current. The residual, model_agreement and model_balance rows come from the Python model fitted at each corner, low_code_charge is given at code 1 and at code 6 of the low range, and the sequencer rows, which run once and are given under typical, from its RTL, its kit-cell netlist and its routed gates.
 
 <!-- results -->
 <!-- generated by doc/results_table.py from the values.csv of a whole signoff run; do not edit by hand -->
@@ -109,7 +109,7 @@ The following table gives every row of the sign-off configuration with its figur
 | sequencer_routed | seq_flow.routed_failures | at most 0 | 0 |  |  | pass |
 <!-- /results -->
 
-Run: `.ci/run`, which calls `make test`, on a clean clone of commit 0593b00 with an empty HOME and nothing else running, in 26.2 minutes (1572 s). All three configurations ended SIGNOFF PASS: `signoff/tame_pulse.toml` with all 59 spec items met and its six planted faults (fault_circuit, fault_circuit_model, fault_logic, fault_rest, fault_phase_end and fault_model_phase2) each caught, and `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` with DRC in KLayout and Magic, LVS, each block's own row, and the planted layout faults (two for tp_mirror, one for tp_boost). `make test` also ran the matching and antenna checks of both drawn blocks, which passed. The drawn blocks take 3274 um2 (tp_mirror) and 6277 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`. The largest DNL of the 20 samples rose from 0.222 to 0.323 LSB against the run before. tp_dac gained a park unit and its switches, so each fixed-seed sample draws its mismatch over a different set of devices, and the samples were not compared device by device.
+Run: `.ci/run`, which calls `make test`, on a clean clone of commit 0593b00 with an empty HOME and nothing else running, in 26.2 minutes (1572 s). All three configurations ended SIGNOFF PASS: `signoff/tame_pulse.toml` with all 59 spec items met and its six planted faults (fault_circuit, fault_circuit_model, fault_logic, fault_rest, fault_phase_end and fault_model_phase2) each caught, and `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` with DRC in KLayout and Magic, LVS, each block's own row, and the planted layout faults (two for tp_mirror, one for tp_boost). `make test` also ran the matching and antenna checks of both drawn blocks, which passed. The drawn blocks take 3274 um2 (tp_mirror) and 6277 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`. The largest DNL of IDAC over the 20 samples rose from 0.222 to 0.323 LSB against the run before. tp_dac gained a park unit and its switches, so each fixed-seed sample draws its mismatch over a different set of devices, and the samples were not compared device by device.
 
 ![One pulse at the typical corner](doc/pulse_typical.png)
 
@@ -184,7 +184,7 @@ Further targets are given in the following table. Their results are recorded in 
 
 ## 5 Open items
 
-`signoff/pending` lists every unmet row with its figure and every part not built yet. Every part of the specification is built and every row is met. The list holds two items of the project's own. Short phases at the lowest currents are still unbalanced by 0.045 to 0.076 pC in the pulse sweep (3.7 to 3.9% of a 1 us phase at code 1 of the low range), while every 100 us pulse stays within 0.05% (`make sweep-low`, doc/records.rst, section 16). The extraction writes no stress parameters (sa, sb), so the kit's length-of-diffusion model stays off in every extracted run, and `make matching`, which measures the diffusion ends and well distance of every matched finger from the GDS, stands in for it (row layout_stress, whose reason starts with 'tool:'). The reference and the level shifters' inputs are on thick-oxide devices, because at fast_hot VDD is the 1.98 V limit itself and the PD release and the 5 V output edges pushed their 1.8 V devices past it (`doc/failures/bias_dac_logic_overshoot.rst`, `doc/failures/shifter_input_kick.rst`). RST_N must be held low at power-up until VDD is within its range, because the sequencer has no power-on reset of its own, although from any flop state EN falls within 101 cycles (row sequencer_start_enable). Every row of the blocks' shortest benches was met at the six crossings of `sim/crossings.toml` on commit 7ab813a (doc/records.rst, section 7), which was not run again after the later changes to the reference, the shifters, the IDAC park and the loss detector; the range and ref_start benches were run on the present circuit at a seventh crossing, ss devices with low resistors at 0 C, and met every row there. Design failures met on the way are described in `doc/failures/`, runs kept outside continuous integration in `doc/records.rst`, the plan reviews with the coverage of each finding in `doc/design_review.rst`, and the drawn blocks in `doc/layout.rst`.
+`signoff/pending` lists every unmet row with its figure and every part not built yet. Every part of the specification is built and every row is met. The list holds two items of the project's own. Short phases at the lowest currents are still unbalanced by 0.045 to 0.076 pC in the pulse sweep (3.7 to 3.9% of a 1 us phase at code 1 of the low range), while every 100 us pulse stays within 0.05% over the bottom-switch windows, in which the charge of each phase is integrated (`make sweep-low`, doc/records.rst, section 16). The extraction writes no stress parameters (sa, sb), so the kit's length-of-diffusion model stays off in every extracted run, and `make matching`, which measures the diffusion ends and well distance of every matched finger from the GDS, stands in for it (row layout_stress, whose reason starts with 'tool:'). The reference and the level shifters' inputs are on thick-oxide devices, because at fast_hot VDD is the 1.98 V limit itself and the PD release and the 5 V output edges pushed their 1.8 V devices past it (`doc/failures/bias_dac_logic_overshoot.rst`, `doc/failures/shifter_input_kick.rst`). RST_N must be held low at power-up until VDD is within its range, because the sequencer has no power-on reset of its own, although from any flop state EN falls within 101 cycles (row sequencer_start_enable). Every row of the blocks' shortest benches was met at the six crossings of `sim/crossings.toml` on commit 7ab813a (doc/records.rst, section 7), which was not run again after the later changes to the reference, the shifters, the IDAC park and the loss detector; the range and ref_start benches were run on the present circuit at a seventh crossing, ss devices with low resistors at 0 C, and met every row there. Design failures met on the way are described in `doc/failures/`, runs kept outside continuous integration in `doc/records.rst`, the plan reviews with the coverage of each finding in `doc/design_review.rst`, and the drawn blocks in `doc/layout.rst`.
 
 ## 6 Repository
 
