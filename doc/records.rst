@@ -866,6 +866,13 @@ one row, took 27.4 minutes (1645 s) again, of which the spec check took
 969 s and the faults 613 s, and gave the same figures.
 The run of commit 0593b00, whose measure.py takes its modes from one table,
 took 26.2 minutes (1572 s), the spec check 1080 s, and gave the same figures.
+The run of commit e916a00, which changes only documents and the condition
+text of the datasheet's table generator, took 37.4 minutes (2246 s), the
+spec check 1495 s and the faults 684 s, which is above the 30-minute aim.
+Nothing else of this project ran beside it, and the machine's load from
+outside it was not recorded. It gave the same figures: ``doc/results_table.py``
+and ``doc/datasheet_table.py`` on its folder wrote the README's and the
+datasheet's tables unchanged.
 
 19 Model of long trains and the sequencer's sign-off
 ====================================================

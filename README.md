@@ -109,7 +109,7 @@ The following table gives every row of the sign-off configuration with its figur
 | sequencer_routed | seq_flow.routed_failures | at most 0 | 0 |  |  | pass |
 <!-- /results -->
 
-Run: `.ci/run`, which calls `make test`, on a clean clone of commit 0593b00 with an empty HOME and nothing else running, in 26.2 minutes (1572 s). All three configurations ended SIGNOFF PASS: `signoff/tame_pulse.toml` with all 59 spec items met and its six planted faults (fault_circuit, fault_circuit_model, fault_logic, fault_rest, fault_phase_end and fault_model_phase2) each caught, and `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` with DRC in KLayout and Magic, LVS, each block's own row, and the planted layout faults (two for tp_mirror, one for tp_boost). `make test` also ran the matching and antenna checks of both drawn blocks, which passed. The drawn blocks take 3274 um2 (tp_mirror) and 6277 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`. The largest DNL of IDAC over the 20 samples rose from 0.222 to 0.323 LSB against the run before. tp_dac gained a park unit and its switches, so each fixed-seed sample draws its mismatch over a different set of devices, and the samples were not compared device by device.
+Run: `.ci/run`, which calls `make test`, on a clean clone of commit 0593b00 with an empty HOME and nothing else running, in 26.2 minutes (1572 s). All three configurations ended SIGNOFF PASS: `signoff/tame_pulse.toml` with all 59 spec items met and its six planted faults (fault_circuit, fault_circuit_model, fault_logic, fault_rest, fault_phase_end and fault_model_phase2) each caught, and `signoff/tp_mirror.toml` and `signoff/tp_boost.toml` with DRC in KLayout and Magic, LVS, each block's own row, and the planted layout faults (two for tp_mirror, one for tp_boost). `make test` also ran the matching and antenna checks of both drawn blocks, which passed. The drawn blocks take 3274 um2 (tp_mirror) and 6277 um2 (tp_boost), and their layouts are shown in `doc/tp_mirror_layout.png` and `doc/tp_boost_layout.png`. The largest DNL of IDAC over the 20 samples rose from 0.222 to 0.323 LSB against the run before. tp_dac gained a park unit and its switches, so each fixed-seed sample draws its mismatch over a different set of devices, and the samples were not compared device by device. The clean-clone run of commit e916a00, which changes only documents and the datasheet table's condition text, gave the same figures and SIGNOFF PASS on every configuration in 37.4 minutes (2246 s), above the 30-minute aim (doc/records.rst, section 18).
 
 ![One pulse at the typical corner](doc/pulse_typical.png)
 
